@@ -1,0 +1,97 @@
+Bias fan-out loop gains, each loop opened by double injection at its port pair
+.include ../spice/fanout.spice
+.include fixture.spice
+.param vdd=1.8
+
+* supply and reference
+Vsupply vdd 0 {vdd}
+Xref vdd source bench_reference
+Vin source ly_in 0
+Cin ly_in 0 1p
+
+* enable from a kit inverter
+Vdrive drive 0 0
+Xinv drive 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+
+* core with its port pairs split, driver side ly_NAME and load side lx_NAME
+Xdut vdd 0 ly_in lx_in en out1 out2 out3 out4
++ ly_br ly_b1 ly_b2 ly_b3 ly_b4 lx_br lx_b1 lx_b2 lx_b3 lx_b4 ly_rail lx_rail rail fanout_core
+
+* injection sources, zero at DC so every loop stays closed for the operating point
+Vz_br lx_br ly_br dc 0 ac 0
+Iz_br 0 lx_br dc 0 ac 0
+Vz_b1 lx_b1 ly_b1 dc 0 ac 0
+Iz_b1 0 lx_b1 dc 0 ac 0
+Vz_b2 lx_b2 ly_b2 dc 0 ac 0
+Iz_b2 0 lx_b2 dc 0 ac 0
+Vz_b3 lx_b3 ly_b3 dc 0 ac 0
+Iz_b3 0 lx_b3 dc 0 ac 0
+Vz_b4 lx_b4 ly_b4 dc 0 ac 0
+Iz_b4 0 lx_b4 dc 0 ac 0
+Vz_in lx_in ly_in dc 0 ac 0
+Iz_in 0 lx_in dc 0 ac 0
+Vz_rail lx_rail ly_rail dc 0 ac 0
+Iz_rail 0 lx_rail dc 0 ac 0
+
+* test current into the source rail, for its impedance with every loop closed
+Itest 0 rail dc 0 ac 0
+
+* next stages
+Xload1 vdd load1 bench_load
+Xload2 vdd load2 bench_load
+Xload3 vdd load3 bench_load
+Xload4 vdd load4 bench_load
+Vm1 load1 out1 0
+Vm2 load2 out2 0
+Vm3 load3 out3 0
+Vm4 load4 out4 0
+
+.control
+op
+
+* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), from a voltage and a current injection
+* margins live in the const plot, which every analysis can reach
+setplot const
+foreach name br b1 b2 b3 b4 in rail
+  let pm_{$name} = 0
+end
+setplot op1
+
+foreach name br b1 b2 b3 b4 in rail
+  alter @vz_{$name}[acmag] = 1
+  ac dec 20 100 1g
+  set voltage = $curplot
+  alter @vz_{$name}[acmag] = 0
+  alter @iz_{$name}[acmag] = 1
+  ac dec 20 100 1g
+  alter @iz_{$name}[acmag] = 0
+  let tv = -{$voltage}.ly_{$name}/{$voltage}.lx_{$name}
+  let ti = i(vz_{$name})/(1 - i(vz_{$name}))
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loopmag = mag(loop)
+  let phase = 180/pi*cph(loop)
+  meas ac crossover when loopmag=1 fall=1
+  meas ac lag find phase when loopmag=1 fall=1
+  let margin = 180 + lag
+  let lowgain = loopmag[0]
+  echo "loop $name: gain at 100 Hz $&lowgain, crossover $&crossover Hz, margin $&margin deg"
+  let const.pm_{$name} = margin
+end
+
+let pair = 0.5*(const.pm_br + const.pm_b1 - abs(const.pm_br - const.pm_b1))
+let pair = 0.5*(pair + const.pm_b2 - abs(pair - const.pm_b2))
+let pair = 0.5*(pair + const.pm_b3 - abs(pair - const.pm_b3))
+let booster_pm_deg = 0.5*(pair + const.pm_b4 - abs(pair - const.pm_b4))
+let input_pm_deg = const.pm_in
+let rail_pm_deg = const.pm_rail
+print booster_pm_deg input_pm_deg rail_pm_deg
+
+* rail impedance against 1/gm of one booster input
+alter @itest[acmag] = 1
+ac dec 20 100 1g
+meas ac rail_ohm_1khz find vm(rail) at=1e3
+meas ac rail_ohm_1mhz find vm(rail) at=1e6
+let input_ohm = 1/@m.xdut.xboost1.xmi.msky130_fd_pr__pfet_01v8_lvt[gm]
+print rail_ohm_1khz rail_ohm_1mhz input_ohm
+.endc
+.end

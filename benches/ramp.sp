@@ -1,0 +1,63 @@
+Bias fan-out supply ramp with EN tied high
+.include ../spice/fanout.spice
+.include fixture.spice
+.param vdd=1.8
+
+* supply rising over 10 us, reference on the same rail
+Vsupply vdd 0 pwl(0 0 10u {vdd})
+Xref vdd source bench_reference
+Vin source in 0
+Cin in 0 1p
+
+* enable tied high through a kit inverter
+Xinv 0 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+
+Xdut vdd 0 in en out1 out2 out3 out4 fanout
+
+* next stages
+Xload1 vdd load1 bench_load
+Xload2 vdd load2 bench_load
+Xload3 vdd load3 bench_load
+Xload4 vdd load4 bench_load
+Vm1 load1 out1 0
+Vm2 load2 out2 0
+Vm3 load3 out3 0
+Vm4 load4 out4 0
+
+.tran 5n 30u
+
+.control
+run
+
+* settled values over the last 2 us
+meas tran final1 avg i(vm1) from=28u to=30u
+meas tran final2 avg i(vm2) from=28u to=30u
+meas tran final3 avg i(vm3) from=28u to=30u
+meas tran final4 avg i(vm4) from=28u to=30u
+meas tran final_in avg i(vin) from=28u to=30u
+
+* error against the reference at the end of the run
+let e1 = abs(final1/final_in - 1)
+let e2 = abs(final2/final_in - 1)
+let e3 = abs(final3/final_in - 1)
+let e4 = abs(final4/final_in - 1)
+let pair12 = 0.5*(e1 + e2 + abs(e1 - e2))
+let pair34 = 0.5*(e3 + e4 + abs(e3 - e4))
+let error_pct = 100*0.5*(pair12 + pair34 + abs(pair12 - pair34))
+
+* time from the start of the ramp until every output stays within 1%
+let away1 = abs(i(vm1)/final1 - 1)
+let away2 = abs(i(vm2)/final2 - 1)
+let away3 = abs(i(vm3)/final3 - 1)
+let away4 = abs(i(vm4)/final4 - 1)
+meas tran last1 when away1=0.01 cross=last
+meas tran last2 when away2=0.01 cross=last
+meas tran last3 when away3=0.01 cross=last
+meas tran last4 when away4=0.01 cross=last
+let pair12 = 0.5*(last1 + last2 + abs(last1 - last2))
+let pair34 = 0.5*(last3 + last4 + abs(last3 - last4))
+let settle_us = 1e6*0.5*(pair12 + pair34 + abs(pair12 - pair34))
+let peak_out_ua = 1e6*vecmax(i(vm1))
+print error_pct settle_us peak_out_ua final1
+.endc
+.end

@@ -1,0 +1,62 @@
+Bias fan-out wake-up from the enable edge, 2 pF and a PMOS diode on each output
+.include ../spice/fanout.spice
+.include fixture.spice
+.param vdd=1.8
+
+* supply and reference
+Vsupply vdd 0 {vdd}
+Xref vdd source bench_reference
+Vin source in 0
+Cin in 0 1p
+
+* enable from a kit inverter, rising at 1 us
+Vdrive drive 0 pwl(0 {vdd} 1u {vdd} 1.1n {vdd} 1.0001u 0)
+Xinv drive 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+
+Xdut vdd 0 in en out1 out2 out3 out4 fanout
+
+* next stages
+Xload1 vdd load1 bench_load
+Xload2 vdd load2 bench_load
+Xload3 vdd load3 bench_load
+Xload4 vdd load4 bench_load
+Vm1 load1 out1 0
+Vm2 load2 out2 0
+Vm3 load3 out3 0
+Vm4 load4 out4 0
+
+* half supply as a node, to read it in the control block
+Vhalf half 0 {vdd/2}
+
+.tran 2n 11.5u
+
+.control
+run
+let threshold = v(half)[0]
+meas tran edge when v(en)=$&threshold rise=1
+
+* settled values over the last 0.5 us, 10 us after the edge
+meas tran final1 avg i(vm1) from=11u to=11.5u
+meas tran final2 avg i(vm2) from=11u to=11.5u
+meas tran final3 avg i(vm3) from=11u to=11.5u
+meas tran final4 avg i(vm4) from=11u to=11.5u
+
+* last time each output is 1% away from its final value
+let away1 = abs(i(vm1)/final1 - 1)
+let away2 = abs(i(vm2)/final2 - 1)
+let away3 = abs(i(vm3)/final3 - 1)
+let away4 = abs(i(vm4)/final4 - 1)
+meas tran last1 when away1=0.01 cross=last
+meas tran last2 when away2=0.01 cross=last
+meas tran last3 when away3=0.01 cross=last
+meas tran last4 when away4=0.01 cross=last
+let pair12 = 0.5*(last1 + last2 + abs(last1 - last2))
+let pair34 = 0.5*(last3 + last4 + abs(last3 - last4))
+let time_us = 1e6*(0.5*(pair12 + pair34 + abs(pair12 - pair34)) - edge)
+
+* overshoot and the pin voltage once the tie has closed
+let peak_out_ua = 1e6*vecmax(i(vm1))
+meas tran peak_in_v max v(in) from=1.05u to=11.5u
+print time_us peak_out_ua peak_in_v final1
+.endc
+.end
