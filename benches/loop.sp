@@ -55,6 +55,7 @@ setplot const
 foreach name br b1 b2 b3 b4 in rail
   let pm_{$name} = 0
 end
+let done = 0
 setplot op1
 
 foreach name br b1 b2 b3 b4 in rail
@@ -76,6 +77,7 @@ foreach name br b1 b2 b3 b4 in rail
   let lowgain = loopmag[0]
   echo "loop $name: gain at 100 Hz $&lowgain, crossover $&crossover Hz, margin $&margin deg"
   let const.pm_{$name} = margin
+  let const.done = const.done + 1 + 0*margin
 end
 
 let pair = 0.5*(const.pm_br + const.pm_b1 - abs(const.pm_br - const.pm_b1))
@@ -84,7 +86,13 @@ let pair = 0.5*(pair + const.pm_b3 - abs(pair - const.pm_b3))
 let booster_pm_deg = 0.5*(pair + const.pm_b4 - abs(pair - const.pm_b4))
 let input_pm_deg = const.pm_in
 let rail_pm_deg = const.pm_rail
-print booster_pm_deg input_pm_deg rail_pm_deg
+
+* a loop that never crossed unity gain leaves the count short, and no margin is printed
+if const.done eq 7
+  print booster_pm_deg input_pm_deg rail_pm_deg
+else
+  echo "loop: only $&const.done of 7 loops crossed unity gain"
+end
 
 * rail impedance against 1/gm of one booster input
 alter @itest[acmag] = 1

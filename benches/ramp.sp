@@ -57,7 +57,9 @@ meas tran last4 when away4=0.01 cross=last
 let pair12 = 0.5*(last1 + last2 + abs(last1 - last2))
 let pair34 = 0.5*(last3 + last4 + abs(last3 - last4))
 let settle_us = 1e6*0.5*(pair12 + pair34 + abs(pair12 - pair34))
-let peak_out_ua = 1e6*vecmax(i(vm1))
+let peak12 = 0.5*(vecmax(i(vm1)) + vecmax(i(vm2)) + abs(vecmax(i(vm1)) - vecmax(i(vm2))))
+let peak34 = 0.5*(vecmax(i(vm3)) + vecmax(i(vm4)) + abs(vecmax(i(vm3)) - vecmax(i(vm4))))
+let peak_out_ua = 1e6*0.5*(peak12 + peak34 + abs(peak12 - peak34))
 print error_pct settle_us peak_out_ua final1
 .endc
 .end

@@ -34,6 +34,7 @@ setplot const
 let points = 9
 let least = 1e13
 let k = 0
+let done = 0
 let level = 0.6
 setplot op1
 
@@ -50,9 +51,16 @@ while k < points
   let here = 0.5*(pair12 + pair34 - abs(pair12 - pair34))
   echo "output at $&const.level V: $&here Ohm"
   let const.least = 0.5*(least + here - abs(least - here))
+  let const.done = done + 1 + 0*here
   let const.k = k + 1
 end
-let min_mohm = const.least/1e6
-print min_mohm
+
+* a level whose impedance could not be computed leaves the count short, and no figure is printed
+if const.done eq const.points
+  let min_mohm = const.least/1e6
+  print min_mohm
+else
+  echo "rout: only $&const.done of $&const.points output levels were measured"
+end
 .endc
 .end

@@ -29,7 +29,7 @@ let e3 = abs(i(vm3)/i(vin) - 1)
 let e4 = abs(i(vm4)/i(vin) - 1)
 let worst = 0.5*(e3 + e4 + abs(e3 - e4))
 let error_pct = 100*vecmax(worst)
-meas dc vs_0v9 find v(xdut.xcore.vs) at=0.9
+meas dc vs_0v9 find v(xdut.vs) at=0.9
 meas dc x3_0v9 find v(xdut.xcore.x3) at=0.9
 print error_pct vs_0v9 x3_0v9
 .endc

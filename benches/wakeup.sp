@@ -10,7 +10,7 @@ Vin source in 0
 Cin in 0 1p
 
 * enable from a kit inverter, rising at 1 us
-Vdrive drive 0 pwl(0 {vdd} 1u {vdd} 1.1n {vdd} 1.0001u 0)
+Vdrive drive 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 Xinv drive 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
 Xdut vdd 0 in en out1 out2 out3 out4 fanout
@@ -55,7 +55,9 @@ let pair34 = 0.5*(last3 + last4 + abs(last3 - last4))
 let time_us = 1e6*(0.5*(pair12 + pair34 + abs(pair12 - pair34)) - edge)
 
 * overshoot and the pin voltage once the tie has closed
-let peak_out_ua = 1e6*vecmax(i(vm1))
+let peak12 = 0.5*(vecmax(i(vm1)) + vecmax(i(vm2)) + abs(vecmax(i(vm1)) - vecmax(i(vm2))))
+let peak34 = 0.5*(vecmax(i(vm3)) + vecmax(i(vm4)) + abs(vecmax(i(vm3)) - vecmax(i(vm4))))
+let peak_out_ua = 1e6*0.5*(peak12 + peak34 + abs(peak12 - peak34))
 meas tran peak_in_v max v(in) from=1.05u to=11.5u
 print time_us peak_out_ua peak_in_v final1
 .endc

@@ -1,0 +1,17 @@
+* Bench fixture stand-ins with EN held low
+
+* reference, 10 uA with a soft limit near VDD
+.subckt bench_reference VDD IN
+Bset VDD IN I = 10u*tanh((V(VDD) - V(IN))/50m)
+.ends
+
+* next stage
+.subckt bench_load VDD OUT
+Rload VDD OUT 20k
+CL OUT 0 2p
+.ends
+
+* kit inverter with its output stuck low
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+Vlow Y VGND 0
+.ends

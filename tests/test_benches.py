@@ -1,0 +1,494 @@
+# Bench deck checks on ideal stand-ins
+
+import cmath
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+TESTS = pathlib.Path(__file__).resolve().parent
+BENCHES = TESTS.parent / "benches"
+CASES = TESTS / "cases"
+
+VDD = 1.8
+IREF = 10e-6
+DIODE_OHM = 50e3
+LOAD_OHM = 20e3
+CIN = 1e-12
+FLOOR = 0.6
+TOP = VDD - 0.3
+SWEEP = FLOOR + 0.02 * np.arange(round((TOP - FLOOR) / 0.02) + 1)
+ROUT_LEVELS = np.linspace(FLOOR, TOP, 9)
+BOOSTERS = ("br", "b1", "b2", "b3", "b4")
+LOOPS = BOOSTERS + ("in", "rail")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class FigureMissing(Exception):
+    pass
+
+
+# Figure parsing
+
+def read_figure(log, name):
+    values = []
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) == name:
+            values.append(match.group(2))
+    if not values:
+        raise FigureMissing(f"{name} is not in the log")
+    try:
+        number = float(values[-1])
+    except ValueError:
+        raise FigureMissing(f"{name} = {values[-1]} is not a number") from None
+    if not math.isfinite(number):
+        raise FigureMissing(f"{name} = {values[-1]} is not finite")
+    return number
+
+
+class BenchRun:
+    def __init__(self, log):
+        self.log = log
+
+    def figure(self, name):
+        return read_figure(self.log, name)
+
+    def check(self, name, expected, rel=1e-3, tolerance=None):
+        value = self.figure(name)
+        print(f"  {name} = {value:.6g}, expected {expected:.6g}", flush=True)
+        if tolerance is None:
+            assert value == pytest.approx(expected, rel=rel), self.log
+        else:
+            assert abs(value - expected) <= tolerance, self.log
+        return value
+
+    def check_missing(self, *names):
+        assert re.search(r"error", self.log, re.IGNORECASE), self.log
+        for name in names:
+            with pytest.raises(FigureMissing):
+                value = self.figure(name)
+                print(f"  {name} = {value:.6g} printed after a failed run", flush=True)
+            print(f"  {name} absent, as it must be", flush=True)
+
+
+def run_bench(tmp_path, deck, macro, values=None, label="", fixture="fixture.spice"):
+    print(f"{deck}: {label}", flush=True)
+    benches = tmp_path / "benches"
+    spice = tmp_path / "spice"
+    benches.mkdir()
+    spice.mkdir()
+
+    # lay out the deck with the stand-ins in place of the macro and fixture
+    shutil.copy(BENCHES / f"{deck}.sp", benches / f"{deck}.sp")
+    shutil.copy(CASES / fixture, benches / "fixture.spice")
+    header = "".join(f".param {name}={value:.12g}\n" for name, value in (values or {}).items())
+    (spice / "fanout.spice").write_text(header + (CASES / macro).read_text())
+    (benches / ".spiceinit").write_text("set num_threads=1\n")
+
+    # run in batch mode from the bench folder
+    result = subprocess.run(
+        ["ngspice", "-b", f"{deck}.sp"],
+        cwd=benches,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+    log = result.stdout + result.stderr
+    (tmp_path / f"{deck}.log").write_text(log)
+    return BenchRun(log)
+
+
+def with_worst(count, worst, typical, position):
+    values = [typical] * count
+    values[position] = worst
+    return values
+
+
+# Mirror stand-in
+
+def mirror_values(gains, routs):
+    values = {"diode_ohm": DIODE_OHM}
+    for k, (gain, rout) in enumerate(zip(gains, routs), start=1):
+        values[f"gain{k}"] = gain
+        values[f"rout{k}"] = rout
+    return values
+
+
+def held_errors(gains, routs, levels):
+    gains = np.asarray(gains, dtype=float)[:, None]
+    routs = np.asarray(routs, dtype=float)[:, None]
+    current = gains * IREF + np.asarray(levels)[None, :] / routs
+    return np.abs(current / IREF - 1)
+
+
+# Transfer
+
+def test_transfer_known_answer(tmp_path):
+    gains = (1.002, 0.996, 1.0, 1.001)
+    routs = (100e6, 100e6, 1e9, 400e6)
+    run = run_bench(tmp_path, "transfer", "mirror.spice", mirror_values(gains, routs), "known answer")
+
+    # worst at the top of the sweep, so a short sweep shows
+    errors = held_errors(gains, routs, SWEEP)
+    at_0v9 = held_errors(gains, routs, [0.9])
+    run.check("error_pct", 100 * errors.max())
+    run.check("error_0v9_pct", 100 * at_0v9.max())
+
+
+@pytest.mark.parametrize("position", range(4), ids=["out1", "out2", "out3", "out4"])
+def test_transfer_worst_output(tmp_path, position):
+    gains = with_worst(4, 0.997, 1.001, position)
+    routs = (1e9,) * 4
+    values = mirror_values(gains, routs)
+    run = run_bench(tmp_path, "transfer", "mirror.spice", values, f"worst at output {position + 1}")
+
+    # expect the same figure whichever output is worst
+    errors = held_errors((0.997, 1.001, 1.001, 1.001), routs, SWEEP)
+    at_0v9 = held_errors((0.997, 1.001, 1.001, 1.001), routs, [0.9])
+    run.check("error_pct", 100 * errors.max())
+    run.check("error_0v9_pct", 100 * at_0v9.max())
+
+
+# Output impedance
+
+def rout_values(scales, base=0.25e-9, bow=0.5e-9, peak=1.2):
+    values = {"base_s": base, "bow_s": bow, "bow_v": peak}
+    for k, scale in enumerate(scales, start=1):
+        values[f"scale{k}"] = scale
+    return values
+
+
+def least_mohm(scales, base=0.25e-9, bow=0.5e-9, peak=1.2):
+    conductance = base + bow * (peak**2 - (ROUT_LEVELS - peak) ** 2)
+    impedance = 1 / (np.asarray(scales, dtype=float)[:, None] * conductance[None, :])
+    return impedance.min() / 1e6
+
+
+def test_rout_known_answer(tmp_path):
+    scales = (1.0, 1.1, 1.25, 1.05)
+    run = run_bench(tmp_path, "rout", "rout.spice", rout_values(scales), "known answer")
+
+    # conductance peaks between two levels, so every level must be stepped
+    run.check("min_mohm", least_mohm(scales))
+
+
+@pytest.mark.parametrize("position", range(4), ids=["out1", "out2", "out3", "out4"])
+def test_rout_least_output(tmp_path, position):
+    scales = with_worst(4, 1.3, 1.0, position)
+    run = run_bench(tmp_path, "rout", "rout.spice", rout_values(scales), f"least at output {position + 1}")
+    run.check("min_mohm", least_mohm((1.3, 1.0, 1.0, 1.0)))
+
+
+def test_rout_open_outputs(tmp_path):
+    run = run_bench(tmp_path, "rout", "open.spice", label="every output open")
+    run.check_missing("min_mohm")
+
+
+# Matching
+
+@pytest.mark.parametrize("gains", [(1.004, 0.998), (0.998, 1.004)], ids=["out1_high", "out2_high"])
+def test_match_known_answer(tmp_path, gains):
+    routs = (1e9,) * 4
+    values = mirror_values(gains + (1.0, 1.0), routs)
+    run = run_bench(tmp_path, "match", "mirror.spice", values, f"gains {gains}")
+
+    # keep the sign of output 1 against output 2
+    first, second = (gain * IREF + 0.9 / 1e9 for gain in gains)
+    run.check("d12_pct", 100 * (first - second) / (0.5 * (first + second)))
+
+
+# Wake-up
+
+SLOW = 100e-9
+FAST = 50e-9
+PIN_V = 0.7
+PIN_BUMP = 0.4
+
+
+def wakeup_values(taus, overs):
+    values = {"gain": 1.0, "bump_fast": FAST, "bump_slow": SLOW, "pin_v": PIN_V, "pin_bump": PIN_BUMP}
+    for k, (tau, over) in enumerate(zip(taus, overs), start=1):
+        values[f"tau{k}"] = tau
+        values[f"over{k}"] = over
+    return values
+
+
+def wakeup_response(tau, over, time):
+    bump = np.exp(-time / SLOW) - np.exp(-time / FAST)
+
+    # take the share of the 1 pF bench capacitor on IN out of the sensed current
+    slope = PIN_BUMP * (np.exp(-time / FAST) / FAST - np.exp(-time / SLOW) / SLOW)
+    sensed = 1 - CIN * slope / IREF
+    return sensed * (1 - np.exp(-time / tau) + over * bump)
+
+
+def settle_time(tau, over):
+    time = np.linspace(0, 10e-6, 400001)
+    away = np.abs(wakeup_response(tau, over, time) - 1)
+    last = np.nonzero(away >= 0.01)[0][-1]
+
+    # interpolate the last crossing of 1 %
+    fraction = (away[last] - 0.01) / (away[last] - away[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+def peak_ratio(tau, over):
+    time = np.linspace(0, 10e-6, 400001)
+    return wakeup_response(tau, over, time).max()
+
+
+def test_wakeup_known_answer(tmp_path):
+    taus = (300e-9, 250e-9, 200e-9, 280e-9)
+    overs = (8.0, 0.0, 0.0, 0.0)
+    run = run_bench(tmp_path, "wakeup", "wakeup.spice", wakeup_values(taus, overs), "known answer")
+
+    # expect the last 1 % crossing of the slowest output, which overshoots first
+    run.check("time_us", 1e6 * 300e-9 * math.log(100), rel=0.01)
+    run.check("time_us", 1e6 * max(settle_time(tau, over) for tau, over in zip(taus, overs)), rel=0.002)
+    run.check("peak_out_ua", 1e6 * IREF * peak_ratio(taus[0], overs[0]), rel=0.005)
+
+    # place the pin peak 69 ns after the edge, inside the window that opens at 1.05 us
+    run.check("peak_in_v", PIN_V + 0.25 * PIN_BUMP, rel=0.002)
+
+
+@pytest.mark.parametrize("position", range(4), ids=["out1", "out2", "out3", "out4"])
+def test_wakeup_latest_output(tmp_path, position):
+    taus = with_worst(4, 400e-9, 250e-9, position)
+    values = wakeup_values(taus, (0.0,) * 4)
+    run = run_bench(tmp_path, "wakeup", "wakeup.spice", values, f"slowest at output {position + 1}")
+    run.check("time_us", 1e6 * 400e-9 * math.log(100), rel=0.005)
+
+
+@pytest.mark.parametrize(
+    "position",
+    [pytest.param(0, id="out1"), pytest.param(3, id="out4")],
+)
+def test_wakeup_peak_output(tmp_path, position):
+    overs = with_worst(4, 8.0, 2.0, position)
+    values = wakeup_values((250e-9,) * 4, overs)
+    run = run_bench(tmp_path, "wakeup", "wakeup.spice", values, f"largest overshoot at output {position + 1}")
+    run.check("peak_out_ua", 1e6 * IREF * peak_ratio(250e-9, 8.0), rel=0.005)
+
+
+def test_wakeup_enable_stuck_low(tmp_path):
+    values = wakeup_values((250e-9,) * 4, (0.0,) * 4)
+    fixture = "fixture_en_low.spice"
+    run = run_bench(tmp_path, "wakeup", "wakeup.spice", values, "EN never rises", fixture=fixture)
+    run.check_missing("time_us")
+
+
+# Loop gains
+
+def loop_values(poles, gains=None, routs=None, rloads=None):
+    values = {}
+    for name in LOOPS:
+        first, second = poles[name]
+        values[f"gain_{name}"] = (gains or {}).get(name, 125.0)
+        values[f"tau1_{name}"] = 1 / (2 * math.pi * first)
+        values[f"tau2_{name}"] = 1 / (2 * math.pi * second)
+        values[f"rout_{name}"] = (routs or {}).get(name, 5e3)
+        values[f"rload_{name}"] = (rloads or {}).get(name, 20e3)
+    return values
+
+
+def loop_gain(frequency, gain, rout, rload, first, second, driver_cap):
+    s = 2j * math.pi * frequency
+    amplifier = gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+    # reduce the driver and any bench capacitance on its port to a Thevenin source
+    shunt = 1 + s * rout * driver_cap
+    return amplifier / shunt * rload / (rload + rout / shunt)
+
+
+def phase_margin(gain, rout, rload, first, second, driver_cap=0.0):
+    low, high = 1.0, 1e10
+
+    # bisect |T| = 1 on a log scale
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop_gain(middle, gain, rout, rload, first, second, driver_cap)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 + math.degrees(cmath.phase(loop_gain(low, gain, rout, rload, first, second, driver_cap)))
+
+
+def margins(values):
+    return {
+        name: phase_margin(
+            values[f"gain_{name}"],
+            values[f"rout_{name}"],
+            values[f"rload_{name}"],
+            1 / (2 * math.pi * values[f"tau1_{name}"]),
+            1 / (2 * math.pi * values[f"tau2_{name}"]),
+            # the input loop's driver port also carries the bench's 1 pF on IN
+            CIN if name == "in" else 0.0,
+        )
+        for name in LOOPS
+    }
+
+
+def test_loop_known_answer(tmp_path):
+    poles = {
+        "br": (10e3, 4e6),
+        "b1": (10e3, 6e6),
+        "b2": (10e3, 2.5e6),
+        "b3": (10e3, 5e6),
+        "b4": (20e3, 8e6),
+        "in": (10e3, 3e6),
+        "rail": (5e3, 7e6),
+    }
+
+    # load the input and rail loops harder, so Tv or Ti alone would be off
+    values = loop_values(
+        poles,
+        gains={"in": 200.0, "rail": 300.0},
+        routs={"in": 10e3, "rail": 40e3},
+        rloads={"in": 10e3, "rail": 10e3},
+    )
+    expected = margins(values)
+    run = run_bench(tmp_path, "loop", "loop.spice", values, "known answer")
+    run.check("booster_pm_deg", min(expected[name] for name in BOOSTERS), tolerance=1.0)
+    run.check("input_pm_deg", expected["in"], tolerance=1.0)
+    run.check("rail_pm_deg", expected["rail"], tolerance=1.0)
+
+
+@pytest.mark.parametrize("worst", BOOSTERS)
+def test_loop_worst_booster(tmp_path, worst):
+    poles = {name: (10e3, 6e6) for name in LOOPS}
+    poles[worst] = (10e3, 2e6)
+    values = loop_values(poles)
+    run = run_bench(tmp_path, "loop", "loop.spice", values, f"worst booster loop {worst}")
+
+    # expect the same margin whichever booster loop is worst
+    expected = phase_margin(125.0, 5e3, 20e3, 10e3, 2e6)
+    assert expected < phase_margin(125.0, 5e3, 20e3, 10e3, 6e6) - 10
+    run.check("booster_pm_deg", expected, tolerance=1.0)
+
+
+def test_loop_booster_without_gain(tmp_path):
+    values = loop_values({name: (10e3, 6e6) for name in LOOPS}, gains={"b3": 0.0})
+    run = run_bench(tmp_path, "loop", "loop.spice", values, "booster 3 amplifier missing")
+    run.check_missing("booster_pm_deg")
+
+
+# Supply current
+
+def test_supply_known_answer(tmp_path):
+    values = {"iq": 25e-6, "leak_vdd": 3e-9, "leak_in": 2e-9}
+    run = run_bench(tmp_path, "supply", "supply.spice", values, "known answer")
+    run.check("iq_ua", 25.0)
+    run.check("ipd_na", 5.0)
+
+
+# Stuck outputs
+
+def stuck_values(gains, routs):
+    return mirror_values((1.2, 1.2) + tuple(gains), (1e9, 1e9) + tuple(routs))
+
+
+def test_stuck_known_answer(tmp_path):
+    gains = (1.003, 0.999)
+    routs = (500e6, 1e9)
+    run = run_bench(tmp_path, "stuck", "mirror_rail_pin.spice", stuck_values(gains, routs), "known answer")
+    run.check("error_pct", 100 * held_errors(gains, routs, SWEEP).max())
+
+
+@pytest.mark.parametrize("position", [0, 1], ids=["out3", "out4"])
+def test_stuck_worst_output(tmp_path, position):
+    gains = with_worst(2, 0.996, 1.001, position)
+    routs = (1e9, 1e9)
+    values = stuck_values(gains, routs)
+    run = run_bench(tmp_path, "stuck", "mirror_rail_pin.spice", values, f"worst at output {position + 3}")
+    run.check("error_pct", 100 * held_errors((0.996, 1.001), routs, SWEEP).max())
+
+
+def test_stuck_without_rail(tmp_path):
+    values = stuck_values((1.003, 0.999), (500e6, 1e9))
+    run = run_bench(tmp_path, "stuck", "mirror_no_rail.spice", values, "core without the probed rail node")
+    run.check_missing("error_pct")
+
+
+# Supply ramp
+
+def ramp_errors(gains, routs):
+    gains = np.asarray(gains, dtype=float)
+    routs = np.asarray(routs, dtype=float)
+
+    # solve each output against its load resistor from VDD
+    current = (gains * IREF + VDD / routs) / (1 + LOAD_OHM / routs)
+    return np.abs(current / IREF - 1)
+
+
+def test_ramp_known_answer(tmp_path):
+    gains = (1.003, 0.998, 1.0, 1.001)
+    routs = (1e9, 1e9, 200e6, 1e9)
+    run = run_bench(tmp_path, "ramp", "mirror.spice", mirror_values(gains, routs), "known answer")
+    run.check("error_pct", 100 * ramp_errors(gains, routs).max())
+
+
+@pytest.mark.parametrize("position", range(4), ids=["out1", "out2", "out3", "out4"])
+def test_ramp_worst_output(tmp_path, position):
+    gains = with_worst(4, 0.996, 1.001, position)
+    routs = (1e9,) * 4
+    values = mirror_values(gains, routs)
+    run = run_bench(tmp_path, "ramp", "mirror.spice", values, f"worst at output {position + 1}")
+    run.check("error_pct", 100 * ramp_errors((0.996, 1.001, 1.001, 1.001), routs).max())
+
+
+# Garbled stand-in
+
+@pytest.mark.parametrize(
+    "deck, names",
+    [
+        ("transfer", ("error_pct", "error_0v9_pct")),
+        ("rout", ("min_mohm",)),
+        ("match", ("d12_pct",)),
+        ("wakeup", ("time_us", "peak_out_ua", "peak_in_v")),
+        ("loop", ("booster_pm_deg", "input_pm_deg", "rail_pm_deg")),
+        ("supply", ("iq_ua", "ipd_na")),
+        ("stuck", ("error_pct",)),
+        ("ramp", ("error_pct",)),
+    ],
+)
+def test_garbled_macro(tmp_path, deck, names):
+    run = run_bench(tmp_path, deck, "garbled.spice", label="truncated element line")
+    run.check_missing(*names)
+
+
+# Stand-in pins
+
+def subckt_pins(path):
+    pins = {}
+    for line in path.read_text().replace("\n+", " ").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            pins[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return pins
+
+
+@pytest.mark.parametrize("case", sorted(path.name for path in CASES.glob("*.spice")))
+def test_stand_in_pins(case):
+    print(f"pins: {case}", flush=True)
+    project = subckt_pins(TESTS.parent / "spice" / "fanout.spice")
+    project.update(subckt_pins(BENCHES / "fixture.spice"))
+
+    # compare only the subcircuits that the project also defines
+    for name, pins in subckt_pins(CASES / case).items():
+        if name in project:
+            assert pins == project[name], f"{case}: pins of {name} differ from the project's"
+
+
+# Figure parser
+
+def test_parser_rejects_missing_and_nan():
+    log = "error_pct = 3.5e-01\nbooster_pm_deg = nan\nmin_mohm = garbage\n"
+    assert read_figure(log, "error_pct") == pytest.approx(0.35)
+    for name in ("booster_pm_deg", "min_mohm", "time_us"):
+        with pytest.raises(FigureMissing):
+            read_figure(log, name)
