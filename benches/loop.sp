@@ -49,7 +49,6 @@ Vm4 load4 out4 0
 .control
 op
 
-* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), from a voltage and a current injection
 * margins live in the const plot, which every analysis can reach
 setplot const
 foreach name br b1 b2 b3 b4 in rail
@@ -58,6 +57,7 @@ end
 let done = 0
 setplot op1
 
+* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), from a voltage and a current injection
 foreach name br b1 b2 b3 b4 in rail
   alter @vz_{$name}[acmag] = 1
   ac dec 20 100 1g

@@ -26,7 +26,7 @@ The plan of the macro was reviewed before any circuit was drawn. The reviewers w
      - In wake-up all five X nodes start at 0 V and share the spare replica current, so each booster output slewed at about 0.4 uA and the chain took about 1.9 us at ss_cold.
      - medium
      - The follower's shunt supplies every booster's input current, and each booster output slews on its own load current.
-     - row wakeup at every corner (worst 0.79 us at ff_cold)
+     - row wakeup at every corner (worst 0.73 us at ss_cold)
    * - R4
      - At OUT = VDD - 0.3 V on ff_cold a thin-oxide cascode sees about 1.4 V, and its impact-ionisation substrate current caps Rout at about 300 to 500 MOhm, which the booster cannot raise.
      - high

@@ -23,7 +23,7 @@ Every figure below comes from one whole run, `signoff run signoff/fanout.toml`, 
 | Systematic output error at 0.9 V | at most 1 % | 0.00059 % | ss_hot | schematic |
 | Output-to-output mismatch sigma | at most 1.0 % (stretch 0.5 %) | 0.43 % | tt | schematic |
 | Output impedance, 0.6 V to VDD - 0.3 V | at least 300 MOhm | 1681 MOhm | ss_hot | schematic |
-| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 0.79 us | ff_cold | schematic |
+| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 0.73 us | ss_cold | schematic |
 | Phase margin of every booster loop, 2 pF per output | at least 55 deg | 79.1 deg | ff_cold | schematic |
 | Phase margin of the rail follower | at least 55 deg | 85.0 deg | ff_cold | schematic |
 | Phase margin of the input loop | at least 55 deg | 76.9 deg | ss_cold | schematic |
@@ -46,14 +46,14 @@ The project adds its own rows to the same run: device headroom with the outputs 
 
 ## Getting started
 
-On a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem and `signoff` on the PATH, two commands do everything. Each installs the Python packages it needs.
+On a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem and `signoff` on the PATH, two commands do everything. `make check` installs the Python packages that the tests import.
 
 ```
 make sim      # netlist the cells and run the macro at the typical corner
 make check    # netlist, run the tests and run signoff on every configuration
 ```
 
-`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`), and a whole run takes under a minute on eight cores.
+`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`), and it took 20 s on a clean clone with eight cores.
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. While you design, `signoff sim signoff/fanout.toml BENCH --corner CORNER` runs one bench at one corner.
 
