@@ -1,0 +1,48 @@
+# Generates the layout picture doc/fanout_array.png from build/layout/fanout_array.gds
+
+import os
+import pathlib
+import sys
+
+import klayout.lay as lay
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "layout" / "fanout_array.gds"
+PNG = ROOT / "doc" / "fanout_array.png"
+LAYER_PROPERTIES = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+WIDTH = 900
+HEIGHT = 740
+
+# Drawn layers to show, as (layer, datatype): diffusion, tap, poly, contacts, li, metals 1 to 3 with
+# their vias, and the thick-oxide marker. Implants and the other markers would hide the devices.
+SHOWN = {
+    (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44),
+    (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (75, 20),
+}
+
+# Check the inputs
+if not GDS.is_file():
+    sys.exit(f"layout_png: {GDS.relative_to(ROOT)} is not built")
+print(f"layout_png: reading {GDS.relative_to(ROOT)}")
+
+# Load the layout with the PDK's colours
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(str(GDS), True)
+view.load_layer_props(str(LAYER_PROPERTIES))
+view.max_hier()
+
+# Hide every layer but the drawn ones
+layer = view.begin_layers()
+while not layer.at_end():
+    node = layer.current()
+    node.visible = (node.source_layer, node.source_datatype) in SHOWN
+    layer.next()
+
+# Write the picture
+view.zoom_fit()
+PNG.parent.mkdir(exist_ok=True)
+view.save_image(str(PNG), WIDTH, HEIGHT)
+print(f"layout_png: wrote {PNG.relative_to(ROOT)}, {PNG.stat().st_size // 1024} kB")
