@@ -59,6 +59,13 @@ let peak12 = 0.5*(vecmax(i(vm1)) + vecmax(i(vm2)) + abs(vecmax(i(vm1)) - vecmax(
 let peak34 = 0.5*(vecmax(i(vm3)) + vecmax(i(vm4)) + abs(vecmax(i(vm3)) - vecmax(i(vm4))))
 let peak_out_ua = 1e6*0.5*(peak12 + peak34 + abs(peak12 - peak34))
 meas tran peak_in_v max v(in) from=1.05u to=11.5u
-print time_us peak_out_ua peak_in_v final1
+
+* source rail over the whole run, power-down included
+meas tran vs_least min v(xdut.vs)
+let vs_over = v(xdut.vs) - v(vdd)
+meas tran vs_most max vs_over
+let vs_min_mv = 1e3*vs_least
+let vs_over_vdd_mv = 1e3*vs_most
+print time_us peak_out_ua peak_in_v vs_min_mv vs_over_vdd_mv final1
 .endc
 .end

@@ -22,7 +22,8 @@ T {two load units, 4 uA} 1740 -750 0 0 0.2 0.2 {}
 T {two booster input units} 1740 -510 0 0 0.2 0.2 {}
 T {two fold cascodes, 4 uA} 1740 -270 0 0 0.2 0.2 {}
 T {four tail units, 8 uA} 1740 -30 0 0 0.2 0.2 {}
-T {0.5 pF Miller across the shunt, splits the rail poles} 2300 -510 0 0 0.2 0.2 {}
+T {1.15 pF Miller across the shunt, splits the rail poles against CV} 2300 -510 0 0 0.2 0.2 {}
+T {1 pF on VS, takes the kick from RG as the follower starts} 2300 -270 0 0 0.2 0.2 {}
 T {lvt shunt for five boosters at 4 uA tail} 2580 -750 0 0 0.2 0.2 {}
 T {The fold keeps the replica saturated at 1.98 V, where a plain follower would lift its drain above its source.} 1760 40 0 0 0.2 0.2 {}
 T {RA and RG stay separate so a testbench can open the loop. The macro joins them.} 1760 70 0 0 0.2 0.2 {}
@@ -136,7 +137,10 @@ C {lab_pin.sym} 2100 -830 0 1 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2060 -800 0 0 {name=l78 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2100 -800 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 -770 0 1 {name=l80 sig_type=std_logic lab=RA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -560 0 0 {name=CE W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -560 0 0 {name=CE W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -320 0 0 {name=CV W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2360 -350 0 1 {name=l200 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 2360 -290 0 1 {name=l201 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 -590 0 1 {name=l81 sig_type=std_logic lab=RA}
 C {lab_pin.sym} 2360 -530 0 1 {name=l82 sig_type=std_logic lab=VS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -800 0 0 {name=MSH L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}

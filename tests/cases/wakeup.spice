@@ -21,6 +21,9 @@ Cfast FAST VSS {bump_fast/1000}
 Rslow ON SLOW 1k
 Cslow SLOW VSS {bump_slow/1000}
 
+* source rail, lifted by the shared overshoot and pulled down by a dip centred on output 1's settling
+Bvs VS VSS V = {vs_rest} + {vs_bump}*(V(FAST) - V(SLOW)) - 4*{vs_dip}*V(S1)*(1 - V(S1))
+
 * hold the pin at its final voltage plus the overshoot
 Vsense IN PIN 0
 Bpin PIN VSS V = {pin_v} + {pin_bump}*(V(FAST) - V(SLOW))
