@@ -24,9 +24,21 @@ Vm4 held out4 0
 
 .control
 op
+
+* every pair of outputs, against their mean
 let d12_pct = 100*(i(vm1) - i(vm2))/(0.5*(i(vm1) + i(vm2)))
+let d13_pct = 100*(i(vm1) - i(vm3))/(0.5*(i(vm1) + i(vm3)))
+let d14_pct = 100*(i(vm1) - i(vm4))/(0.5*(i(vm1) + i(vm4)))
+let d23_pct = 100*(i(vm2) - i(vm3))/(0.5*(i(vm2) + i(vm3)))
+let d24_pct = 100*(i(vm2) - i(vm4))/(0.5*(i(vm2) + i(vm4)))
 let d34_pct = 100*(i(vm3) - i(vm4))/(0.5*(i(vm3) + i(vm4)))
+
+* each output against the reference
 let gain1_pct = 100*(i(vm1)/i(vin) - 1)
-print d12_pct d34_pct gain1_pct
+let gain2_pct = 100*(i(vm2)/i(vin) - 1)
+let gain3_pct = 100*(i(vm3)/i(vin) - 1)
+let gain4_pct = 100*(i(vm4)/i(vin) - 1)
+print d12_pct d13_pct d14_pct d23_pct d24_pct d34_pct
+print gain1_pct gain2_pct gain3_pct gain4_pct
 .endc
 .end

@@ -191,15 +191,29 @@ def test_rout_open_outputs(tmp_path):
 
 # Matching
 
-@pytest.mark.parametrize("gains", [(1.004, 0.998), (0.998, 1.004)], ids=["out1_high", "out2_high"])
+PAIRS = ((1, 2), (1, 3), (1, 4), (2, 3), (2, 4), (3, 4))
+MATCH_FIGURES = tuple(f"d{first}{second}_pct" for first, second in PAIRS) + tuple(f"gain{k}_pct" for k in range(1, 5))
+
+
+@pytest.mark.parametrize(
+    "gains",
+    [(1.004, 0.998, 1.002, 0.995), (0.995, 1.002, 0.998, 1.004)],
+    ids=["in_order", "reversed"],
+)
 def test_match_known_answer(tmp_path, gains):
     routs = (1e9,) * 4
-    values = mirror_values(gains + (1.0, 1.0), routs)
+    values = mirror_values(gains, routs)
     run = run_bench(tmp_path, "match", "mirror.spice", values, f"gains {gains}")
 
-    # keep the sign of output 1 against output 2
-    first, second = (gain * IREF + 0.9 / 1e9 for gain in gains)
-    run.check("d12_pct", 100 * (first - second) / (0.5 * (first + second)))
+    # keep the sign of the first output of each pair against the second
+    currents = [gain * IREF + 0.9 / 1e9 for gain in gains]
+    for first, second in PAIRS:
+        one, other = currents[first - 1], currents[second - 1]
+        run.check(f"d{first}{second}_pct", 100 * (one - other) / (0.5 * (one + other)))
+
+    # compare each output with the reference current
+    for k, current in enumerate(currents, start=1):
+        run.check(f"gain{k}_pct", 100 * (current / IREF - 1))
 
 
 # Wake-up
@@ -208,10 +222,12 @@ SLOW = 100e-9
 FAST = 50e-9
 PIN_V = 0.7
 PIN_BUMP = 0.4
+VS_REST = 1.1
 
 
-def wakeup_values(taus, overs):
+def wakeup_values(taus, overs, rail=(VS_REST, 0.0, 0.0)):
     values = {"gain": 1.0, "bump_fast": FAST, "bump_slow": SLOW, "pin_v": PIN_V, "pin_bump": PIN_BUMP}
+    values.update(zip(("vs_rest", "vs_bump", "vs_dip"), rail))
     for k, (tau, over) in enumerate(zip(taus, overs), start=1):
         values[f"tau{k}"] = tau
         values[f"over{k}"] = over
@@ -273,6 +289,30 @@ def test_wakeup_peak_output(tmp_path, position):
     values = wakeup_values((250e-9,) * 4, overs)
     run = run_bench(tmp_path, "wakeup", "wakeup.spice", values, f"largest overshoot at output {position + 1}")
     run.check("peak_out_ua", 1e6 * IREF * peak_ratio(250e-9, 8.0), rel=0.005)
+
+
+def rail_extremes(rest, bump, dip, tau):
+    time = np.linspace(0, 10e-6, 400001)
+    settled = 1 - np.exp(-time / tau)
+    rail = rest + bump * (np.exp(-time / SLOW) - np.exp(-time / FAST)) - 4 * dip * settled * (1 - settled)
+
+    # the rail rests at its power-down value before the edge
+    return min(rail.min(), rest), max(rail.max(), rest)
+
+
+@pytest.mark.parametrize(
+    "rail",
+    [pytest.param((1.75, 0.8, 0.05), id="over_vdd"), pytest.param((0.3, 0.2, 0.45), id="below_vss")],
+)
+def test_wakeup_rail_extremes(tmp_path, rail):
+    taus = (300e-9, 250e-9, 200e-9, 280e-9)
+    values = wakeup_values(taus, (0.0,) * 4, rail)
+    run = run_bench(tmp_path, "wakeup", "wakeup.spice", values, f"rail rest {rail[0]} V")
+
+    # take the rail against the 1.8 V supply, so a swapped sign shows
+    least, most = rail_extremes(*rail, taus[0])
+    run.check("vs_min_mv", 1e3 * least, tolerance=1.0)
+    run.check("vs_over_vdd_mv", 1e3 * (most - VDD), tolerance=1.0)
 
 
 def test_wakeup_enable_stuck_low(tmp_path):
@@ -443,13 +483,25 @@ def test_ramp_worst_output(tmp_path, position):
 
 # Garbled stand-in
 
+HEADROOM_FIGURES = (
+    "mirror_margin_mv",
+    "floor_margin_mv",
+    "reference_margin_mv",
+    "booster_margin_mv",
+    "replica_margin_mv",
+    "shunt_margin_mv",
+    "bias_margin_mv",
+)
+
+
 @pytest.mark.parametrize(
     "deck, names",
     [
         ("transfer", ("error_pct", "error_0v9_pct")),
         ("rout", ("min_mohm",)),
-        ("match", ("d12_pct",)),
-        ("wakeup", ("time_us", "peak_out_ua", "peak_in_v")),
+        ("match", MATCH_FIGURES),
+        ("headroom", HEADROOM_FIGURES),
+        ("wakeup", ("time_us", "peak_out_ua", "peak_in_v", "vs_min_mv", "vs_over_vdd_mv")),
         ("loop", ("booster_pm_deg", "input_pm_deg", "rail_pm_deg")),
         ("supply", ("iq_ua", "ipd_na")),
         ("stuck", ("error_pct",)),

@@ -1,15 +1,40 @@
 # Cascode choice at the top of the output range
 
-The cascode device was chosen from one comparison run made before the cells were drawn. That deck was an exploratory one and is not kept in the project. Each candidate cascode sat above a mirror device of the final size (nfet_01v8, W=24, L=8) whose drain was held at 250 mV by an ideal amplifier on the cascode gate, so only the cascode and the mirror limited the output impedance. The mirror gate was set for about 7.1 uA, the output was swept from 0.5 V to 1.8 V, and Rout was taken from the derivative of the output current.
+Each output of the macro is a mirror device (nfet_01v8, W=24, L=8, nf=4) under a cascode whose gate is driven by a booster that holds the mirror drain near 250 mV. The cascode sees its largest drain voltage at the top of the output range, so the candidates are compared there, at 1.68 V.
 
-| Cascode | Rout at 1.68 V, ff, -40 C | Rout at 1.68 V, ss, 105 C |
-|---|---|---|
-| nfet_01v8, W=4, L=1 | 492 MOhm | 730 MOhm |
-| nfet_01v8, W=8, L=2 | 438 MOhm | 647 MOhm |
-| nfet_01v8, W=2, L=0.5 | 573 MOhm | 839 MOhm |
-| nfet_01v8_lvt, W=4, L=1 | 932 MOhm | 1618 MOhm |
-| nfet_g5v0d10v5, W=4, L=1 | 334 GOhm | 164 GOhm |
+## How the figures are made
 
-The substrate current from impact ionisation grows in proportion to the channel current, so at 10 uA the thin-oxide figures fall by a further factor of about 0.7, to between 300 and 650 MOhm at ff, -40 C. That is too close to the 300 MOhm limit. The thick-oxide device shows no such loss.
+The deck `benches/cascode.sp` places each candidate above its own mirror device. A bench-side amplifier with 80 dB of gain drives the cascode gate and holds the mirror drain at 250 mV. Like a booster, it swings only from 0 V to VDD. A reference device of the same size, with its drain also held at 250 mV, sets the mirror gate for exactly 10 uA. The output is swept from 0.5 V to 1.8 V in 10 mV steps, and Rout is the inverse of the slope of the output current at 1.68 V. The deck also prints the cascode gate voltage at 1.68 V, which the booster must reach.
 
-A second run of the same kind gave the gate-source voltage of thick-oxide candidates at 10 uA with their source at 0.3 V. At ss, -40 C a W=10, L=0.5 device needs 1.03 V and a W=8, L=1 device 1.13 V. With X near 270 mV the booster output must then reach 1.30 V, which leaves its load 320 mV at VDD = 1.62 V. The design uses nfet_g5v0d10v5 with W=10, L=0.5. The whole macro confirms the choice at every corner in `signoff run signoff/fanout.toml`: rout is 1681 MOhm at worst (ss_hot), and the booster load keeps 135 mV above its VDSAT (row headroom_booster).
+You can make the figures again from the project's root with this command:
+
+```
+signoff sim runs/crossings.toml cascode --corner ff_cold,ss_hot -j 2 --out build/crossings/cascode
+```
+
+## Results
+
+| Cascode | Rout, ff_cold | Rout, ss_hot | Gate, ff_cold | Gate, ss_hot |
+|---|---|---|---|---|
+| nfet_01v8, W=4, L=1 | 397 MOhm | 635 MOhm | 1.03 V | 1.01 V |
+| nfet_01v8, W=8, L=2 | 348 MOhm | 550 MOhm | 1.01 V | 0.97 V |
+| nfet_01v8, W=2, L=0.5 | 467 MOhm | 742 MOhm | 1.07 V | 1.05 V |
+| nfet_01v8_lvt, W=4, L=1 | 780 MOhm | 1502 MOhm | 0.89 V | 0.88 V |
+| nfet_g5v0d10v5, W=4, L=1 | 386 GOhm | 110 GOhm | 1.34 V | 1.31 V |
+| nfet_g5v0d10v5, W=10, L=0.5 | 83 GOhm | 26 GOhm | 1.15 V | 1.09 V |
+
+These figures differ from those of the earlier record, whose deck was not kept and ran the mirror at 7.1 uA, so the table above replaces them.
+
+## Choice
+
+In the thin-oxide candidates almost all of the output conductance is substrate current from impact ionisation. It flows from drain to bulk and bypasses the booster, so more amplifier gain does not raise it. At ff_cold these devices give 348 MOhm to 467 MOhm and the low-threshold device 780 MOhm, too close to the 300 MOhm limit before the booster's own gain shortfall is counted. The thick-oxide devices show no such loss, and their figures are set by the amplifier gain, so the real booster gives less.
+
+Of the two thick-oxide candidates, W=10, L=0.5 needs about 0.2 V less on its gate. That matters at ss_hot, where the booster load keeps only 132 mV above its VDSAT (row headroom_booster), less than the extra gate voltage that W=4, L=1 would need. The design therefore uses nfet_g5v0d10v5 with W=10, L=0.5.
+
+The whole macro with the extracted array confirms the choice at the five locked corners. Its least output impedance is 1639 MOhm, at ss_hot, from this command:
+
+```
+signoff sim runs/crossings.toml rout --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 3 --out build/crossings/rout/locked
+```
+
+The booster load margin comes from `signoff sim signoff/fanout.toml headroom --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 3`.
