@@ -2,20 +2,37 @@
 
 CELLS := fanout_array fanout_boost fanout_bias fanout_pd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := build/layout/fanout_array.gds
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 CONFIG := signoff/fanout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := python3
 
-.PHONY: all setup sim test signoff check clean
+.PHONY: all setup sim test signoff check doc crossings mismatch cascode clean
 
-all: $(NETLISTS)
+all: $(NETLISTS) $(LAYOUTS)
 
 # netlist one cell at a time, each as a subcircuit
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# draw the array from its script
+# Magic exits 0 even when the script fails, so the old GDS is removed first and the new one checked.
+build/layout/fanout_array.gds: layout/fanout_array.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# picture of the array for the documents
+doc/fanout_array.png: build/layout/fanout_array.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py
+
+doc: doc/fanout_array.png
 
 # install the Python packages that the project imports
 setup:
@@ -35,6 +52,16 @@ signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: all test signoff
+
+# records outside CI: crossing corners, mismatch samples, cascode candidates
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
+mismatch: all
+	$(PYTHON) scripts/mismatch.py
+
+cascode: all
+	signoff sim runs/crossings.toml cascode --corner ff_cold,ss_hot -j 2 --out build/crossings/cascode
 
 clean:
 	rm -rf build

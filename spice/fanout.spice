@@ -15,9 +15,10 @@ Xboost4 VDD VSS VS X4 B4 VBN VBC VBP fanout_boost
 Xbias VDD VSS VGN VBP VBN VBC VXT VS RA RG fanout_bias
 Xpd VDD VSS EN TIE VGN GR G1 G2 G3 G4 VBN VBC VBP RG fanout_pd
 
-* estimated wire loads, at 0.1 fF/um of metal
-* gate line across the array and out to the bias mirror, 200 um
-CwVGN VGN VSS 20f
+* estimated wire loads between cells, at 0.1 fF/um of metal
+* The wiring inside fanout_array comes from its extraction, so only the runs outside it stand here.
+* gate line from the array to the tie and the bias mirror, 140 um
+CwVGN VGN VSS 14f
 * reference drain to the pin, 100 um
 CwDR DR VSS 10f
 * mirror drains to their boosters, 50 um each
