@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn. The reviewers worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan added the case S1. Each finding below names the fix that the design carries and the bench, row or run that covers it. The rows named here are in ``signoff/fanout.toml`` and run at every corner in CI.
+The plan of the macro was reviewed before any circuit was drawn. The reviewers worked concrete cases through it by hand and reported only faults that they could show. A second review of the plan added the case S1. The review of the first circuit added W1 to W4. Each finding below names the fix that the design carries and the bench, row or run that covers it. The rows named here are in ``signoff/fanout.toml`` and run at every corner in CI.
 
 .. list-table::
    :header-rows: 1
@@ -62,5 +62,26 @@ The plan of the macro was reviewed before any circuit was drawn. The reviewers w
      - high
      - The follower is folded: the replica's drain goes to a fold node held low by a common-gate NMOS, exactly as in a booster, and the fold's output drives the shunt. The replica's drain stays near 0.4 V at every supply.
      - row headroom_replica at every corner (199 mV worst, at ff_hot) and headroom_shunt
+
+   * - W1
+     - Wake-up at ss_cold: the outputs spiked to 65 uA and 57 uA because VGN overshot by about 140 mV before the reference cascode conducted, and VS was driven to -0.31 V at ss_cold and 0.76 V above VDD at ff_hot through the follower's Miller capacitor.
+     - high
+     - Power-down holds GR at VDD, so the reference cascode conducts at once, and RG at VSS, so the shunt holds VS at VDD. ENB falls over about 50 ns and the VGN clamp is ten times the tie, so IN drains to VSS before VGN is released and VGN rises from 0 V on the reference alone. VS carries 1 pF and the follower's Miller capacitor is 1.15 pF. The worst peak is 17.9 uA, and 18.6 uA at the crossings.
+     - rows wakeup, wakeup_peak, wakeup_rail_low, wakeup_rail_high at every corner; ``runs/crossings.md``
+   * - W2
+     - ``headroom.sp`` read VDSAT through device probes inside ``fanout_array``, which the extracted netlist renames, so the headroom rows stopped running once the array was drawn.
+     - medium
+     - The array's margins come from testbench replicas of MR, M1, CR and C1 whose terminals copy the real nodes, which keep their names after extraction.
+     - rows headroom_mirror, headroom_floor and headroom_reference on the extracted array at every corner
+   * - W3
+     - The headroom rows left out the booster input, tail and fold devices and the bias generator's diodes.
+     - low
+     - The headroom bench prints the margin of every device of booster 1, booster R and the bias generator, and their least as ``bias_margin_mv`` (120 mV worst, MXS at ff_cold).
+     - row headroom_bias at every corner
+   * - W4
+     - The cascode comparison quoted figures from a deck that was not kept.
+     - low
+     - The deck is ``benches/cascode.sp`` and ``make cascode`` reruns it. The record was rewritten from its figures, which changed because the mirror now runs at 10 uA.
+     - ``make cascode``, ``runs/cascode_choice.md``
 
 Checked and held in the review: the booster loop polarity, the booster output reaching the cascode gate at ss_cold, the reference cascode at ff_hot, the 0.6 V floor with the raised X, the IN pin range, the overhead current, the powered-down VDD leakage, the loop margins by hand, the array area and the CI time.

@@ -17,3 +17,22 @@ Rail follower phase margin
 --------------------------
 
 The rail follower had 47 degrees of phase margin at tt with its 1.15 pF compensation capacitor from RA to VDD. Its crossover, 5.7 MHz, sat on the booster loops' crossover, where the boosters stop holding their input currents and the impedance at VS changes. A larger capacitor to VDD gave only 51 degrees. The capacitor is now a 0.5 pF Miller capacitor from RA to VS, which splits the two rail poles and gives 85 degrees or more at every corner. The booster compensation was cut from 0.29 pF to 0.16 pF at the same time, so the booster crossover sits three times above the input loop's.
+
+Wake-up overshoot and a floating source rail
+--------------------------------------------
+
+The first circuit woke up with every output peaking at 65 uA at ss_cold, six times its final current, and with VS driven to -0.31 V at ss_cold and 0.76 V above VDD at ff_hot. In power-down every cascode gate and RG were clamped so that CR, C1 to C4 and the shunt were off, and VS floated. After the enable edge nothing sank the reference until CR conducted, which needed the bias generator, the rail follower and booster R first, so the reference charged VGN about 140 mV past its final value. The follower then pulled RG down by almost a volt before the shunt conducted, and the Miller capacitor dragged the floating VS below VSS.
+
+Power-down now holds GR at VDD, so CR conducts from the first instant and the input closes as a cascoded diode, and holds RG at VSS, so the shunt keeps VS at VDD. The follower's later swing of RG is taken by a 1 pF capacitor on VS. The worst peak is now 17.9 uA and VS stays between 0.78 V and VDD + 24 mV at the five corners (rows wakeup_peak, wakeup_rail_low and wakeup_rail_high).
+
+Mirror drains pumped above VDD at the enable edge
+--------------------------------------------------
+
+The first repair also held G1 to G4 at VDD in power-down, so that every branch would start as a diode. The outputs then peaked at only 10.5 uA, but X1 reached 2.1 V at ss_cold and 3.4 V at ff_hot, and XR reached 2.6 V at ff_hot, for up to 100 ns. With a cascode gate held high, the mirror drain floats near G - VT. When the tie closes, the 1 pF that IN holds at VDD lifts VGN by about 0.5 V in a few nanoseconds, and the channel that forms under the 192 um2 gate draws part of its charge from the floating drain, which rises until the mirror conducts. A separate deck with one mirror device and 20 fF on its drain showed the same pump.
+
+G1 to G4 are clamped to VSS again, so X1 to X4 start at 0 V. The inverter's NMOS is now long and narrow and ENB carries 0.2 pF, so ENB falls over about 50 ns, and the VGN clamp is ten times stronger than the tie. The clamp therefore outlasts the tie closing, the charge on IN goes to VSS, and VGN rises from 0 V at the reference's own rate. No mirror drain rises above its power-down level, and XR stays below VDD - 0.23 V at every corner.
+
+Rail follower margin with a decoupled rail
+-------------------------------------------
+
+A 2 pF capacitor from VS to VSS, added to hold VS at the enable edge, cut the rail follower's phase margin from 85 degrees to 34 degrees at ff_hot, because it lowers the follower's output pole towards its crossover. The capacitor on VS is now 1 pF and the Miller capacitor from RA to VS is 1.15 pF instead of 0.5 pF, which gives 68 degrees or more at the five corners (row pm_rail).

@@ -9,30 +9,56 @@ lugbiasfanout is a hard macro that copies one 10 uA reference current into four 
       └── tie switch ── VGN ─┴────────── gates of MR, M1…M4 ──────┘
                          │
                          └──► bias generator ──► VBP, VBN, VBC, VXT ──► rail follower ──► VS ──► five boosters
- EN ──► power-down switches: open the tie, clamp VGN, GR, G1…G4, VBN, VBC to VSS and VBP, RG to VDD
+ EN ──► power-down switches: open the tie, clamp VGN, G1…G4, VBN, VBC, RG to VSS and GR, VBP to VDD
 ```
+
+The mirror devices, their cascodes and the reference column (`fanout_array`) are drawn in Magic and extracted. The boosters, the bias generator and the power-down switches are still schematics with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/fanout.toml`, on the schematic netlists (no layout is extracted yet), at the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold. The worst value over the corners is given, with the corner where it occurs. The mismatch row is the sigma of 30 fixed-seed samples at tt.
+Every figure below comes from one whole run, `signoff run signoff/fanout.toml`, at the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold. The array is simulated from its extracted netlist (capacitance only) and the other cells from their schematics, so the source column reads "extracted array". The worst value over the corners is given, with the corner where it occurs. The mismatch row is the sigma of 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Worst output error, 0.6 V to VDD - 0.3 V, typical | at most 1 % | 0.00075 % | tt | schematic |
-| Worst output error, 0.6 V to VDD - 0.3 V | at most 1 % | 0.0015 % | ss_hot | schematic |
-| Systematic output error at 0.9 V | at most 1 % | 0.00059 % | ss_hot | schematic |
-| Output-to-output mismatch sigma | at most 1.0 % (stretch 0.5 %) | 0.43 % | tt | schematic |
-| Output impedance, 0.6 V to VDD - 0.3 V | at least 300 MOhm | 1681 MOhm | ss_hot | schematic |
-| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 0.73 us | ss_cold | schematic |
-| Phase margin of every booster loop, 2 pF per output | at least 55 deg | 79.1 deg | ff_cold | schematic |
-| Phase margin of the rail follower | at least 55 deg | 85.0 deg | ff_cold | schematic |
-| Phase margin of the input loop | at least 55 deg | 76.9 deg | ss_cold | schematic |
-| Overhead supply current | at most 60 uA | 36.8 uA | tt | schematic |
-| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 4.1 nA | ff_hot | schematic |
+| Worst output error, 0.6 V to VDD - 0.3 V, typical | at most 1 % | 0.00072 % | tt | extracted array |
+| Worst output error, 0.6 V to VDD - 0.3 V | at most 1 % | 0.0047 % | ff_hot | extracted array |
+| Systematic output error at 0.9 V | at most 1 % | 0.0044 % | ff_hot | extracted array |
+| Output-to-output mismatch sigma | at most 1.0 % | 0.50 % | tt | extracted array |
+| Output-to-output mismatch sigma, stretch | at most 0.5 % | 0.50 %, missed | tt | extracted array |
+| Output impedance, 0.6 V to VDD - 0.3 V | at least 300 MOhm | 1639 MOhm | ss_hot | extracted array |
+| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.31 us | ff_hot | extracted array |
+| Phase margin of every booster loop, 2 pF per output | at least 55 deg | 85.7 deg | ff_cold | extracted array |
+| Phase margin of the rail follower | at least 55 deg | 68.3 deg | ff_cold | extracted array |
+| Phase margin of the input loop | at least 55 deg | 77.8 deg | ss_cold | extracted array |
+| Overhead supply current | at most 60 uA | 36.8 uA | tt | extracted array |
+| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 1.06 nA | ff_hot | extracted array |
 | Model against transistors at 0.9 V | at most 0.5 % | not built | | |
 | Model's worst output error | at most 1 % | not built | | |
 
-The project adds its own rows to the same run: device headroom with the outputs at the 0.6 V floor, an output left open and another shorted to VSS, and a supply ramp with EN tied high. All of them are met on the schematic, and `build/signoff/fanout/spec/table.md` lists them after each run. Items that are not built or not met stand in `signoff/pending`, which CI prints.
+The stretch row gates nothing. With 30 samples the sigma estimate itself spreads by about 13 %, and 200 samples at tt give 0.40 % (`make mismatch`, recorded in `runs/mismatch.md`).
+
+The project adds its own rows to the same run, all met at the five corners:
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Mirror device drain above its VDSAT, outputs at 0.6 V | at least 60 mV | 134 mV | ff_cold |
+| Cascode drain above its VDSAT, outputs at 0.6 V | at least 50 mV | 113 mV | ss_hot |
+| Every booster and bias generator device above its VDSAT | at least 50 mV | 120 mV | ff_cold |
+| Peak output current during wake-up | at most 20 uA | 17.9 uA | ff_cold |
+| Lowest VS from power-down through wake-up | at least -100 mV | 779 mV | ff_hot |
+| Highest VS above VDD from power-down through wake-up | at most 100 mV | 24 mV | ss_hot |
+| Outputs 3 and 4 with output 1 open and output 2 shorted | at most 1 % | 0.0043 % | ff_hot |
+| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0041 % | ff_hot |
+
+`build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.14 % at ff_hot). Items that are not built or not met stand in `signoff/pending`, which CI prints.
+
+Outside CI, `make crossings` runs the shortest bench of each block at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices), and every row is met there (`runs/crossings.md`). The closest is the wake-up peak, 18.6 uA at fs, 1.62 V, -40 C.
+
+## Layout
+
+![Layout of fanout_array](doc/fanout_array.png)
+
+The array is 57.0 um by 46.5 um. MR sits in the centre column and each output's four fingers lie symmetric about the centre in both directions, with dummy columns at both ends, the thick-oxide cascodes in their own row above, and a substrate ring.
 
 ## Pins
 
@@ -44,16 +70,24 @@ The project adds its own rows to the same run: device headroom with the outputs 
 | EN | static input | CMOS levels of VDD | high: on. Low: powered down, with IN released |
 | OUT1 to OUT4 | current sinks | 0.6 V to VDD - 0.3 V | 10 uA each |
 
+## Power-down and wake-up
+
+With EN low the tie between IN and VGN opens, so IN is released and your reference source settles at its compliance near VDD and draws no current. VGN, G1 to G4, VBN, VBC and RG are clamped to VSS and GR and VBP to VDD. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on, and the shunt holds VS at VDD. Outputs held anywhere in their range see only leakage.
+
+When EN rises, the tie closes at once, but the inverter output ENB falls slowly (about 50 ns), so the VGN clamp still holds while the charge stored on IN drains to VSS. VGN then rises from 0 V on the reference current alone, and because the reference cascode is already on, the input settles as a cascoded diode without overshoot. The bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.31 us at the worst corner with 2 pF and a PMOS diode on it, and peaks at no more than 17.9 uA on the way.
+
 ## Getting started
 
-On a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem and `signoff` on the PATH, two commands do everything. `make check` installs the Python packages that the tests import.
+On a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout and `signoff` on the PATH, two commands do everything. `make check` installs the Python packages that the tests import.
 
 ```
 make sim      # netlist the cells and run the macro at the typical corner
 make check    # netlist, run the tests and run signoff on every configuration
 ```
 
-`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`), and it took 20 s on a clean clone with eight cores.
+`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`). It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
+
+Three more targets make the records outside CI: `make crossings`, `make mismatch` (200 samples at tt, 30 at ss_cold and ff_hot) and `make cascode` (the cascode candidates at the top of the output range). `make doc` redraws the layout picture from the built GDS.
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. While you design, `signoff sim signoff/fanout.toml BENCH --corner CORNER` runs one bench at one corner.
 
@@ -62,9 +96,11 @@ make check    # netlist, run the tests and run signoff on every configuration
 | Folder | Contents |
 |---|---|
 | `xschem/` | the four leaf cells (`fanout_array`, `fanout_boost`, `fanout_bias`, `fanout_pd`) with their symbols |
+| `layout/` | the Magic Tcl script that draws `fanout_array` into `build/layout/` |
 | `spice/fanout.spice` | the two levels above them, `fanout_core` with every loop open at a port pair and `fanout` with the loops closed, and the estimated wire loads |
 | `benches/` | the testbenches, plain ngspice decks, and their fixtures |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | known-answer tests of the benches' measurements, with their stand-in netlists in `tests/cases/` |
-| `doc/` | the design review table and the notes on design failures |
-| `runs/` | records of design choices made from exploratory runs |
+| `tests/` | known-answer tests of the benches' measurements, with their stand-in netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the notes on design failures and the layout picture |
+| `runs/` | records made outside CI (crossing corners, mismatch, cascode choice) and the configuration they run through |
+| `scripts/` | the scripts that write those records and the layout picture |
