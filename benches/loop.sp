@@ -2,6 +2,7 @@ Bias fan-out loop gains, each loop opened by double injection at its port pair
 .include ../spice/fanout.spice
 .include fixture.spice
 .param vdd=1.8
+.param en_level=1
 
 * supply and reference
 Vsupply vdd 0 {vdd}
@@ -11,7 +12,9 @@ Cin ly_in 0 1p
 
 * enable from a kit inverter
 Vdrive drive 0 0
-Xinv drive 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+* The driver's own supply sets the high level of EN, as a fraction of VDD.
+Ven_supply en_supply 0 {en_level*vdd}
+Xinv drive 0 0 en_supply en_supply en sky130_fd_sc_hd__inv_1
 
 * core with its port pairs split, driver side ly_NAME and load side lx_NAME
 Xdut vdd 0 ly_in lx_in en out1 out2 out3 out4

@@ -2,6 +2,7 @@ Bias fan-out wake-up from the enable edge, 2 pF and a PMOS diode on each output
 .include ../spice/fanout.spice
 .include fixture.spice
 .param vdd=1.8
+.param en_level=1
 
 * supply and reference
 Vsupply vdd 0 {vdd}
@@ -11,7 +12,9 @@ Cin in 0 1p
 
 * enable from a kit inverter, rising at 1 us
 Vdrive drive 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
-Xinv drive 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+* The driver's own supply sets the high level of EN, as a fraction of VDD.
+Ven_supply en_supply 0 {en_level*vdd}
+Xinv drive 0 0 en_supply en_supply en sky130_fd_sc_hd__inv_1
 
 Xdut vdd 0 in en out1 out2 out3 out4 fanout
 

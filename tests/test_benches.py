@@ -315,6 +315,20 @@ def test_wakeup_rail_extremes(tmp_path, rail):
     run.check("vs_over_vdd_mv", 1e3 * (most - VDD), tolerance=1.0)
 
 
+@pytest.mark.parametrize("rest", [0.9, 1.85], ids=["below_vdd", "above_vdd"])
+def test_glitch_known_answer(tmp_path, rest):
+    tau = 300e-9
+    values = wakeup_values((tau,) * 4, (0.0,) * 4, (rest, 0.0, 0.25))
+    values["gain"] = 1.002
+    run = run_bench(tmp_path, "glitch", "wakeup.spice", values, f"rail rest {rest} V")
+
+    # output 1's settling state sags through the 5.1 ns pulse, which pulls the rail down by its dip
+    settled = np.exp(-5.1e-9 / tau)
+    run.check("vs_min_mv", 1e3 * (rest - 4 * 0.25 * settled * (1 - settled)), tolerance=1.0)
+    run.check("vs_over_vdd_mv", 1e3 * (rest - VDD), tolerance=1.0)
+    run.check("error_pct", 0.2, rel=0.01)
+
+
 def test_wakeup_enable_stuck_low(tmp_path):
     values = wakeup_values((250e-9,) * 4, (0.0,) * 4)
     fixture = "fixture_en_low.spice"
@@ -506,6 +520,7 @@ HEADROOM_FIGURES = (
         ("supply", ("iq_ua", "ipd_na")),
         ("stuck", ("error_pct",)),
         ("ramp", ("error_pct",)),
+        ("glitch", ("vs_min_mv", "vs_over_vdd_mv", "error_pct")),
     ],
 )
 def test_garbled_macro(tmp_path, deck, names):
