@@ -66,7 +66,7 @@ The plan of the macro was reviewed before any circuit was drawn. The reviewers w
    * - W1
      - Wake-up at ss_cold: the outputs spiked to 65 uA and 57 uA because VGN overshot by about 140 mV before the reference cascode conducted, and VS was driven to -0.31 V at ss_cold and 0.76 V above VDD at ff_hot through the follower's Miller capacitor.
      - high
-     - Power-down holds GR at VDD, so the reference cascode conducts at once, and RG at VSS, so the shunt holds VS at VDD. ENB falls over about 50 ns and the VGN clamp is ten times the tie, so IN drains to VSS before VGN is released and VGN rises from 0 V on the reference alone. VS carries 1 pF and the follower's Miller capacitor is 1.15 pF. The worst peak is 17.9 uA, and 18.6 uA at the crossings.
+     - Power-down holds GR at VDD, so the reference cascode conducts at once, and RG at VSS, so the shunt holds VS at VDD. The clamps let go about 50 ns after the tie closes and the VGN clamp is ten times the tie, so IN drains to VSS before VGN is released and VGN rises from 0 V on the reference alone. VS carries 1 pF and the follower's Miller capacitor is 1.15 pF. The worst peak is 17.9 uA, and 18.6 uA at the crossings.
      - rows wakeup, wakeup_peak, wakeup_rail_low, wakeup_rail_high at every corner; ``runs/crossings.md``
    * - W2
      - ``headroom.sp`` read VDSAT through device probes inside ``fanout_array``, which the extracted netlist renames, so the headroom rows stopped running once the array was drawn.
@@ -85,3 +85,45 @@ The plan of the macro was reviewed before any circuit was drawn. The reviewers w
      - ``make cascode``, ``runs/cascode_choice.md``
 
 Checked and held in the review: the booster loop polarity, the booster output reaching the cascode gate at ss_cold, the reference cascode at ff_hot, the 0.6 V floor with the raised X, the IN pin range, the overhead current, the powered-down VDD leakage, the loop margins by hand, the array area and the CI time.
+
+Review of the wake-up repair
+----------------------------
+
+The repair of W1 changed the power-down cell and the rail follower, so it was reviewed again by a reviewer who had no part in it, working from the specification and a description of the change with its cell netlists. The reviewer simulated concrete cases: EN at reduced levels, slow EN edges, short low and high pulses on EN, short power-down periods, fast supply ramps with EN tied high, a reference that arrives late, and the crossing corners. The findings and what the design does about each are below. The numbers in the failing cases are the reviewer's, from the circuit as it was reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The macro worked only with EN within about 0.3 V of VDD. With EN at 1.62 V at ff_hot the outputs were 9.7 % low, and at ss_cold with EN at 1.5 V the input loop kept 42 degrees of phase margin.
+     - medium
+     - EN enters two inverters of normal ratio, which give full-rail signals for the tie and the delay stage at any CMOS input level.
+     - rows enable_level_function, enable_level_wakeup, enable_level_pm_input (EN from a supply at 0.7 VDD) at every corner
+   * - V2
+     - A supply ramp of 1 us with EN tied high brought back the overshoot: 68 uA at ss_cold with VDD already at 1.62 V, and 46 uA with a 3 us ramp. The clamps act only on EN, so nothing holds the macro off while VDD rises.
+     - medium
+     - Not fixed. A power-on hold needs a supply detector that the macro does not have. You must hold EN low until VDD is within its range if the outputs must not overshoot at power-up. The README says so.
+     - row supply_ramp (error after a 10 us ramp); the peak during a fast ramp is not a row
+   * - V3
+     - A low pulse of 2.5 to 5.5 ns on EN drove VS up to 351 mV above VDD at sf, 1.62 V, -40 C, because the PMOS clamps followed EN and the NMOS clamps a slow, partly switched ENB.
+     - medium
+     - Every clamp follows ENS and ENB, squared from one delay node that rises at once and falls over about 50 ns. A pulse shorter than about 2 ns is ignored, and a longer one gives a complete power-down and a normal wake-up. Left as it is: each power-down entry sends a spike of about 1 ns and up to 72 uA into every output, and after a pulse of 5 ns the outputs settled within 1 % only after 6.6 us at sf, 1.62 V, -40 C.
+     - rows glitch_rail_low, glitch_rail_high and glitch_recovery (glitch bench, 5 ns pulse) at every corner
+   * - V4
+     - With EN high and no reference for 1 ms at ff_hot, G1 to G4 leak up to VDD and X1 to X4 float near 1.5 V. When the reference starts, VGN rises and pumps X1 to X4 to 2.13 V for about 50 ns. A reference that arrives 20 us after EN gives a normal wake-up.
+     - low
+     - Not fixed. The README asks you to start the reference before EN rises or within 20 us after it.
+     - none in CI; the reviewer's run at ff_hot
+   * - V5
+     - ``runs/crossings.md`` still showed the rail margin and wake-up peak of an earlier state of the circuit.
+     - low
+     - Regenerated with ``make crossings`` after the last change.
+     - ``make crossings``
+
+Checked and held in that review: the five corners and eleven crossing corners, EN low for 20 ns to 1 us and high again, high pulses of 30 to 300 ns during power-down, a reference 20 us late, EN ramps of 1 to 100 us at ff_hot, supply ramps of 1 to 100 us settling within 1 %, the rail follower's margin with one output open and one shorted, the powered-down current at ff_hot and the leakage of the VGN clamp. The repairs of V1 and V3 were simulated afterwards at tt, ss_cold, ff_cold and sf at 1.62 V and -40 C, with EN held at 0.7 VDD and with low pulses of 1 to 30 ns, and were not reviewed again.

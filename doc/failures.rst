@@ -30,9 +30,19 @@ Mirror drains pumped above VDD at the enable edge
 
 The first repair also held G1 to G4 at VDD in power-down, so that every branch would start as a diode. The outputs then peaked at only 10.5 uA, but X1 reached 2.1 V at ss_cold and 3.4 V at ff_hot, and XR reached 2.6 V at ff_hot, for up to 100 ns. With a cascode gate held high, the mirror drain floats near G - VT. When the tie closes, the 1 pF that IN holds at VDD lifts VGN by about 0.5 V in a few nanoseconds, and the channel that forms under the 192 um2 gate draws part of its charge from the floating drain, which rises until the mirror conducts. A separate deck with one mirror device and 20 fF on its drain showed the same pump.
 
-G1 to G4 are clamped to VSS again, so X1 to X4 start at 0 V. The inverter's NMOS is now long and narrow and ENB carries 0.2 pF, so ENB falls over about 50 ns, and the VGN clamp is ten times stronger than the tie. The clamp therefore outlasts the tie closing, the charge on IN goes to VSS, and VGN rises from 0 V at the reference's own rate. No mirror drain rises above its power-down level, and XR stays below VDD - 0.23 V at every corner.
+G1 to G4 are clamped to VSS again, so X1 to X4 start at 0 V. The clamps now follow a delayed copy of EN, which lets them go about 50 ns after the tie closes, and the VGN clamp is ten times stronger than the tie. The clamp therefore outlasts the tie closing, the charge on IN goes to VSS, and VGN rises from 0 V at the reference's own rate. No mirror drain rises above its power-down level, and XR stays below VDD - 0.23 V at every corner.
 
 Rail follower margin with a decoupled rail
 -------------------------------------------
 
 A 2 pF capacitor from VS to VSS, added to hold VS at the enable edge, cut the rail follower's phase margin from 85 degrees to 34 degrees at ff_hot, because it lowers the follower's output pole towards its crossover. The capacitor on VS is now 1 pF and the Miller capacitor from RA to VS is 1.15 pF instead of 0.5 pF, which gives 68 degrees or more at the five corners (row pm_rail).
+
+Enable input threshold near VDD
+-------------------------------
+
+The slow enable stage first drove the clamps straight from EN through one inverter whose NMOS was long and narrow, so its threshold sat close to VDD. With EN held at 1.62 V at ff_hot (0.82 VDD), ENB sat at 0.38 V, the VGN clamp conducted and took the reference current, and the outputs were 9.7 % low. At ss_cold with EN at 1.5 V the tie conducted through its NMOS alone and the input loop kept only 42 degrees of phase margin. EN now enters two inverters of normal ratio (ENF, ENI), which give full-rail signals for any CMOS input level, and the slow stage follows ENI. Rows enable_level_function, enable_level_wakeup and enable_level_pm_input drive EN from a supply at 0.7 VDD at every corner.
+
+Short low pulses on EN
+----------------------
+
+With the clamps on ENB and the PMOS clamps on EN itself, a low pulse of 2.5 to 5.5 ns on EN drove VS up to 351 mV above VDD at sf, 1.62 V, -40 C. The pulse switched the PMOS clamps fully but lifted ENB only partly, and ENB then held the NMOS clamps half on for about 100 ns while the rail follower ran with its fold cut. Every clamp now follows one delayed signal. ENR rises at once and falls over about 50 ns, and two inverters square it into ENS and ENB, so each clamp is either fully on or fully off, and a pulse that reaches the clamps gives a complete power-down followed by a normal wake-up. The first version of this delay was slow in both directions and, with L=1 inverters, passed pulses of 20 to 100 ns only partly, which left the bias half reset and gave 70 uA peaks. Making ENR rise fast removed that. The inverters that are off in power-down have L=1, because six minimum-length inverters leaked 214 nA at ff_hot.

@@ -67,14 +67,22 @@ The array is 57.0 um by 46.5 um. MR sits in the centre column and each output's 
 | VDD | supply | 1.62 V to 1.98 V | |
 | VSS | ground | 0 V | |
 | IN | current input | 10 uA into the pin, which sits at VGS of the mirror (0.65 V to 0.74 V) | reference from a PMOS current source on VDD |
-| EN | static input | CMOS levels of VDD | high: on. Low: powered down, with IN released |
+| EN | static input | CMOS levels of VDD, high at 0.7 VDD or more | high: on. Low: powered down, with IN released |
 | OUT1 to OUT4 | current sinks | 0.6 V to VDD - 0.3 V | 10 uA each |
 
 ## Power-down and wake-up
 
-With EN low the tie between IN and VGN opens, so IN is released and your reference source settles at its compliance near VDD and draws no current. VGN, G1 to G4, VBN, VBC and RG are clamped to VSS and GR and VBP to VDD. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on, and the shunt holds VS at VDD. Outputs held anywhere in their range see only leakage.
+EN enters two inverters, so the macro sees a full-rail enable for any CMOS level at EN. The tie between IN and VGN follows EN at once. Every clamp follows a delayed copy of EN that switches the clamps on within a few nanoseconds of EN falling and lets them go about 50 ns after EN rises.
 
-When EN rises, the tie closes at once, but the inverter output ENB falls slowly (about 50 ns), so the VGN clamp still holds while the charge stored on IN drains to VSS. VGN then rises from 0 V on the reference current alone, and because the reference cascode is already on, the input settles as a cascoded diode without overshoot. The bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.31 us at the worst corner with 2 pF and a PMOS diode on it, and peaks at no more than 17.9 uA on the way.
+With EN low the tie opens, so IN is released and your reference source settles at its compliance near VDD and draws no current. VGN, G1 to G4, VBN, VBC and RG are clamped to VSS and GR and VBP to VDD. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on, and the shunt holds VS at VDD. Outputs held anywhere in their range see only leakage.
+
+When EN rises, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. VGN then rises from 0 V on the reference current alone, and because the reference cascode is already on, the input settles as a cascoded diode without overshoot. The bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.28 us at the worst corner with 2 pF and a PMOS diode on it, and peaks at no more than 17.9 uA on the way.
+
+Keep these in mind when you integrate the macro:
+
+- Hold EN low until VDD is within 1.62 V to 1.98 V if the outputs must not overshoot at power-up. With EN tied high, a supply ramp of 1 us gave peaks of 68 uA at ss_cold, because the clamps act only on EN.
+- Start the reference before EN rises, or within 20 us after it. With EN high and no reference for 1 ms at ff_hot, the mirror drains were pumped to 2.13 V when the reference started.
+- EN is a static pin. A low pulse shorter than about 2 ns is ignored, and a longer one powers the macro down and wakes it again, with a spike of about 1 ns (up to 72 uA) into every output at the power-down edge. After a 5 ns pulse the outputs took up to 6.6 us to settle within 1 %.
 
 ## Getting started
 
