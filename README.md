@@ -21,23 +21,23 @@ Every figure below comes from one whole run, `signoff run signoff/fanout.toml`, 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | Worst output error, 0.6 V to VDD - 0.3 V, typical | at most 1 % | 0.00072 % | tt | extracted array |
-| Worst output error, 0.6 V to VDD - 0.3 V | at most 1 % | 0.0047 % | ff_hot | extracted array |
-| Systematic output error at 0.9 V | at most 1 % | 0.0044 % | ff_hot | extracted array |
+| Worst output error, 0.6 V to VDD - 0.3 V | at most 1 % | 0.0040 % | ff_hot | extracted array |
+| Systematic output error at 0.9 V | at most 1 % | 0.0037 % | ff_hot | extracted array |
 | Output-to-output mismatch sigma | at most 1.0 % | 0.50 % | tt | extracted array |
 | Output-to-output mismatch sigma, stretch | at most 0.5 % | 0.50 %, missed | tt | extracted array |
 | Output impedance, 0.6 V to VDD - 0.3 V | at least 300 MOhm | 1639 MOhm | ss_hot | extracted array |
-| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.31 us | ff_hot | extracted array |
+| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.28 us | ff_hot | extracted array |
 | Phase margin of every booster loop, 2 pF per output | at least 55 deg | 85.7 deg | ff_cold | extracted array |
 | Phase margin of the rail follower | at least 55 deg | 68.3 deg | ff_cold | extracted array |
 | Phase margin of the input loop | at least 55 deg | 77.8 deg | ss_cold | extracted array |
 | Overhead supply current | at most 60 uA | 36.8 uA | tt | extracted array |
-| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 1.06 nA | ff_hot | extracted array |
+| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 1.08 nA | ff_hot | extracted array |
 | Model against transistors at 0.9 V | at most 0.5 % | not built | | |
 | Model's worst output error | at most 1 % | not built | | |
 
 The stretch row gates nothing. With 30 samples the sigma estimate itself spreads by about 13 %, and 200 samples at tt give 0.40 % (`make mismatch`, recorded in `runs/mismatch.md`).
 
-The project adds its own rows to the same run, all met at the five corners:
+The project adds its own rows to the same run, all met at the five corners. They are judged on the same extracted array:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -47,12 +47,18 @@ The project adds its own rows to the same run, all met at the five corners:
 | Peak output current during wake-up | at most 20 uA | 17.9 uA | ff_cold |
 | Lowest VS from power-down through wake-up | at least -100 mV | 779 mV | ff_hot |
 | Highest VS above VDD from power-down through wake-up | at most 100 mV | 24 mV | ss_hot |
-| Outputs 3 and 4 with output 1 open and output 2 shorted | at most 1 % | 0.0043 % | ff_hot |
-| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0041 % | ff_hot |
+| Outputs 3 and 4 with output 1 open and output 2 shorted | at most 1 % | 0.0036 % | ff_hot |
+| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0033 % | ff_hot |
+| Worst output error with EN high at 0.7 VDD | at most 1 % | 0.0040 % | ff_hot |
+| Wake-up with EN high at 0.7 VDD | at most 2 us | 1.28 us | ff_hot |
+| Input loop phase margin with EN high at 0.7 VDD | at least 55 deg | 77.8 deg | ss_cold |
+| Lowest VS around a 5 ns low pulse on EN | at least -100 mV | 613 mV | ff_hot |
+| Highest VS above VDD around a 5 ns low pulse on EN | at most 100 mV | 22 mV | ss_hot |
+| Output error 10 us after a 5 ns low pulse on EN | at most 1 % | 0.0033 % | ff_hot |
 
 `build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.14 % at ff_hot). Items that are not built or not met stand in `signoff/pending`, which CI prints.
 
-Outside CI, `make crossings` runs the shortest bench of each block at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices), and every row is met there (`runs/crossings.md`). The closest is the wake-up peak, 18.6 uA at fs, 1.62 V, -40 C.
+Outside CI, `make crossings` runs the shortest bench of each block at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices), and every row is met there (`runs/crossings.md`). The closest is the wake-up peak, 18.7 uA at fs, 1.62 V, -40 C, and the slowest wake-up is 1.41 us at fs, 1.98 V, 105 C.
 
 ## Layout
 

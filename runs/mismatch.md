@@ -3,7 +3,8 @@
 
 The four outputs and the reference branch are built from one mirror device and one cascode each, so
 their mismatch sets how far each output sits from IN and from the others. The figures below come from
-the match bench with the outputs held at 0.9 V. Sample k draws its mismatch from seed k, so every run
+the match bench with the outputs held at 0.9 V, with fanout_array simulated from its extracted netlist and
+the other cells from their schematics. Sample k draws its mismatch from seed k, so every run
 gives the same record. These runs are outside CI and gate nothing. The record was made from the
 project's root with
 
@@ -30,13 +31,13 @@ against the current into IN. Sigma is the sample standard deviation.
 | d23_pct | 0.0300 % | 0.4230 % | 0.0157 % | 0.5228 % | 0.0094 % | 0.3805 % |
 | d24_pct | 0.0367 % | 0.3938 % | 0.0050 % | 0.5100 % | 0.0030 % | 0.3711 % |
 | d34_pct | 0.0067 % | 0.4402 % | -0.0107 % | 0.5553 % | -0.0064 % | 0.4043 % |
-| gain1_pct | 0.0194 % | 0.4483 % | -0.1119 % | 0.5572 % | -0.0864 % | 0.4053 % |
-| gain2_pct | 0.0419 % | 0.4193 % | -0.0759 % | 0.4919 % | -0.0607 % | 0.3587 % |
-| gain3_pct | 0.0120 % | 0.4493 % | -0.0911 % | 0.5747 % | -0.0698 % | 0.4190 % |
-| gain4_pct | 0.0053 % | 0.4402 % | -0.0804 % | 0.5918 % | -0.0633 % | 0.4313 % |
+| gain1_pct | 0.0194 % | 0.4483 % | -0.1119 % | 0.5572 % | -0.0857 % | 0.4053 % |
+| gain2_pct | 0.0419 % | 0.4193 % | -0.0759 % | 0.4919 % | -0.0599 % | 0.3587 % |
+| gain3_pct | 0.0120 % | 0.4493 % | -0.0911 % | 0.5747 % | -0.0690 % | 0.4189 % |
+| gain4_pct | 0.0053 % | 0.4402 % | -0.0804 % | 0.5918 % | -0.0626 % | 0.4313 % |
 
-| Corner | Samples | Samples without figures | signoff's sigma of d12_pct |
-|---|---|---|---|
-| tt | 200 of 200 | none | 0.401802 % (met on the schematic) |
-| ss_cold | 30 of 30 | none | 0.5952174 % (met on the schematic) |
-| ff_hot | 30 of 30 | none | 0.431666 % (met on the schematic) |
+| Corner | Samples | Samples without figures |
+|---|---|---|
+| tt | 200 of 200 | none |
+| ss_cold | 30 of 30 | none |
+| ff_hot | 30 of 30 | none |
