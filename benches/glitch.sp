@@ -42,8 +42,8 @@ let vs_over_vdd_mv = 1e3*vs_most
 meas tran final1 avg i(vm1) from=21u to=21.5u
 meas tran final_in avg i(vin) from=21u to=21.5u
 meas tran peak1 max i(vm1) from=11u to=21.5u
-let peak_out_ua = 1e6*peak1
+let peak_out1_ua = 1e6*peak1
 let error_pct = 100*abs(final1/final_in - 1)
-print vs_min_mv vs_over_vdd_mv peak_out_ua error_pct
+print vs_min_mv vs_over_vdd_mv peak_out1_ua error_pct
 .endc
 .end
