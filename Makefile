@@ -10,7 +10,7 @@ CONFIG := signoff/fanout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := python3
 
-.PHONY: all setup sim test signoff check doc crossings mismatch cascode clean
+.PHONY: all setup sim test signoff check doc datasheet crossings mismatch cascode clean
 
 all: $(NETLISTS) $(LAYOUTS)
 
@@ -34,9 +34,18 @@ doc/fanout_array.png: build/layout/fanout_array.gds scripts/layout_png.py
 
 doc: doc/fanout_array.png
 
+# datasheet curves at the five corners, from the extracted array
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+
+datasheet: all setup
+	signoff sim $(CONFIG) transfer --corner $(DATASHEET_CORNERS) -j 5 --out build/datasheet/transfer
+	signoff sim $(CONFIG) wakeup --corner $(DATASHEET_CORNERS) -j 5 --out build/datasheet/wakeup
+	signoff sim $(CONFIG) loop --corner $(DATASHEET_CORNERS) -j 5 --out build/datasheet/loop
+	$(PYTHON) scripts/datasheet.py
+
 # install the Python packages that the project imports
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy matplotlib
 
 # the macro at the typical corner
 sim: all

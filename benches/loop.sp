@@ -52,6 +52,10 @@ Vm4 load4 out4 0
 .control
 op
 
+* write curves with one scale column and a header
+set wr_singlescale
+set wr_vecnames
+
 * margins live in the const plot, which every analysis can reach
 setplot const
 foreach name br b1 b2 b3 b4 in rail
@@ -81,6 +85,15 @@ foreach name br b1 b2 b3 b4 in rail
   echo "loop $name: gain at 100 Hz $&lowgain, crossover $&crossover Hz, margin $&margin deg"
   let const.pm_{$name} = margin
   let const.done = const.done + 1 + 0*margin
+
+  * write output 1's booster loop and the input loop for the datasheet
+  * The names are compared with strcmp because ngspice reads a bare name in an if as a vector.
+  let loop_db = db(loop)
+  strcmp booster1 $name b1
+  strcmp input $name in
+  if $booster1 = 0 or $input = 0
+    wrdata loop_{$name}.dat loop_db phase
+  end
 end
 
 let pair = 0.5*(const.pm_br + const.pm_b1 - abs(const.pm_br - const.pm_b1))

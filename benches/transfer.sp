@@ -29,6 +29,12 @@ Vm4 held out4 0
 
 .control
 run
+
+* write the curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.dat i(vm1) i(vm2) i(vm3) i(vm4) i(vin)
+
 let e1 = abs(i(vm1)/i(vin) - 1)
 let e2 = abs(i(vm2)/i(vin) - 1)
 let e3 = abs(i(vm3)/i(vin) - 1)

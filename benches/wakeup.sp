@@ -35,6 +35,12 @@ Vhalf half 0 {vdd/2}
 
 .control
 run
+
+* write the curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat v(en) i(vm1) i(vm2) i(vm3) i(vm4) v(xdut.vs)
+
 let threshold = v(half)[0]
 meas tran edge when v(en)=$&threshold rise=1
 

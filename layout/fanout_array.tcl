@@ -43,6 +43,8 @@ proc track {x y1 y2} {
 set gaps {1.5 2.5 1.5 1.5 2.5 1.5}
 set finger_width 6
 set finger_length 8
+set reference_length 8
+set reference_inset [expr {($finger_length - $reference_length) / 2.0}]
 set strip_height 0.29
 set step [expr {$finger_length + $strip_height}]
 set mirror_bottom 2.5
@@ -97,9 +99,10 @@ for {set column 0} {$column <= 6} {incr column} {
     set x1 [left $column]
     set x2 [right $column]
     rect ndiff $x1 $mirror_bottom $x2 $mirror_top
+    set inset [expr {$column == 3 ? $reference_inset : 0}]
     for {set row 0} {$row < 4} {incr row} {
         set y [expr {$mirror_bottom + $strip_height + $row * $step}]
-        rect poly $x1 $y $x2 [expr {$y + $finger_length}]
+        rect poly $x1 [expr {$y + $inset}] $x2 [expr {$y + $finger_length - $inset}]
     }
     for {set index 0} {$index <= 4} {incr index} {
         strip ndiffc $x1 $x2 [expr {$mirror_bottom + $index * $step}]
@@ -111,15 +114,18 @@ foreach index {1 3} {
 }
 
 # Join the mirror gates on VGN, in three pieces a row split at the tap stripes, each contacted at both ends
+# The middle piece crosses the gaps beside the reference column at the reference length. Columns 2
+# and 4 keep full-length poly 0.25 um past their diffusion there, so their gates keep an endcap.
 set vgn_tracks [list [expr {[left 1] - 0.75}] [expr {[right 1] + 1.25}] [expr {[left 5] - 1.25}] [expr {[right 5] + 0.75}]]
 set contacts [list [expr {[left 1] - 0.75}] [expr {[right 1] + 0.45}] [expr {[left 2] - 0.45}] \
     [expr {[right 4] + 0.45}] [expr {[left 5] - 0.45}] [expr {[right 5] + 0.75}]]
 for {set row 0} {$row < 4} {incr row} {
     set y [expr {$mirror_bottom + $strip_height + $row * $step}]
     set centre [expr {$y + $finger_length / 2.0}]
-    foreach {x1 x2} $contacts {
+    foreach {x1 x2} [linsert $contacts 3 [right 2] [left 4]] {
         rect poly [expr {$x1 - 0.25}] $y [expr {$x2 + 0.25}] [expr {$y + $finger_length}]
     }
+    rect poly [right 2] [expr {$y + $reference_inset}] [left 4] [expr {$y + $finger_length - $reference_inset}]
     foreach x $contacts {
         gate_contact $x $centre 0.5 0.2 0.6
     }

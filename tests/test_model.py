@@ -1,0 +1,286 @@
+# Behavioural model checks on synthetic data
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+MODEL = pathlib.Path(__file__).resolve().parent.parent / "model"
+sys.path.insert(0, str(MODEL))
+
+from fanout_model import Booster, Cascode, FanoutModel, Mirror, Mismatch, agreement  # noqa: E402
+from fit import FitError, fit_booster, fit_cascode, fit_mirror, fit_mismatch  # noqa: E402
+from spice import BenchError, check_log, expand_units, read_figures, read_series, read_table  # noqa: E402
+
+# square-law devices with known terms
+BETA = 2e-4
+THRESHOLD = 0.45
+LAMBDA = 0.08
+DRAIN = 0.3
+DRAIN_STEP = 0.01
+INPUT_CURRENT = 10e-6
+CASCODE_BETA = 1e-3
+CASCODE_THRESHOLD = 0.7
+BODY_SLOPE = 0.15
+CASCODE_LAMBDA = 0.3
+
+
+def square_law(gate, drain):
+    return 0.5 * BETA * (gate - THRESHOLD) ** 2 * (1 + LAMBDA * drain)
+
+
+def cascode_current(gate, source, level):
+    overdrive = gate - source - (CASCODE_THRESHOLD + BODY_SLOPE * source)
+    return 0.5 * CASCODE_BETA * overdrive ** 2 * (1 + CASCODE_LAMBDA * (level - source))
+
+
+def flat_model(gains, rout=1e9, level=np.linspace(0.4, 1.6, 61)):
+    """A model with one output resistance for every output, made from its own terms."""
+    outputs = len(gains)
+    ones = np.ones((outputs, len(level)))
+    ro_c = 1e5
+    ro_m = 1e6
+    gm_c = (rout / ro_c - 1) / (2 * ro_m)
+    mirror = Mirror(input_current=INPUT_CURRENT, gate=0.7, gain=np.asarray(gains, dtype=float),
+                    output_resistance=np.full(outputs, ro_m), input_leakage=0.0)
+    cascode = Cascode(level=level, gate=ones, transconductance=gm_c * ones, body=0 * ones,
+                      output_resistance=ro_c * ones, drain_leakage=0 * ones)
+    booster = Booster(level=np.array([0.5, 1.5]), gain=np.array([1.0, 1.0]), trip=0.25, target=0.25)
+    mismatch = Mismatch(mirror_coefficient=4.0, mirror_area=np.full(outputs + 1, 192.0),
+                        booster_coefficient=10.0, booster_area=8.0)
+    return FanoutModel(mirror=mirror, cascode=cascode, booster=booster, mismatch=mismatch)
+
+
+# Fits with a known answer
+
+def test_mirror_fit_recovers_square_law():
+    print("mirror fit on a square-law device", flush=True)
+    gate = np.linspace(0.5, 1.2, 141)
+    reference = square_law(gate, DRAIN)
+    outputs = np.array([factor * square_law(gate, DRAIN) for factor in (1.0, 1.01, 0.99, 1.0)])
+    raised = np.array([factor * square_law(gate, DRAIN + DRAIN_STEP) for factor in (1.0, 1.01, 0.99, 1.0)])
+    mirror = fit_mirror(gate, reference, outputs, raised, DRAIN_STEP, INPUT_CURRENT, lambda value: 0.0)
+    expected_gate = THRESHOLD + np.sqrt(2 * INPUT_CURRENT / (BETA * (1 + LAMBDA * DRAIN)))
+    expected_ro = 1 / (0.5 * BETA * (expected_gate - THRESHOLD) ** 2 * LAMBDA)
+    print(f"  gate {mirror.gate:.5f} V, expected {expected_gate:.5f} V", flush=True)
+    print(f"  ro_m {mirror.output_resistance[0]:.4g} ohm, expected {expected_ro:.4g} ohm", flush=True)
+    assert mirror.gate == pytest.approx(expected_gate, abs=1e-5)
+    assert mirror.gain == pytest.approx([1.0, 1.01, 0.99, 1.0], rel=1e-6)
+    assert mirror.output_resistance[0] == pytest.approx(expected_ro, rel=0.01)
+
+
+def test_mirror_fit_takes_leakage_from_input():
+    print("mirror fit with 1% of the input current leaking", flush=True)
+    gate = np.linspace(0.5, 1.2, 141)
+    current = square_law(gate, DRAIN)
+    outputs = np.array([current] * 4)
+    raised = np.array([square_law(gate, DRAIN + DRAIN_STEP)] * 4)
+    mirror = fit_mirror(gate, current, outputs, raised, DRAIN_STEP, INPUT_CURRENT, lambda value: 0.01 * INPUT_CURRENT)
+    mirror_current = float(np.interp(mirror.gate, gate, current))
+    print(f"  mirror current {mirror_current:.6g} A", flush=True)
+    assert mirror_current == pytest.approx(0.99 * INPUT_CURRENT, rel=1e-3)
+    assert mirror.input_leakage == pytest.approx(0.01 * INPUT_CURRENT)
+
+
+def test_mirror_fit_refuses_current_outside_sweep():
+    print("mirror fit with the input current out of reach", flush=True)
+    gate = np.linspace(0.5, 0.6, 21)
+    current = square_law(gate, DRAIN)
+    with pytest.raises(FitError):
+        fit_mirror(gate, current, np.array([current] * 4), np.array([current * 1.01] * 4), DRAIN_STEP,
+                   INPUT_CURRENT, lambda value: 0.0)
+
+
+def test_cascode_fit_recovers_square_law():
+    print("cascode fit on a square-law device with body effect", flush=True)
+    level = np.linspace(0.6, 1.6, 51)
+    source = 0.3
+    gates = 1.25 + np.array([-0.1, -0.05, 0, 0.05, 0.1, 0.2, 0.3])
+    grid_gate, grid_level = np.meshgrid(gates, level, indexing="ij")
+    channel = cascode_current(grid_gate, source, grid_level)
+    body = cascode_current(grid_gate, source + DRAIN_STEP, grid_level)
+    drain = channel + 1e-12 * grid_level
+    fitted = fit_cascode(level, gates, channel[None], drain[None], body[None], DRAIN_STEP, [INPUT_CURRENT])
+
+    # analytic terms at the gate that carries the target current
+    index = 25
+    stretch = 1 + CASCODE_LAMBDA * (level[index] - source)
+    overdrive = np.sqrt(2 * INPUT_CURRENT / (CASCODE_BETA * stretch))
+    gm = CASCODE_BETA * overdrive * stretch
+    gds = 0.5 * CASCODE_BETA * overdrive ** 2 * CASCODE_LAMBDA
+    print(f"  gm {fitted.transconductance[0, index]:.4g} S, expected {gm:.4g} S", flush=True)
+    print(f"  ro {fitted.output_resistance[0, index]:.4g} ohm, expected {1 / gds:.4g} ohm", flush=True)
+    print(f"  gmb {fitted.body[0, index]:.4g} S, expected {BODY_SLOPE * gm:.4g} S", flush=True)
+    assert fitted.transconductance[0, index] == pytest.approx(gm, rel=0.01)
+    assert fitted.output_resistance[0, index] == pytest.approx(1 / gds, rel=0.01)
+    assert fitted.body[0, index] == pytest.approx(BODY_SLOPE * gm, rel=0.1)
+    assert fitted.drain_leakage[0, index] == pytest.approx(1e-12 * level[index], rel=1e-3)
+
+
+def test_booster_trip_sign():
+    print("booster trip from an output below the gate level", flush=True)
+    levels = [1.1, 1.2, 1.3]
+    booster = fit_booster([0.31, 0.3, 0.29], [1.0, 1.1, 1.25], levels, [50.0, 100.0, 200.0], 1.2, 0.29)
+    print(f"  trip {booster.trip:.4f} V, offset {1000 * booster.offset:.1f} mV", flush=True)
+    assert booster.trip == pytest.approx(0.299)
+    assert booster.offset == pytest.approx(0.009)
+    assert booster.gain_at(1.1) == pytest.approx(100.0)
+    assert booster.gain_at(1.175) == pytest.approx(np.sqrt(100.0 * 200.0))
+    with pytest.raises(FitError):
+        fit_booster([0.3] * 3, [1.1] * 3, levels, [0.5, 100.0, 100.0], 1.2, 0.29)
+    with pytest.raises(FitError):
+        fit_booster([0.3] * 3, [1.1] * 3, levels, [100.0] * 3, 1.25, 0.29)
+
+
+def test_mismatch_fit_recovers_coefficients():
+    print("mismatch fit on 2000 synthetic units", flush=True)
+    generator = np.random.default_rng(7)
+    area = np.array([192.0, 192, 192, 192, 192])
+    sigma = 0.04 / np.sqrt(area)
+    gain = np.array([1.0, 1.001, 0.999, 1.0, 1.0])
+    currents = INPUT_CURRENT * gain * np.exp(generator.normal(size=(2000, 5)) * sigma)
+    trips = 0.3 + generator.normal(size=2000) * 0.010 / np.sqrt(8.0)
+    mismatch = fit_mismatch(currents, gain, area, trips, 8.0)
+    print(f"  mirror {mismatch.mirror_coefficient:.3f} % um, booster {mismatch.booster_coefficient:.2f} mV um",
+          flush=True)
+    assert mismatch.mirror_coefficient == pytest.approx(4.0, rel=0.05)
+    assert mismatch.booster_coefficient == pytest.approx(10.0, rel=0.05)
+
+
+# Model equations
+
+def test_output_resistance_formula():
+    print("Rout from its terms", flush=True)
+    model = flat_model([1, 1, 1, 1], rout=2e9)
+    model.booster.gain[:] = 1.0
+    model.cascode.transconductance[:] = 1e-4
+    model.cascode.body[:] = 2e-5
+    rout = model.regulated_resistance()
+    expected = 1e5 * (1 + 1e6 * (1e-4 * 2 + 2e-5)) + 1e6
+    print(f"  {rout[0, 0]:.4g} ohm, expected {expected:.4g} ohm", flush=True)
+    assert rout == pytest.approx(expected, rel=1e-9)
+
+    # gain taken at each output's cascode gate
+    model.booster.gain[:] = [99.0, 399.0]
+    model.cascode.gate[:] = 1.5
+    model.cascode.gate[0, :] = 0.5
+    rout = model.regulated_resistance()
+    assert rout[0, 0] == pytest.approx(1e5 * (1 + 1e6 * (1e-4 * 100 + 2e-5)) + 1e6)
+    assert rout[1, 0] == pytest.approx(1e5 * (1 + 1e6 * (1e-4 * 400 + 2e-5)) + 1e6)
+    model.cascode.gate[0, 0] = 1.6
+    with pytest.raises(ValueError):
+        model.regulated_resistance()
+
+
+def test_current_follows_output_resistance():
+    print("output current against output voltage", flush=True)
+    model = flat_model([1, 1, 1, 1], rout=1e9)
+    currents = model.currents([0.7, 1.2], INPUT_CURRENT)
+    step = currents[:, 1] - currents[:, 0]
+    print(f"  {1e9 * step[0]:.4f} nA over 0.5 V", flush=True)
+    assert currents[:, 0] == pytest.approx(INPUT_CURRENT, rel=1e-9)
+    assert step == pytest.approx(0.5 / (1e9 + 1e6), rel=1e-6)
+
+
+@pytest.mark.parametrize("gains", [[1.0, 1.002, 0.995, 1.0], [1.0, 0.995, 1.002, 1.0]])
+def test_worst_error_of_unequal_outputs(gains):
+    print(f"worst error with gains {gains}", flush=True)
+    model = flat_model(gains, rout=1e15)
+    worst = model.worst_error(np.linspace(0.6, 1.5, 10), INPUT_CURRENT)
+    print(f"  {worst:.4f} %", flush=True)
+    assert worst == pytest.approx(0.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_of_unequal_outputs(order):
+    print(f"agreement with the worst output at the {'end' if order > 0 else 'start'}", flush=True)
+    transistor = np.array([10e-6, 10e-6, 10e-6, 10e-6])
+    predicted = np.array([10.001e-6, 9.999e-6, 10.0e-6, 10.03e-6])[::order]
+    value = agreement(predicted, transistor)
+    print(f"  {value:.4f} %", flush=True)
+    assert value == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        agreement(predicted[:3], transistor)
+
+
+def test_pair_sigma_from_coefficients():
+    print("pair sigma from the coefficients", flush=True)
+    model = flat_model([1, 1, 1, 1])
+    model.mismatch.booster_coefficient = 0.0
+    expected = 100 * np.sqrt(2) * 0.04 / np.sqrt(192)
+    print(f"  {model.pair_sigma():.4f} %, expected {expected:.4f} %", flush=True)
+    assert model.pair_sigma() == pytest.approx(expected)
+    devices, offsets = model.draw(20000, seed=3)
+    currents = model.currents([0.9], INPUT_CURRENT, (devices, offsets))[:, :, 0]
+    spread = 100 * np.std((currents[:, 0] - currents[:, 1]) / INPUT_CURRENT)
+    assert spread == pytest.approx(expected, rel=0.03)
+
+
+# Bench logs that must fail
+
+def test_series_unequal_fails():
+    print("repeated figures of unequal count", flush=True)
+    assert read_series("a = 1\nb = 2\na = 3\nb = 4\n", ["a", "b"])["b"] == pytest.approx([2, 4])
+    with pytest.raises(BenchError):
+        read_series("a = 1\nb = 2\na = 3\n", ["a", "b"])
+    with pytest.raises(BenchError):
+        read_series("a = 1\nb = x\n", ["a", "b"])
+
+
+def test_figure_missing_fails():
+    print("log without the figure", flush=True)
+    with pytest.raises(BenchError):
+        read_figures("input = 1.0\n", ["input", "gain"])
+
+
+@pytest.mark.parametrize("value", ["nan", "1.2.3", "inf", "******"])
+def test_figure_garbled_fails(value):
+    print(f"figure printed as {value}", flush=True)
+    with pytest.raises(BenchError):
+        read_figures(f"gain = {value}\n", ["gain"])
+
+
+def test_log_with_error_fails():
+    print("log with an ngspice error", flush=True)
+    with pytest.raises(BenchError):
+        check_log("Error: no such vector i(vx1)\nNote: Simulation executed from .control section\n", "deck")
+    with pytest.raises(BenchError):
+        check_log("Circuit: cut short\n", "deck")
+
+
+def test_table_missing_or_garbled_fails(tmp_path):
+    print("missing and garbled tables", flush=True)
+    with pytest.raises(BenchError):
+        read_table(tmp_path / "absent.data")
+    garbled = tmp_path / "garbled.data"
+    garbled.write_text(" v-sweep i(vx1)\n 0.1 2e-6\n 0.2 x\n")
+    with pytest.raises(BenchError):
+        read_table(garbled)
+    short = tmp_path / "short.data"
+    short.write_text(" v-sweep i(vx1) i(vx2)\n 0.1 2e-6\n")
+    with pytest.raises(BenchError):
+        read_table(short)
+    good = tmp_path / "good.data"
+    good.write_text(" v-sweep i(vx1)\n 0.1 2e-6\n 0.2 3e-6\n")
+    assert read_table(good, ["i(vx1)"])["i(vx1)"] == pytest.approx([2e-6, 3e-6])
+    with pytest.raises(BenchError):
+        read_table(good, ["i(vx2)"])
+
+
+def test_units_repeat():
+    print("unit lines repeated", flush=True)
+    body = "head\n* unit begin\nV{unit} a{unit} 0 1\n* unit end\ntail\n"
+    assert expand_units(body, 3).count("V") == 3
+    assert "V3 a3 0 1" in expand_units(body, 3)
+
+
+def test_bench_outside_signoff_fails():
+    print("model bench with no sign-off setting", flush=True)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(MODEL / "bench.py")], env=environment, capture_output=True, text=True)
+    print(f"  exit {result.returncode}: {result.stderr.strip()}", flush=True)
+    assert result.returncode != 0
+    assert "agreement_pct" not in result.stdout
