@@ -34,13 +34,17 @@ doc/fanout_array.png: build/layout/fanout_array.gds scripts/layout_png.py
 
 doc: doc/fanout_array.png
 
-# datasheet curves at the five corners, from the extracted array
+# datasheet curves and model records at the five corners, from the extracted array
+# The table of rows is read from the last whole run of signoff/fanout.toml (make signoff).
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 
 datasheet: all setup
 	signoff sim $(CONFIG) transfer --corner $(DATASHEET_CORNERS) -j 5 --out build/datasheet/transfer
 	signoff sim $(CONFIG) wakeup --corner $(DATASHEET_CORNERS) -j 5 --out build/datasheet/wakeup
 	signoff sim $(CONFIG) loop --corner $(DATASHEET_CORNERS) -j 5 --out build/datasheet/loop
+	signoff sim $(CONFIG) rout --corner $(DATASHEET_CORNERS) -j 5 --out build/datasheet/rout
+	signoff sim $(CONFIG) model --corner $(DATASHEET_CORNERS) -j 5 --out build/datasheet/model
+	signoff sim $(CONFIG) match --corner tt --samples 30 -j 5 --out build/datasheet/match
 	$(PYTHON) scripts/datasheet.py
 
 # install the Python packages that the project imports

@@ -144,3 +144,12 @@ class FanoutModel:
         devices = self.mismatch.mirror_sigma()[1:3]
         drain = self.mismatch.booster_sigma() / (self.mirror.output_resistance[:2] * self.mirror.input_current)
         return 100 * float(np.sqrt(np.sum(devices ** 2) + np.sum(drain ** 2)))
+
+
+def from_record(record):
+    """Rebuild a fitted model from the parameters that the model bench recorded."""
+    def block(kind, values):
+        return kind(**{key: np.asarray(value) if isinstance(value, list) else value for key, value in values.items()})
+
+    return FanoutModel(mirror=block(Mirror, record["mirror"]), cascode=block(Cascode, record["cascode"]),
+                       booster=block(Booster, record["booster"]), mismatch=block(Mismatch, record["mismatch"]))

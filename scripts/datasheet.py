@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 # Generates the datasheet's plots in doc/ from the runs in build/datasheet/
 
+import csv
+import json
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -11,6 +14,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from fanout_model import from_record  # noqa: E402
+
 BUILD = ROOT / "build" / "datasheet"
 DOC = ROOT / "doc"
 CONFIG = "signoff/fanout.toml"
@@ -26,6 +33,15 @@ OUTPUT_STYLES = ("-", "--", ":", "-.")
 SIZE = (7.0, 5.0)
 DPI = 90
 WAKEUP_WINDOW_US = (0.0, 4.0)
+FLOOR = 0.6
+HEADROOM = 0.3
+MODEL_LEVEL = 0.9
+MODEL_SAMPLES = 20000
+MODEL_SEED = 1
+SIGNOFF_VALUES = ROOT / "build" / "signoff" / "fanout" / "spec" / "values.csv"
+RECORD = ROOT / "runs" / "datasheet.md"
+ROUT_LINE = re.compile(r"output at ([0-9.eE+-]+) V: ([0-9.eE+-]+) Ohm")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class DataError(Exception):
@@ -67,6 +83,52 @@ def read_table(bench, corner, name, columns):
     if missing:
         raise DataError(f"{where} lacks {', '.join(missing)}; it holds {', '.join(header)}")
     return {column: table[column] for column in columns}
+
+
+def read_model(corner):
+    path = run_folder("model", corner) / "model.json"
+    if not path.is_file():
+        raise DataError(f"{path.relative_to(ROOT)} is missing; the model bench failed at {corner}")
+    try:
+        record = json.loads(path.read_text())
+        return record, from_record(record)
+    except (ValueError, KeyError, TypeError) as error:
+        raise DataError(f"{path.relative_to(ROOT)} is not a model record: {error}") from None
+
+
+def read_log_figures(folder, names, log="run.log"):
+    path = folder / log
+    if not path.is_file():
+        raise DataError(f"{path.relative_to(ROOT)} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise DataError(f"{path.relative_to(ROOT)} lacks {', '.join(missing)}")
+    return values
+
+
+def read_rout_levels(corner):
+    path = run_folder("rout", corner) / "run.log"
+    if not path.is_file():
+        raise DataError(f"{path.relative_to(ROOT)} is missing")
+    points = np.array([[float(value) for value in match.groups()]
+                       for match in ROUT_LINE.finditer(path.read_text())])
+    if len(points) < 2:
+        raise DataError(f"{path.relative_to(ROOT)} holds no output levels")
+    return points[:, 0], points[:, 1]
+
+
+def read_samples():
+    """Each output's error against IN in every sample of the 30-sample match run at tt."""
+    folders = sorted((BUILD / "match" / "spec" / "match").glob("tt_sample_*"))
+    if len(folders) < 30:
+        raise DataError(f"build/datasheet/match holds {len(folders)} samples, not 30; run make datasheet")
+    names = [f"gain{output}_pct" for output in OUTPUTS]
+    return np.array([[read_log_figures(folder, names)[name] for name in names] for folder in folders])
 
 
 def source(bench, note=""):
@@ -199,7 +261,137 @@ def plot_loop():
     return save(figure, "datasheet_loop.png", "loop")
 
 
-FIGURES = (plot_transfer, plot_wakeup, plot_loop)
+def model_levels(record):
+    vdd = record["vdd"]
+    return np.linspace(FLOOR, vdd - HEADROOM, 61)
+
+
+def plot_rout():
+    figure, axes = plt.subplots(figsize=SIZE)
+
+    # model lines against the rout bench's levels
+    for corner, (label, colour) in CORNERS.items():
+        record, model = read_model(corner)
+        levels = model_levels(record)
+        rout = np.array([model.rout_at(level) for level in levels])
+        axes.semilogy(levels, rout / 1e9, color=colour, linewidth=1.2)
+        bench_levels, bench_rout = read_rout_levels(corner)
+        axes.semilogy(bench_levels, bench_rout / 1e9, "o", color=colour, markersize=4, fillstyle="none")
+    axes.plot([], [], "-", color="0.3", label="model, least of four outputs")
+    axes.plot([], [], "o", color="0.3", fillstyle="none", label="extracted array, rout bench at 10 Hz")
+    axes.axhline(0.3, color="0.3", linewidth=0.6, linestyle="--")
+    axes.text(FLOOR, 0.33, "specification, 300 MOhm", fontsize=7, color="0.3")
+
+    figure.suptitle("Output resistance against output voltage", fontsize=11)
+    corner_legend(figure)
+    axes.set_xlabel("V(OUTn) (V)")
+    axes.set_ylabel("Rout (GOhm)")
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3, which="both", linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.03, 1, 0.93))
+    figure.text(0.5, 0.01, f"lines: signoff sim {CONFIG} model, markers: signoff sim {CONFIG} rout, "
+                "five corners", ha="center", va="bottom", fontsize=7, color="0.3")
+    path = DOC / "datasheet_rout.png"
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    return path
+
+
+def model_errors(corner):
+    """Each output's error against IN, in %, at 0.9 V in every model sample."""
+    record, model = read_model(corner)
+    deviation = model.draw(MODEL_SAMPLES, MODEL_SEED)
+    currents = model.currents([MODEL_LEVEL], record["input_current"], deviation)[:, :, 0]
+    return 100 * (currents / record["input_current"] - 1)
+
+
+def plot_mismatch():
+    figure, axes = plt.subplots(figsize=SIZE)
+    errors = model_errors("tt")
+    transistor = read_samples()
+    sigma = float(np.std(errors))
+
+    # model histogram of every output, transistor samples over it
+    bins = np.linspace(-2.5, 2.5, 101)
+    axes.hist(errors.ravel(), bins=bins, density=True, color="tab:green", alpha=0.45,
+              label=f"model, {MODEL_SAMPLES} samples, four outputs")
+    axes.hist(transistor.ravel(), bins=bins[::4], density=True, histtype="step", color="black", linewidth=1.2,
+              label=f"extracted array, {len(transistor)} samples, four outputs")
+    for sign in (-1, 1):
+        axes.axvline(sign * 3 * sigma, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.text(3 * sigma, axes.get_ylim()[1] * 0.9, f" 3 sigma of one output\n {3 * sigma:.2f} %",
+              fontsize=7, color="tab:red")
+
+    figure.suptitle("Output error against IN from mismatch, tt, outputs at 0.9 V", fontsize=11)
+    axes.set_xlabel("I(OUTn) / I(IN) - 1 (%)")
+    axes.set_ylabel("Probability density (1/%)")
+    axes.legend(fontsize=7, loc="upper left")
+    axes.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.03, 1, 0.95))
+    figure.text(0.5, 0.01, f"filled: signoff sim {CONFIG} model, outline: signoff sim {CONFIG} match "
+                "--samples 30, at tt", ha="center", va="bottom", fontsize=7, color="0.3")
+    path = DOC / "datasheet_mismatch.png"
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    return path
+
+
+FIGURES = (plot_transfer, plot_wakeup, plot_loop, plot_rout, plot_mismatch)
+
+
+# Record of the figures quoted in the datasheet
+
+def signoff_values():
+    if not SIGNOFF_VALUES.is_file():
+        raise DataError(f"{SIGNOFF_VALUES.relative_to(ROOT)} is missing; run make signoff first")
+    rows = {}
+    with SIGNOFF_VALUES.open() as handle:
+        for entry in csv.DictReader(handle):
+            rows.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["unit"]))
+    return rows
+
+
+def write_record():
+    lines = ["<!-- Generated by scripts/datasheet.py from the runs in build/; do not edit. -->", "",
+             "# Datasheet figures", "",
+             f"Model rows come from `signoff sim {CONFIG} model` at each corner, Rout points from "
+             f"`signoff sim {CONFIG} rout`, transistor mismatch from `signoff sim {CONFIG} match --corner tt "
+             f"--samples 30`, all with the extracted array, and the table of rows from the last "
+             f"`signoff run {CONFIG}` (build/signoff/fanout/spec/values.csv).", "",
+             "## Model at each corner", "",
+             "| Corner | Gain error at 0.9 V (%) | Agreement (%) | Worst error (%) | Rout model 0.6 V (MOhm) | "
+             "Rout bench 0.6 V (MOhm) | Rout model top (MOhm) | Rout bench top (MOhm) | Booster gain | "
+             "Pair sigma (%) | 3 sigma of one output (%) | All four within 1% |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        record, model = read_model(corner)
+        figures = read_log_figures(run_folder("model", corner), ["agreement_pct", "worst_error_pct", "booster_gain"],
+                                   "command.log")
+        vdd = record["vdd"]
+        levels, rout = read_rout_levels(corner)
+        predicted = np.array(record["predicted"])
+        errors = model_errors(corner)
+        within = np.mean(np.all(np.abs(errors) <= 1.0, axis=1))
+        gain_error = 100 * np.max(np.abs(predicted / record["input_current"] - 1))
+        lines.append(f"| {corner} | {gain_error:.4f} | {figures['agreement_pct']:.2g} | "
+                     f"{figures['worst_error_pct']:.4f} | {model.rout_at(FLOOR) / 1e6:.0f} | "
+                     f"{np.interp(FLOOR, levels, rout) / 1e6:.0f} | {model.rout_at(vdd - HEADROOM) / 1e6:.0f} | "
+                     f"{np.interp(vdd - HEADROOM, levels, rout) / 1e6:.0f} | {figures['booster_gain']:.0f} | "
+                     f"{model.pair_sigma():.3f} | {3 * np.std(errors):.2f} | {100 * within:.1f} % |")
+    transistor = read_samples()
+    pairs = transistor[:, 0] - transistor[:, 1]
+    lines += ["", f"Transistor samples at tt: sigma of OUT1 against IN {np.std(transistor[:, 0], ddof=1):.3f} %, "
+              f"of the OUT1 to OUT2 difference {np.std(pairs, ddof=1):.3f} % ({len(transistor)} samples).", "",
+              "## Rows of the last sign-off run", "",
+              "| Row | Least | Typical (tt) | Greatest | Unit | Corners |", "|---|---|---|---|---|---|"]
+    for row, entries in signoff_values().items():
+        values = [value for where, value, unit in entries]
+        typical = [value for where, value, unit in entries if where.split()[0].rstrip(",") == "tt"]
+        typical = f"{typical[0]:.4g}" if typical else ""
+        lines.append(f"| {row} | {min(values):.4g} | {typical} | {max(values):.4g} | {entries[0][2]} | "
+                     f"{', '.join(where for where, value, unit in entries)} |")
+    RECORD.write_text("\n".join(lines) + "\n")
+    return RECORD
 
 
 def main():
@@ -211,6 +403,12 @@ def main():
             sys.exit(f"datasheet: {error}")
         print(f"datasheet: wrote {path.relative_to(ROOT)}, {path.stat().st_size // 1024} kB", flush=True)
     print(f"datasheet: {len(FIGURES)} plots in {DOC.relative_to(ROOT)}", flush=True)
+    print("datasheet: record of figures", flush=True)
+    try:
+        path = write_record()
+    except DataError as error:
+        sys.exit(f"datasheet: {error}")
+    print(f"datasheet: wrote {path.relative_to(ROOT)}", flush=True)
 
 
 if __name__ == "__main__":
