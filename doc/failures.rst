@@ -46,3 +46,8 @@ Short low pulses on EN
 ----------------------
 
 With the clamps on ENB and the PMOS clamps on EN itself, a low pulse of 2.5 to 5.5 ns on EN drove VS up to 351 mV above VDD at sf, 1.62 V, -40 C. The pulse switched the PMOS clamps fully but lifted ENB only partly, and ENB then held the NMOS clamps half on for about 100 ns while the rail follower ran with its fold cut. Every clamp now follows one delayed signal. ENR rises at once and falls over about 50 ns, and two inverters square it into ENS and ENB, so each clamp is either fully on or fully off, and a pulse that reaches the clamps gives a complete power-down followed by a normal wake-up. The first version of this delay was slow in both directions and, with L=1 inverters, passed pulses of 20 to 100 ns only partly, which left the bias half reset and gave 70 uA peaks. Making ENR rise fast removed that. The inverters that are off in power-down have L=1, because six minimum-length inverters leaked 214 nA at ff_hot.
+
+Model output resistance at the bottom of the range
+--------------------------------------------------
+
+The first fit of the behavioural model took the booster's gain at one output level, the cascode gate voltage for 10 uA with the output at 0.9 V. Its output resistance at 0.6 V was then 57 % above the rout bench at ss_hot (2569 MOhm against 1639 MOhm), and up to 19 % above it at the other corners. At 0.6 V the cascode has little drain-source voltage, so the booster must drive its gate higher, where the booster's PMOS load nears the supply and its gain falls from about 110 to 80 at ss_hot. The booster bench now measures the gain at output levels from 200 mV below to 500 mV above that gate voltage (held 0.2 V below VDD), and the model takes the gain at the gate voltage that each output needs at each output voltage. The model now lies within 10 % of the rout bench at 0.6 V and at VDD - 0.3 V at the five corners.

@@ -1,0 +1,281 @@
+lugbiasfanout datasheet
+=======================
+
+lugbiasfanout is a bias fan-out hard macro for SKY130. It takes one 10 uA reference current into IN and sinks four matched copies of it at OUT1 to OUT4. Each output is a regulated cascode: a long-channel NMOS mirror device carries the current, a thick-oxide cascode above it gives the output, and a folded super-cascode booster holds the mirror drain near 250 mV by driving the cascode gate. The reference enters a fifth branch built exactly like an output and connected as a diode, so every mirror device sees the same gate and drain voltage. The macro needs no trim and powers down on the static pin EN.
+
+The macro has no logic. EN drives the power-down switches through transistor-level inverters inside the power-down cell, so there is no Liberty view, no logic testbench and no place-and-route flow.
+
+Sources of the figures
+----------------------
+
+Every figure in this datasheet names the run that made it and its source. The output array (``fanout_array``) is drawn and extracted with its capacitance, and the boosters, the bias generator and the power-down cell are simulated from their schematics with estimated wire loads. A figure marked *extracted array* comes from such a simulation. A figure marked *model* comes from the behavioural model, which is fitted at each corner from block testbenches of the same netlists.
+
+The runs are:
+
+- ``signoff run signoff/fanout.toml``: every row of the specification at the five corners below (``make signoff``).
+- ``make datasheet``: the curves and the model records, which the script ``scripts/datasheet.py`` draws and lists in ``runs/datasheet.md``. It runs ``signoff sim signoff/fanout.toml BENCH`` for the transfer, wakeup, loop, rout and model benches at the five corners and for the match bench with 30 samples at tt.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD
+     - Temperature
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -40 C
+   * - ss_hot
+     - slow
+     - 1.62 V
+     - 105 C
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 105 C
+   * - ff_cold
+     - fast
+     - 1.98 V
+     - -40 C
+
+Eleven further corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, and resistors and capacitors against the devices) are run by ``make crossings`` and recorded in ``runs/crossings.md``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V
+   * - VSS
+     - ground
+     - 0 V, also the substrate
+   * - IN
+     - current input
+     - 10 uA reference into the pin. The pin sits at the gate voltage of the mirror.
+   * - EN
+     - static input
+     - high: on. Low: powered down, with IN released.
+   * - OUT1 to OUT4
+     - current sinks
+     - 10 uA each, from 0.6 V to VDD - 0.3 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Least
+     - Greatest
+     - Note
+   * - VDD
+     - 1.62 V
+     - 1.98 V
+     -
+   * - Temperature
+     - -40 C
+     - 105 C
+     -
+   * - Input current
+     - 10 uA
+     - 10 uA
+     - The outputs copy it, and every figure is taken at it.
+   * - Voltage at IN, set by the macro
+     - 0.647 V (ff_hot)
+     - 0.737 V (ss_cold)
+     - model, mirror gate at 10 uA from the array testbench
+   * - Output voltage
+     - 0.6 V
+     - VDD - 0.3 V
+     -
+   * - EN high
+     - 0.7 VDD
+     - VDD
+     - rows enable_level_* of the sign-off run
+   * - Load on each output
+     - none
+     - 2 pF tested
+     - The wake-up and loop testbenches load each output with 2 pF and a PMOS diode to VDD.
+
+Electrical characteristics
+--------------------------
+
+Least, typical and greatest values over the five corners, from ``signoff run signoff/fanout.toml`` on the extracted array unless the source says *model*. The output error is taken against the current that actually enters IN, over 0.6 V to VDD - 0.3 V at every output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Least
+     - Typical (tt)
+     - Greatest
+     - Limit
+     - Source
+   * - Worst output error, no mismatch
+     - 0.0007 %
+     - 0.0007 %
+     - 0.0040 % (ff_hot)
+     - at most 1 %
+     - extracted array, transfer bench
+   * - Output error at 0.9 V, no mismatch
+     - 0.0002 %
+     - 0.0002 %
+     - 0.0037 % (ff_hot)
+     - at most 1 %
+     - extracted array, transfer bench
+   * - Output-to-output mismatch sigma, OUT1 against OUT2 at 0.9 V
+     -
+     - 0.50 %
+     -
+     - at most 1 %
+     - extracted array, match bench, 30 samples at tt
+   * - Mismatch sigma of one output against IN
+     - 0.37 % (ss_hot)
+     - 0.43 %
+     - 0.52 % (ff_cold)
+     -
+     - model, 20000 samples at each corner
+   * - Output resistance, least over the output range
+     - 1639 MOhm (ss_hot)
+     - 6254 MOhm
+     - 8094 MOhm (ff_cold)
+     - at least 300 MOhm
+     - extracted array, rout bench at 10 Hz
+   * - Wake-up to 1 % of the final current
+     - 1.06 us
+     - 1.18 us
+     - 1.28 us (ff_hot)
+     - at most 2 us
+     - extracted array, wakeup bench
+   * - Peak output current during wake-up
+     - 16.9 uA
+     - 17.2 uA
+     - 17.9 uA (ff_cold)
+     - at most 20 uA
+     - extracted array, wakeup bench
+   * - Phase margin, booster loops
+     - 85.7 deg (ff_cold)
+     - 86.8 deg
+     - 88.0 deg
+     - at least 55 deg
+     - extracted array, loop bench
+   * - Phase margin, rail follower
+     - 68.3 deg (ff_cold)
+     - 70.7 deg
+     - 72.2 deg
+     - at least 55 deg
+     - extracted array, loop bench
+   * - Phase margin, input loop
+     - 77.8 deg (ss_cold)
+     - 82.8 deg
+     - 82.9 deg
+     - at least 55 deg
+     - extracted array, loop bench
+   * - Overhead supply current at VDD
+     -
+     - 36.8 uA
+     -
+     - at most 60 uA at tt
+     - extracted array, supply bench
+   * - Powered-down current, VDD and IN, outputs at 0.9 V
+     -
+     -
+     - 1.08 nA (ff_hot)
+     - at most 200 nA at ff_hot
+     - extracted array, supply bench
+   * - Model against transistors at 0.9 V
+     - 0.000001 %
+     - 0.000003 %
+     - 0.00024 % (ss_hot)
+     - at most 0.5 %
+     - model bench
+   * - Model's worst output error
+     - 0.0007 %
+     - 0.0007 %
+     - 0.0042 % (ff_hot)
+     - at most 1 %
+     - model bench
+
+Where the specification judges one corner only, that corner's value stands alone. ``runs/datasheet.md`` lists every row of the run with its least, typical and greatest value.
+
+Output current and output resistance
+------------------------------------
+
+.. figure:: datasheet_transfer.png
+
+   Output current and output error against output voltage at the five corners (extracted array, ``signoff sim signoff/fanout.toml transfer``).
+
+The outputs follow IN to within 0.005 % at every corner when there is no mismatch. The error grows slowly with output voltage, because the output resistance is finite, and is largest at ff_hot, where the power-down switches and the reference cascode's drain junction leak about 0.4 nA from IN that the mirror never sees.
+
+.. figure:: datasheet_rout.png
+
+   Output resistance against output voltage (lines: model, markers: extracted array, rout bench at 10 Hz). The model gives the least of the four outputs.
+
+The output resistance is lowest at 0.6 V, where the cascode has the least drain-source voltage and the booster must drive its gate highest, so its gain is lowest. It is least at ss_hot, where the booster's gain at its operating level falls to about 80. The model lies within 10 % of the rout bench at 0.6 V and at VDD - 0.3 V at every corner (``runs/datasheet.md``).
+
+Accuracy and mismatch
+---------------------
+
+Mismatch, not the circuit's systematic error, sets the accuracy of the outputs. The binding figure is the sigma of the difference between two outputs, 0.50 % at tt from 30 samples on the extracted array (limit 1 %). Each output's error against IN also carries the reference device's own mismatch.
+
+.. figure:: datasheet_mismatch.png
+
+   Each output's error against IN at 0.9 V, tt (filled: model, 20000 samples; outline: extracted array, match bench, 30 samples).
+
+From 20000 model samples at each corner, the 3-sigma error of one output against IN is 1.30 % at tt, 1.53 % at ss_cold, 1.11 % at ss_hot, 1.12 % at ff_hot and 1.55 % at ff_cold. The share of parts whose four outputs all lie within 1 % of IN is 92.9 % at tt and falls to 83.7 % at ff_cold. The cold corners are worse because the mirror runs at a higher gm/ID there, which turns the same threshold mismatch into more current mismatch. If your design needs every output within 1 % of IN at three sigma, trim the reference or use the outputs as ratios of each other.
+
+Wake-up and power-down
+----------------------
+
+.. figure:: datasheet_wakeup.png
+
+   EN, VS and the output currents through power-down and wake-up, 2 pF and a PMOS diode on each output (extracted array, ``signoff sim signoff/fanout.toml wakeup``).
+
+With EN low the tie between IN and VGN opens, so IN is released and your reference source settles at its compliance and draws no current. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on and VS is held at VDD. Outputs held anywhere in their range see only leakage, and the macro draws 1.08 nA at ff_hot.
+
+When EN rises, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go, VGN rises on the reference current alone and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.28 us and peaks at no more than 17.9 uA on the way.
+
+.. figure:: datasheet_loop.png
+
+   Loop gain and phase of output 1's booster loop and of the input loop at the five corners (extracted array, ``signoff sim signoff/fanout.toml loop``).
+
+Integration
+-----------
+
+Reference source
+   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.74 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. Start the reference before EN rises, or within 20 us after it. With EN high and no reference for 1 ms at ff_hot, the mirror drains were pumped to 2.13 V when the reference started.
+
+Outputs
+   Keep every output between 0.6 V and VDD - 0.3 V. An output that is left open or shorted to VSS does not disturb the others (row stuck_outputs, 0.0036 % at ff_hot). The booster loops were checked with 2 pF and a PMOS diode on each output. Other loads were not simulated.
+
+Enable
+   EN is a static CMOS input, high at 0.7 VDD or more. A low pulse shorter than about 2 ns is ignored, and a longer one powers the macro down and wakes it again, with a spike of about 1 ns (up to 72 uA) into every output at the power-down edge. After a 5 ns pulse the outputs took up to 6.6 us to settle within 1 %.
+
+Power-up
+   Hold EN low until VDD is within 1.62 V to 1.98 V if the outputs must not overshoot at power-up. With EN tied high, a supply ramp of 1 us gave peaks of 68 uA at ss_cold, because the clamps act only on EN. After a 10 us ramp with EN tied high the outputs settle within 0.0033 % (row supply_ramp).
+
+Behavioural model
+-----------------
+
+The Python model in ``model/`` gives each output's current as
+
+.. math::
+
+   I_k(V) = g_k \frac{1 + \delta_k}{1 + \delta_R}\left(1 + \frac{x_k - x_R}{r_{o,m} I_M}\right)(I_{IN} - I_{leak})
+            + \int_{V_{IN}}^{V} \frac{dv}{R_{out,k}(v)} + I_{db,k}(V)
+
+with :math:`R_{out} = r_{o,c}\,(1 + r_{o,m}\,(g_{m,c}\,(1 + A) + g_{mb,c})) + r_{o,m}`. Here :math:`g_k` is the mirror gain with equal gate and drain voltages, :math:`\delta` the relative current mismatch of each mirror device, :math:`x` each booster's input offset, :math:`I_{leak}` the current that enters IN but never reaches the reference device, :math:`V_{IN}` the voltage at IN, :math:`A` the booster's low-frequency gain at the cascode gate voltage that each output needs, and :math:`I_{db}` the cascode's drain-to-bulk current. Mismatch is drawn from area-scaled coefficients, about 4.3 % um for a mirror device and 10 mV um for a booster's input offset at tt.
+
+The model bench (``signoff sim signoff/fanout.toml model --corner CORNER``) fits every parameter again at each run from three block testbenches under ``benches/model/``: the array with its mirror drains and cascode gates set by the testbench, one booster beside the bias generator and the power-down cell, and 16 mismatch units of the array and of the booster. It then simulates the whole macro at 0.9 V and prints the model's agreement with it and the model's worst output error. The fitted parameters are written to ``model.json`` in the run's folder, and ``fanout_model.from_record`` rebuilds the model from that file for your own system simulations.

@@ -14,9 +14,13 @@ lugbiasfanout is a hard macro that copies one 10 uA reference current into four 
 
 The mirror devices, their cascodes and the reference column (`fanout_array`) are drawn in Magic and extracted. The boosters, the bias generator and the power-down switches are still schematics with estimated wire loads.
 
+The macro has no logic. EN drives the power-down switches through transistor-level inverters inside `fanout_pd`, so there is no logic testbench, no Liberty view and no OpenROAD flow. A behavioural model in Python (`model/`) stands beside the transistors, fitted again at every corner from block testbenches of the same netlists.
+
+The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions, electrical characteristics over the corners, the main curves and how to integrate the macro.
+
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/fanout.toml`, at the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold. The array is simulated from its extracted netlist (capacitance only) and the other cells from their schematics, so the source column reads "extracted array". The worst value over the corners is given, with the corner where it occurs. The mismatch row is the sigma of 30 fixed-seed samples at tt.
+Every figure below comes from one whole run, `signoff run signoff/fanout.toml`, at the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold. The array is simulated from its extracted netlist (capacitance only) and the other cells from their schematics, so the source column reads "extracted array". The two model rows come from the model bench in the same run, whose model is fitted from block testbenches of that extracted array and those schematics. The worst value over the corners is given, with the corner where it occurs. The mismatch row is the sigma of 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -32,10 +36,12 @@ Every figure below comes from one whole run, `signoff run signoff/fanout.toml`, 
 | Phase margin of the input loop | at least 55 deg | 77.8 deg | ss_cold | extracted array |
 | Overhead supply current | at most 60 uA | 36.8 uA | tt | extracted array |
 | Powered-down supply current, outputs at 0.9 V | at most 200 nA | 1.08 nA | ff_hot | extracted array |
-| Model against transistors at 0.9 V | at most 0.5 % | not built | | |
-| Model's worst output error | at most 1 % | not built | | |
+| Model against transistors at 0.9 V | at most 0.5 % | 0.00024 % | ss_hot | model against extracted array |
+| Model's worst output error | at most 1 % | 0.0042 % | ff_hot | model, fitted from extracted array |
 
 The stretch row gates nothing. With 30 samples the sigma estimate itself spreads by about 13 %, and 200 samples at tt give 0.40 % (`make mismatch`, recorded in `runs/mismatch.md`).
+
+The systematic error is tiny, so mismatch sets the accuracy. From 20000 model samples, the 3-sigma error of one output against IN is 1.30 % at tt and up to 1.55 % at ff_cold, and 92.9 % of parts at tt (83.7 % at ff_cold) have all four outputs within 1 % of IN (`make datasheet`, recorded in `runs/datasheet.md`).
 
 The project adds its own rows to the same run, all met at the five corners. They are judged on the same extracted array:
 
@@ -56,7 +62,15 @@ The project adds its own rows to the same run, all met at the five corners. They
 | Highest VS above VDD around a 5 ns low pulse on EN | at most 100 mV | 22 mV | ss_hot |
 | Output error 10 us after a 5 ns low pulse on EN | at most 1 % | 0.0033 % | ff_hot |
 
-`build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.14 % at ff_hot). Items that are not built or not met stand in `signoff/pending`, which CI prints.
+`build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.14 % at ff_hot). Items that are not built or not met would stand in `signoff/pending`, which CI prints, and it is empty: both configurations end in `SIGNOFF PASS`.
+
+Three planted faults are patches that signoff applies to a copy of the project. Each must be caught, and each is:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| compensation_dropped | the booster's compensation capacitor deleted | pm_booster, 21 to 28 deg |
+| reference_length | MR drawn and netlisted at L=7 in place of 8 | model_accuracy, 10.6 % to 11.1 % |
+| cascode_strap_open | one cascode's gate strap left out of the layout | LVS |
 
 Outside CI, `make crossings` runs the shortest bench of each block at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices), and every row is met there (`runs/crossings.md`). The closest is the wake-up peak, 18.7 uA at fs, 1.62 V, -40 C, and the slowest wake-up is 1.41 us at fs, 1.98 V, 105 C.
 
@@ -101,7 +115,7 @@ make check    # netlist, run the tests and run signoff on every configuration
 
 `make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`), and it took 1 min 38 s on a clean clone with eight cores. It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
 
-Three more targets make the records outside CI: `make crossings`, `make mismatch` (200 samples at tt, 30 at ss_cold and ff_hot) and `make cascode` (the cascode candidates at the top of the output range). `make doc` redraws the layout picture from the built GDS.
+More targets make the records outside CI: `make crossings`, `make mismatch` (200 samples at tt, 30 at ss_cold and ff_hot), `make cascode` (the cascode candidates at the top of the output range) and `make datasheet` (the datasheet's plots and `runs/datasheet.md`, after `make signoff`). `make doc` redraws the layout picture from the built GDS.
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. While you design, `signoff sim signoff/fanout.toml BENCH --corner CORNER` runs one bench at one corner.
 
@@ -112,9 +126,10 @@ Three more targets make the records outside CI: `make crossings`, `make mismatch
 | `xschem/` | the four leaf cells (`fanout_array`, `fanout_boost`, `fanout_bias`, `fanout_pd`) with their symbols |
 | `layout/` | the Magic Tcl script that draws `fanout_array` into `build/layout/` |
 | `spice/fanout.spice` | the two levels above them, `fanout_core` with every loop open at a port pair and `fanout` with the loops closed, and the estimated wire loads |
-| `benches/` | the testbenches, plain ngspice decks, and their fixtures |
+| `benches/` | the testbenches, plain ngspice decks, and their fixtures, with the model's block testbenches in `benches/model/` |
+| `model/` | the behavioural model, its fits and the model bench that signoff runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | known-answer tests of the benches' measurements, with their stand-in netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the notes on design failures and the layout picture |
-| `runs/` | records made outside CI (crossing corners, mismatch, cascode choice) and the configuration they run through |
-| `scripts/` | the scripts that write those records and the layout picture |
+| `tests/` | known-answer tests of the benches' measurements and of the model's fits, with their stand-in netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet and its plots, the design review table, the notes on design failures and the layout picture |
+| `runs/` | records made outside CI (crossing corners, mismatch, cascode choice, datasheet figures) and the configuration they run through |
+| `scripts/` | the scripts that write those records, the datasheet's plots and the layout picture |
