@@ -143,8 +143,8 @@ def corner_legend(figure):
                   frameon=False, handlelength=1.5, columnspacing=1.2)
 
 
-def save(figure, name, bench, note=""):
-    figure.text(0.5, 0.01, source(bench, note), ha="center", va="bottom", fontsize=7, color="0.3")
+def save(figure, name, caption):
+    figure.text(0.5, 0.01, caption, ha="center", va="bottom", fontsize=7, color="0.3")
     path = DOC / name
     DOC.mkdir(exist_ok=True)
     figure.savefig(path, dpi=DPI)
@@ -181,7 +181,7 @@ def plot_transfer():
     for axes in (current_axes, error_axes):
         axes.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 0.93))
-    return save(figure, "datasheet_transfer.png", "transfer")
+    return save(figure, "datasheet_transfer.png", source("transfer"))
 
 
 def plot_wakeup():
@@ -219,7 +219,7 @@ def plot_wakeup():
     for axes in (voltage_axes, current_axes):
         axes.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 0.93))
-    return save(figure, "datasheet_wakeup.png", "wakeup", ", OUT2 to OUT4 at tt only")
+    return save(figure, "datasheet_wakeup.png", source("wakeup", ", OUT2 to OUT4 at tt only"))
 
 
 def phase_margin(gain_db, phase):
@@ -258,7 +258,7 @@ def plot_loop():
 
     figure.suptitle("Loop gain and phase", fontsize=11)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return save(figure, "datasheet_loop.png", "loop")
+    return save(figure, "datasheet_loop.png", source("loop"))
 
 
 def model_levels(record):
@@ -289,12 +289,8 @@ def plot_rout():
     axes.legend(fontsize=7, loc="lower right")
     axes.grid(alpha=0.3, which="both", linewidth=0.4)
     figure.tight_layout(rect=(0, 0.03, 1, 0.93))
-    figure.text(0.5, 0.01, f"lines: signoff sim {CONFIG} model, markers: signoff sim {CONFIG} rout, "
-                "five corners", ha="center", va="bottom", fontsize=7, color="0.3")
-    path = DOC / "datasheet_rout.png"
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return save(figure, "datasheet_rout.png",
+                f"lines: signoff sim {CONFIG} model, markers: signoff sim {CONFIG} rout, five corners")
 
 
 def model_errors(corner):
@@ -328,12 +324,8 @@ def plot_mismatch():
     axes.legend(fontsize=7, loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 0.95))
-    figure.text(0.5, 0.01, f"filled: signoff sim {CONFIG} model, outline: signoff sim {CONFIG} match "
-                "--samples 30, at tt", ha="center", va="bottom", fontsize=7, color="0.3")
-    path = DOC / "datasheet_mismatch.png"
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return save(figure, "datasheet_mismatch.png",
+                f"filled: signoff sim {CONFIG} model, outline: signoff sim {CONFIG} match --samples 30, at tt")
 
 
 FIGURES = (plot_transfer, plot_wakeup, plot_loop, plot_rout, plot_mismatch)
