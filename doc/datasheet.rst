@@ -254,6 +254,8 @@ When EN rises, the tie closes while the VGN clamp still holds, so the charge sto
 Integration
 -----------
 
+The figures in this section that name no row come from one-off simulations of the extracted array made while the wake-up repair was reviewed (the design review's section on that repair). No make target repeats them.
+
 Reference source
    Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.74 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. Start the reference before EN rises, or within 20 us after it. With EN high and no reference for 1 ms at ff_hot, the mirror drains were pumped to 2.13 V when the reference started.
 

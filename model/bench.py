@@ -45,8 +45,8 @@ def subckt_devices(netlist, name):
         raise BenchError(f"the netlist has no subcircuit {name}")
     devices = []
     for line in match.group(1).splitlines():
-        tokens = line.split()
-        if not tokens or not tokens[0][0] in "xXmM":
+        tokens = re.sub(r"'[^']*'", "''", line).split()
+        if not tokens or tokens[0][0] not in "xXmM":
             continue
         parameters = {}
         for token in tokens:
@@ -226,6 +226,7 @@ def main():
     (folder / "model.json").write_text(json.dumps(record, indent=1))
 
     print(f"mirror_gate_v = {mirror.gate:.5f}")
+    print(f"macro_input_v = {macro['input_voltage']:.5f}")
     print(f"booster_gain = {booster.gain_at(cascode_gate):.1f}")
     print(f"booster_trip_mv = {1000 * booster.trip:.2f}")
     print(f"rout_floor_mohm = {model.rout_at(FLOOR) / 1e6:.1f}")
