@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
+import spice  # noqa: E402
 from fanout_model import from_record  # noqa: E402
 
 BUILD = ROOT / "build" / "datasheet"
@@ -41,7 +42,6 @@ MODEL_SEED = 1
 SIGNOFF_VALUES = ROOT / "build" / "signoff" / "fanout" / "spec" / "values.csv"
 RECORD = ROOT / "runs" / "datasheet.md"
 ROUT_LINE = re.compile(r"output at ([0-9.eE+-]+) V: ([0-9.eE+-]+) Ohm")
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class DataError(Exception):
@@ -60,28 +60,12 @@ def run_folder(bench, corner):
 def read_table(bench, corner, name, columns):
     path = run_folder(bench, corner) / name
     where = path.relative_to(ROOT)
-    if not path.is_file():
-        raise DataError(f"{where} is missing; the {bench} bench wrote no curves at {corner}")
-
-    # read the header written by wr_vecnames, then the numbers
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise DataError(f"{where} holds {len(lines)} lines, too few for a curve")
-    header = lines[0].split()
     try:
-        values = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise DataError(f"{where} is not a table of numbers: {error}") from None
-    if values.shape[1] != len(header):
-        raise DataError(f"{where} has {values.shape[1]} columns under {len(header)} names")
-    if not np.all(np.isfinite(values)):
-        raise DataError(f"{where} holds values that are not finite")
-
-    # pick the named columns, the scale first
-    table = dict(zip(header, values.T))
-    missing = [column for column in columns if column not in table]
-    if missing:
-        raise DataError(f"{where} lacks {', '.join(missing)}; it holds {', '.join(header)}")
+        table = spice.read_table(path, columns)
+    except spice.BenchError as error:
+        raise DataError(f"{where}: {error}; the {bench} bench wrote no usable curves at {corner}") from None
+    if len(table[columns[0]]) < 2:
+        raise DataError(f"{where} holds one point, too few for a curve")
     return {column: table[column] for column in columns}
 
 
@@ -100,15 +84,10 @@ def read_log_figures(folder, names, log="run.log"):
     path = folder / log
     if not path.is_file():
         raise DataError(f"{path.relative_to(ROOT)} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) in names:
-            values[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise DataError(f"{path.relative_to(ROOT)} lacks {', '.join(missing)}")
-    return values
+    try:
+        return spice.read_figures(path.read_text(), names, str(path.relative_to(ROOT)))
+    except spice.BenchError as error:
+        raise DataError(str(error)) from None
 
 
 def read_rout_levels(corner):
