@@ -7,8 +7,8 @@ E {}
 T {Fan-out mirror array} 0 -760 0 0 0.4 0.4 {}
 T {thick oxide, no impact ionisation at 1.4 V} 200 -420 0 0 0.2 0.2 {}
 T {VDSAT under 100 mV, Rout over 100 GOhm at ff -40 C} 200 -395 0 0 0.2 0.2 {}
-T {192 um2 for 0.45% pair sigma} 200 -220 0 0 0.2 0.2 {}
-T {L=8 keeps VDSAT 120 to 190 mV over corners} 200 -195 0 0 0.2 0.2 {}
+T {800 um2 each: 0.19% sigma against IN at -40 C, 3 sigma under 1%} 200 -220 0 0 0.2 0.2 {}
+T {W/L=2 lowers gm/ID, VDSAT 144 to 228 mV over corners} 200 -195 0 0 0.2 0.2 {}
 T {dummies at both ends of each row} 1160 -420 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -680 0 0 {name=p1 lab=VSS}
 C {ipin.sym} 0 -650 0 0 {name=p2 lab=VGN}
@@ -27,27 +27,27 @@ C {ipin.sym} 0 -290 0 0 {name=p14 lab=G1}
 C {ipin.sym} 0 -260 0 0 {name=p15 lab=G2}
 C {ipin.sym} 0 -230 0 0 {name=p16 lab=G3}
 C {ipin.sym} 0 -200 0 0 {name=p17 lab=G4}
-C {sky130_fd_pr/nfet_01v8.sym} 260 -120 0 0 {name=MR L=8 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -120 0 0 {name=MR L=20 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -150 0 1 {name=l1 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 240 -120 0 0 {name=l2 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 280 -120 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -90 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -120 0 0 {name=M1 L=8 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -120 0 0 {name=M1 L=20 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 -150 0 1 {name=l5 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 400 -120 0 0 {name=l6 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 440 -120 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -90 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -120 0 0 {name=M2 L=8 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -120 0 0 {name=M2 L=20 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 -150 0 1 {name=l9 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 560 -120 0 0 {name=l10 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 600 -120 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 -90 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 740 -120 0 0 {name=M3 L=8 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -120 0 0 {name=M3 L=20 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 -150 0 1 {name=l13 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 720 -120 0 0 {name=l14 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 760 -120 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -90 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -120 0 0 {name=M4 L=8 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -120 0 0 {name=M4 L=20 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -150 0 1 {name=l17 sig_type=std_logic lab=X4}
 C {lab_pin.sym} 880 -120 0 0 {name=l18 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 920 -120 0 1 {name=l19 sig_type=std_logic lab=VSS}
@@ -77,12 +77,12 @@ C {lab_pin.sym} 920 -350 0 1 {name=l37 sig_type=std_logic lab=OUT4}
 C {lab_pin.sym} 880 -320 0 0 {name=l38 sig_type=std_logic lab=G4}
 C {lab_pin.sym} 920 -320 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -290 0 1 {name=l40 sig_type=std_logic lab=X4}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 -120 0 0 {name=MD1 L=8 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -120 0 0 {name=MD1 L=20 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 -150 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 -120 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -120 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -90 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 -120 0 0 {name=MD2 L=8 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -120 0 0 {name=MD2 L=20 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 -150 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 -120 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 -120 0 1 {name=l47 sig_type=std_logic lab=VSS}

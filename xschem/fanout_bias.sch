@@ -12,10 +12,10 @@ T {PMOS diode, one bias unit, 2 uA} 260 -750 0 0 0.2 0.2 {}
 T {one bias unit, 2 uA} 540 -750 0 0 0.2 0.2 {}
 T {one bias unit, 2 uA} 820 -750 0 0 0.2 0.2 {}
 T {one bias unit, 2 uA} 1100 -750 0 0 0.2 0.2 {}
-T {one mirror unit on VGN, 2 uA} 260 -270 0 0 0.2 0.2 {}
+T {mirror density on VGN, 2 uA. L=10 keeps its channel charge from lifting VBP at wake-up} 260 -270 0 0 0.2 0.2 {}
 T {one NMOS bias unit, 2 uA} 540 -270 0 0 0.2 0.2 {}
 T {weak diode, VBC near 1.08 V at tt} 820 -270 0 0 0.2 0.2 {}
-T {mirror W/L over 9, three overdrives} 1100 -270 0 0 0.2 0.2 {}
+T {mirror W/L over 33, puts X near 1.6 VDSAT} 1100 -270 0 0 0.2 0.2 {}
 T {mirror unit size, cancels one VGS} 1380 -510 0 0 0.2 0.2 {}
 T {one NMOS bias unit, 2 uA} 1380 -270 0 0 0.2 0.2 {}
 T {two load units, 4 uA} 1740 -750 0 0 0.2 0.2 {}
@@ -37,7 +37,7 @@ C {opin.sym} 0 -660 0 0 {name=p7 lab=VXT}
 C {opin.sym} 0 -630 0 0 {name=p8 lab=VS}
 C {opin.sym} 0 -600 0 0 {name=p9 lab=RA}
 C {ipin.sym} 0 -570 0 0 {name=p10 lab=RG}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -320 0 0 {name=MB L=8 W=4.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -320 0 0 {name=MB L=10 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -350 0 1 {name=l1 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 300 -320 0 0 {name=l2 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 340 -320 0 1 {name=l3 sig_type=std_logic lab=VSS}
@@ -72,12 +72,12 @@ C {lab_pin.sym} 1180 -830 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 -800 0 0 {name=l26 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1180 -800 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -770 0 1 {name=l28 sig_type=std_logic lab=XD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 -320 0 0 {name=MXD L=18 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -320 0 0 {name=MXD L=20 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -350 0 1 {name=l29 sig_type=std_logic lab=XD}
 C {lab_pin.sym} 1140 -320 0 0 {name=l30 sig_type=std_logic lab=XD}
 C {lab_pin.sym} 1180 -320 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 -290 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -560 0 0 {name=MXF L=8 W=4.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -560 0 0 {name=MXF L=20 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 -590 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 -560 0 0 {name=l34 sig_type=std_logic lab=XD}
 C {lab_pin.sym} 1460 -560 0 1 {name=l35 sig_type=std_logic lab=VSS}

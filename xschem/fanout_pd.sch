@@ -71,17 +71,17 @@ T {a low pulse on EN shorter than about 50 ns never reaches the clamps} 820 -400
 T {ENS and ENB square ENR up, so every clamp is fully on or fully off} 1100 -400 0 0 0.2 0.2 {}
 T {The delay from ENI to ENB lets the VGN clamp outlast the tie closing, so the charge that IN holds in power-down goes to VSS and VGN rises from 0 V on the reference alone. A jump on VGN pumps the floating mirror drains above VDD.} 260 -200 0 0 0.2 0.2 {}
 T {The tie follows EN at once. Every clamp follows ENB or ENS, which switch together after the delay.} 260 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -720 0 0 {name=MTP L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -720 0 0 {name=MTP L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 -750 0 1 {name=l35 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 1420 -720 0 0 {name=l36 sig_type=std_logic lab=ENF}
 C {lab_pin.sym} 1460 -720 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 -690 0 1 {name=l38 sig_type=std_logic lab=TIE}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -480 0 0 {name=MTN L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -480 0 0 {name=MTN L=0.5 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 -510 0 1 {name=l39 sig_type=std_logic lab=TIE}
 C {lab_pin.sym} 1420 -480 0 0 {name=l40 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 1460 -480 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 -450 0 1 {name=l42 sig_type=std_logic lab=VGN}
-T {low on-resistance, L=0.5 for leakage at ff 105 C} 1380 -630 0 0 0.2 0.2 {}
+T {W=16: the tie's RC with VGN stays far above the input loop crossover. L=0.5 for leakage at ff 105 C} 1380 -630 0 0 0.2 0.2 {}
 T {The tie opens in power-down, so the input pin is released and the reference source draws no current.} 1380 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -720 0 0 {name=KP L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1740 -750 0 1 {name=l43 sig_type=std_logic lab=VDD}
@@ -148,3 +148,31 @@ C {lab_pin.sym} 1180 -850 0 1 {name=l87 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1140 -820 0 0 {name=l88 sig_type=std_logic lab=ENS}
 C {lab_pin.sym} 1180 -820 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 -790 0 1 {name=l90 sig_type=std_logic lab=VSS}
+T {VGN charge aid} 2840 -920 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 -800 0 0 {name=MAP1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2880 -770 0 1 {name=l91 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 2840 -800 0 0 {name=l92 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 2880 -830 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2880 -800 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 -680 0 0 {name=MAP2 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2880 -650 0 1 {name=l95 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 2840 -680 0 0 {name=l96 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 2880 -710 0 1 {name=l97 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 2880 -680 0 1 {name=l98 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2860 -480 0 0 {name=MAN1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2880 -510 0 1 {name=l99 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 2840 -480 0 0 {name=l100 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 2880 -450 0 1 {name=l101 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 2880 -480 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2860 -360 0 0 {name=MAN2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2880 -390 0 1 {name=l103 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 2840 -360 0 0 {name=l104 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 2880 -330 0 1 {name=l105 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 2880 -360 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -560 0 0 {name=CA W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3100 -590 0 1 {name=l107 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 3100 -530 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {precharge CA to VDD in power-down. The two gates open on different edges, so VDD never reaches VGN} 2780 -880 0 0 0.2 0.2 {}
+T {lvt switches, fully on with VGN at 0.77 V at ss -40 C, so CA shares its charge within nanoseconds} 2780 -560 0 0 0.2 0.2 {}
+T {9.8 pF: shared with the 24 pF of VGN it lands 60 mV below the final VGN at ff 1.98 V 105 C} 3060 -470 0 0 0.2 0.2 {}
+T {CA stays on VGN while enabled and adds only its switches' leakage, a few ppm of IN} 3060 -440 0 0 0.2 0.2 {}
