@@ -10,7 +10,7 @@ CONFIG := signoff/fanout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := python3
 
-.PHONY: all setup sim test signoff check doc datasheet crossings mismatch cascode clean
+.PHONY: all setup sim test signoff check doc datasheet crossings mismatch cascode sizes clean
 
 all: $(NETLISTS) $(LAYOUTS)
 
@@ -66,7 +66,7 @@ signoff: all
 
 check: all test signoff
 
-# records outside CI: crossing corners, mismatch samples, cascode candidates
+# records outside CI: crossing corners, mismatch samples, cascode and mirror candidates
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
@@ -75,6 +75,9 @@ mismatch: all
 
 cascode: all
 	signoff sim runs/crossings.toml cascode --corner ff_cold,ss_hot -j 2 --out build/crossings/cascode
+
+sizes: all
+	signoff sim runs/crossings.toml mirror_sizes --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5 --out build/crossings/mirror_sizes
 
 clean:
 	rm -rf build

@@ -31,6 +31,8 @@ Vm4 load4 out4 0
 * half supply as a node, to read it in the control block
 Vhalf half 0 {vdd/2}
 
+* gear integration, because the trapezoidal rule rings on the 1 % band
+.options method=gear
 .tran 2n 11.5u
 
 .control
@@ -69,12 +71,19 @@ let peak34 = 0.5*(vecmax(i(vm3)) + vecmax(i(vm4)) + abs(vecmax(i(vm3)) - vecmax(
 let peak_out_ua = 1e6*0.5*(peak12 + peak34 + abs(peak12 - peak34))
 meas tran peak_in_v max v(in) from=1.05u to=11.5u
 
+* mirror gate while the charge aid shares, against its final value
+* The aid shares within 0.2 us of the edge, and the outputs start well after 0.3 us.
+meas tran gate_final avg v(xdut.xcore.vgn) from=11u to=11.5u
+let share_end = edge + 0.3u
+meas tran gate_shared max v(xdut.xcore.vgn) from=$&edge to=$&share_end
+let aid_margin_mv = 1e3*(gate_final - gate_shared)
+
 * source rail over the whole run, power-down included
 meas tran vs_least min v(xdut.vs)
 let vs_over = v(xdut.vs) - v(vdd)
 meas tran vs_most max vs_over
 let vs_min_mv = 1e3*vs_least
 let vs_over_vdd_mv = 1e3*vs_most
-print time_us peak_out_ua peak_in_v vs_min_mv vs_over_vdd_mv final1
+print time_us peak_out_ua peak_in_v vs_min_mv vs_over_vdd_mv aid_margin_mv final1
 .endc
 .end

@@ -225,8 +225,15 @@ PIN_BUMP = 0.4
 VS_REST = 1.1
 
 
-def wakeup_values(taus, overs, rail=(VS_REST, 0.0, 0.0)):
-    values = {"gain": 1.0, "bump_fast": FAST, "bump_slow": SLOW, "pin_v": PIN_V, "pin_bump": PIN_BUMP}
+GATE_FINAL = 0.72
+GATE_GAP = 0.1
+TAU_GATE = 1e-6
+SHARE_WINDOW = 0.3e-6
+
+
+def wakeup_values(taus, overs, rail=(VS_REST, 0.0, 0.0), gate_bump=0.0):
+    values = {"gain": 1.0, "bump_fast": FAST, "bump_slow": SLOW, "pin_v": PIN_V, "pin_bump": PIN_BUMP,
+              "gate_final": GATE_FINAL, "gate_gap": GATE_GAP, "tau_gate": TAU_GATE, "gate_bump": gate_bump}
     values.update(zip(("vs_rest", "vs_bump", "vs_dip"), rail))
     for k, (tau, over) in enumerate(zip(taus, overs), start=1):
         values[f"tau{k}"] = tau
@@ -270,6 +277,23 @@ def test_wakeup_known_answer(tmp_path):
 
     # place the pin peak 69 ns after the edge, inside the window that opens at 1.05 us
     run.check("peak_in_v", PIN_V + 0.25 * PIN_BUMP, rel=0.002)
+
+
+def aid_margin(gate_bump):
+    time = np.linspace(0, SHARE_WINDOW, 30001)
+    gate = GATE_FINAL - GATE_GAP * np.exp(-time / TAU_GATE) + gate_bump * (np.exp(-time / SLOW) - np.exp(-time / FAST))
+    return GATE_FINAL - gate.max()
+
+
+@pytest.mark.parametrize("gate_bump", [0.0, 0.6], ids=["below_final", "above_final"])
+def test_wakeup_aid_margin(tmp_path, gate_bump):
+    values = wakeup_values((250e-9,) * 4, (0.0,) * 4, gate_bump=gate_bump)
+    run = run_bench(tmp_path, "wakeup", "wakeup.spice", values, f"gate bump {gate_bump} V")
+
+    # the gate peaks at the window's end when it only rises, and past its final value with the bump
+    if gate_bump == 0.0:
+        run.check("aid_margin_mv", 1e3 * GATE_GAP * math.exp(-SHARE_WINDOW / TAU_GATE), rel=0.005)
+    run.check("aid_margin_mv", 1e3 * aid_margin(gate_bump), tolerance=0.5)
 
 
 @pytest.mark.parametrize("position", range(4), ids=["out1", "out2", "out3", "out4"])
@@ -333,7 +357,7 @@ def test_wakeup_enable_stuck_low(tmp_path):
     values = wakeup_values((250e-9,) * 4, (0.0,) * 4)
     fixture = "fixture_en_low.spice"
     run = run_bench(tmp_path, "wakeup", "wakeup.spice", values, "EN never rises", fixture=fixture)
-    run.check_missing("time_us")
+    run.check_missing("time_us", "aid_margin_mv")
 
 
 # Loop gains
@@ -515,7 +539,7 @@ HEADROOM_FIGURES = (
         ("rout", ("min_mohm",)),
         ("match", MATCH_FIGURES),
         ("headroom", HEADROOM_FIGURES),
-        ("wakeup", ("time_us", "peak_out_ua", "peak_in_v", "vs_min_mv", "vs_over_vdd_mv")),
+        ("wakeup", ("time_us", "peak_out_ua", "peak_in_v", "vs_min_mv", "vs_over_vdd_mv", "aid_margin_mv")),
         ("loop", ("booster_pm_deg", "input_pm_deg", "rail_pm_deg")),
         ("supply", ("iq_ua", "ipd_na")),
         ("stuck", ("error_pct",)),

@@ -1,5 +1,12 @@
 * Wake-up stand-in with exponential settling
 
+* mirror gate, rising from below its final value with an optional bump
+.subckt core ON FAST SLOW VSS
+Rg ON G 1k
+Cg G VSS {tau_gate/1000}
+Bvgn VGN VSS V = {gate_final} - {gate_gap}*(1 - V(G)) + {gate_bump}*(V(FAST) - V(SLOW))
+.ends
+
 .subckt fanout VDD VSS IN EN OUT1 OUT2 OUT3 OUT4
 
 * switch on where EN crosses half the supply
@@ -20,6 +27,9 @@ Rfast ON FAST 1k
 Cfast FAST VSS {bump_fast/1000}
 Rslow ON SLOW 1k
 Cslow SLOW VSS {bump_slow/1000}
+
+* mirror gate inside the core, as the bench probes it
+Xcore ON FAST SLOW VSS core
 
 * source rail, lifted by the shared overshoot and pulled down by a dip centred on output 1's settling
 Bvs VS VSS V = {vs_rest} + {vs_bump}*(V(FAST) - V(SLOW)) - 4*{vs_dip}*V(S1)*(1 - V(S1))
