@@ -51,3 +51,27 @@ Model output resistance at the bottom of the range
 --------------------------------------------------
 
 The first fit of the behavioural model took the booster's gain at one output level, the cascode gate voltage for 10 uA with the output at 0.9 V. Its output resistance at 0.6 V was then 57 % above the rout bench at ss_hot (2569 MOhm against 1639 MOhm), and up to 19 % above it at the other corners. At 0.6 V the cascode has little drain-source voltage, so the booster must drive its gate higher, where the booster's PMOS load nears the supply and its gain falls from about 110 to 80 at ss_hot. The booster bench now measures the gain at output levels from 200 mV below to 500 mV above that gate voltage (held 0.2 V below VDD), and the model takes the gain at the gate voltage that each output needs at each output voltage. The model now lies within 10 % of the rout bench at 0.6 V and at VDD - 0.3 V at the five corners.
+
+X target too high for the longer mirror
+---------------------------------------
+
+The mirror devices went from W=24, L=8 to W=40, L=20 for accuracy, and the X target generator was first scaled with them, keeping its diode at the mirror's W/L divided by 9. VDSAT of the mirror rose from 190 mV to 228 mV at ss_hot, and the generator, which gives about twice the mirror's overdrive, put X at 486 mV there. The cascode then had no room left at the 0.6 V floor (floor margin -1 mV at ss_hot, 27 mV at ff_hot). The diode MXD is now W=1.2, L=20, the mirror's W/L divided by 33, which puts X near 1.6 times VDSAT: the mirror margin is 103 mV or more and the floor margin 126 mV or more at the five corners on the schematic (rows headroom_mirror and headroom_floor). MXD is narrow, where the threshold depends on width, so its ratio was set by simulation rather than from the square law.
+
+Mirror drains pumped by the larger gate
+---------------------------------------
+
+With 800 um2 of gate on each mirror device, X1 to X4 rose to 3.3 V at ss_hot during an ordinary wake-up, for about 300 ns, and VBP rose 0.17 V above VDD. In power-down the cascode gates are clamped low, so the mirror drains float. As VGN passes the threshold, the channel that forms under each mirror gate draws part of its charge from the floating drain, and with 0.4 of about 0.3 pC landing on some 40 fF the drain rises by volts before the mirror conducts enough to pull it back. The same effect on the smaller array moved X by 0.3 V only. Each booster now carries a drain clamp MK, a PMOS from X to VSS with its gate on VGN, which holds X below VGN plus a threshold while the gate rises and is off by about 0.4 V once the macro runs. MB, the bias generator's mirror unit on VGN, is now L=10 at the mirror's density, which cut the lift on VBP to a few tens of millivolts.
+
+Reference drawn by the reference booster's clamp
+------------------------------------------------
+
+The drain clamp first sat on booster R as well. In power-down GR is held at VDD, so CR joins XR to IN, and with VGN at 0 V the clamp conducted and drew the reference: the powered-down current was 2.9 uA at ff_hot against a limit of 200 nA. Booster R keeps its clamp, so that the five X nets carry the same devices, but its gate is tied to VDD in ``fanout_core``, which holds it off. XR needs no clamp, because CR keeps it at or below IN.
+
+Wake-up slowed by the mirror gate
+---------------------------------
+
+With five 800 um2 mirror devices VGN carries about 24 pF, and the reference alone took 2.1 us to 2.5 us to bring every output within 1 %, against the limit of 2 us. A charge aid in ``fanout_pd`` now precharges an 8.2 pF MIM capacitor to VDD in power-down and shares it with VGN when the clamps let go, which puts VGN 30 mV to 160 mV below its final value within nanoseconds. The reference then charges the rest. The capacitor stays on VGN while the macro runs, and its two series switches on each side open on different edges, so VDD never reaches VGN.
+
+The first aid used thin-oxide NMOS switches of W=2. With VGN near 0.77 V at ss_cold their gate drive was under 0.1 V above threshold, so the capacitor gave up its charge over microseconds. It kept pushing VGN up after the input loop had settled, the outputs sat 2 % high 3 us after the edge, and the wake-up took 3.5 us. The switches are now low-threshold devices of W=4, which share within nanoseconds.
+
+A shared charge lands in proportion to VDD and to the MIM capacitance, while the final VGN depends on neither. At 9.8 pF the aid lifted VGN 4 mV past its final value at ss, 1.98 V, -40 C and 22 mV past it at ff, 1.98 V, -40 C with the capacitors high, where the outputs peaked at 21.7 uA. A MOS gate of the mirror's own kind precharged to VDD was tried in its place, and its landing moved by 76 mV between 1.62 V and 1.98 V at ff and 105 C and by 170 mV between W=60 and W=100. The MIM capacitor is now 8.2 pF, which leaves at least 30 mV of margin at every locked and crossing corner on the schematic (row wakeup_aid_margin, 20 mV). The price is a slower finish at the hot corners, where the reference must charge the last 100 mV or more through the input loop's time constant, so the wake-up takes up to 1.75 us at ff_hot against the design aim of 1.5 us.

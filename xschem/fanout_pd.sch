@@ -169,10 +169,10 @@ C {lab_pin.sym} 2880 -390 0 1 {name=l103 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 2840 -360 0 0 {name=l104 sig_type=std_logic lab=ENS}
 C {lab_pin.sym} 2880 -330 0 1 {name=l105 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 2880 -360 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -560 0 0 {name=CA W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -560 0 0 {name=CA W=64 L=64 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 3100 -590 0 1 {name=l107 sig_type=std_logic lab=CA}
 C {lab_pin.sym} 3100 -530 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {precharge CA to VDD in power-down. The two gates open on different edges, so VDD never reaches VGN} 2780 -880 0 0 0.2 0.2 {}
 T {lvt switches, fully on with VGN at 0.77 V at ss -40 C, so CA shares its charge within nanoseconds} 2780 -560 0 0 0.2 0.2 {}
-T {9.8 pF: shared with the 24 pF of VGN it lands 60 mV below the final VGN at ff 1.98 V 105 C} 3060 -470 0 0 0.2 0.2 {}
+T {8.2 pF: shared with the 24 pF of VGN it lands 30 mV or more below the final VGN at 1.98 V with the capacitors high. A larger one overshoots there} 3060 -470 0 0 0.2 0.2 {}
 T {CA stays on VGN while enabled and adds only its switches' leakage, a few ppm of IN} 3060 -440 0 0 0.2 0.2 {}
