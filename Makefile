@@ -2,7 +2,7 @@
 
 CELLS := fanout_array fanout_boost fanout_bias fanout_pd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS := build/layout/fanout_array.gds
+LAYOUTS := build/layout/fanout_array.gds build/layout/fanout_array_fingers.spice
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -20,13 +20,13 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# draw the array from its script
-# Magic exits 0 even when the script fails, so the old GDS is removed first and the new one checked.
-build/layout/fanout_array.gds: layout/fanout_array.tcl
+# draw the array and write its mirror fingers for the stress bench
+# Magic exits 0 even when the script fails, so the old files are removed first and the new ones checked.
+$(LAYOUTS) &: layout/fanout_array.tcl
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
-	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	@for file in $(LAYOUTS); do test -s $$file || { echo "magic wrote no $$file"; exit 1; }; done
 
 # picture of the array for the documents
 doc/fanout_array.png: build/layout/fanout_array.gds scripts/layout_png.py

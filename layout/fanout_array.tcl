@@ -10,12 +10,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Contact one source or drain strip across a column, with its first-metal bar
-proc strip {contact x1 x2 y} {
+# Contact one source or drain strip across a column, with its first-metal bar over part or all of it
+proc strip {contact x1 x2 y {metal_x1 ""} {metal_x2 ""}} {
+    if {$metal_x1 eq ""} {
+        lassign [list $x1 $x2] metal_x1 metal_x2
+    }
     rect locali [expr {$x1 - 0.02}] [expr {$y + 0.06}] [expr {$x2 + 0.02}] [expr {$y + 0.23}]
-    rect metal1 $x1 [expr {$y - 0.055}] $x2 [expr {$y + 0.345}]
+    rect metal1 $metal_x1 [expr {$y - 0.055}] $metal_x2 [expr {$y + 0.345}]
     rect $contact [expr {$x1 + 0.06}] [expr {$y + 0.06}] [expr {$x2 - 0.06}] [expr {$y + 0.23}]
-    rect viali [expr {$x1 + 0.06}] [expr {$y + 0.06}] [expr {$x2 - 0.06}] [expr {$y + 0.23}]
+    rect viali [expr {$metal_x1 + 0.06}] [expr {$y + 0.06}] [expr {$metal_x2 - 0.06}] [expr {$y + 0.23}]
 }
 
 # Contact a gate, poly to first metal, with a pad of the given half sizes
@@ -32,60 +35,112 @@ proc via {type x y} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Stack vias from first to third metal on a landing pad of second metal
+proc via_stack {x y} {
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via1 $x $y
+    via via2 $x $y
+}
+
 # Run a vertical track of second metal
 proc track {x y1 y2} {
     rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
-# Set the floor plan
-# The gaps either side of the inner output columns are wider, to hold a p-tap stripe: without
-# it the middle of the array lies over 15 um from a tap (LU.2).
-set gaps {1.5 2.5 1.5 1.5 2.5 1.5}
-set finger_width 6
-set finger_length 8
-set reference_length 8
-set reference_inset [expr {($finger_length - $reference_length) / 2.0}]
+# Make a labelled port on metal, in the schematic's pin order
+proc pin {name layer x1 y1 x2 y2 index class use} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    port make $index
+    port class $class
+    port use $use
+}
+
+# Set the sizes
+# Every coordinate below follows from these, so a new size is drawn by changing them alone.
+set finger_width 10
+set finger_length 20
+set reference_length 20
 set strip_height 0.29
-set step [expr {$finger_length + $strip_height}]
-set mirror_bottom 2.5
-set mirror_top [expr {$mirror_bottom + 4 * $step + $strip_height}]
-set bus_bottom 37.0
-set cascode_bottom 42.5
+set rows 4
+set dummy_width 2
+set end_gap 1.5
+set tap_gap 2.5
+set band_gap 1.5
 set cascode_width 5
 set cascode_length 0.5
-set lefts [list 2.0]
-foreach gap $gaps {
-    lappend lefts [expr {[lindex $lefts end] + $finger_width + $gap}]
-}
-set ring_outer [list 0 0.5 [expr {[lindex $lefts end] + $finger_width + 2.0}] 46]
-set top 46.5
-proc left {column} { return [lindex $::lefts $column] }
-proc right {column} { return [expr {[lindex $::lefts $column] + $::finger_width}] }
+set buses {VSS XR X1 X2 X3 X4 VSS}
+set bus_pitch 1.0
+set bus_width 0.4
+set margin 5.0
+set ring_inset 0.5
+set ring_width 0.5
+set strap_height 1.5
 
-# Map columns to nets: inner rows, outer rows, cascode source, gate and drain
-# Mirror fingers, with dummies D at the row ends:
-#   row 4   D  M4 M3 MR M3 M4 D
-#   row 3   D  M1 M2 MR M2 M1 D
-#   row 2   D  M1 M2 MR M2 M1 D
-#   row 1   D  M4 M3 MR M3 M4 D
-# Each device's four fingers are symmetric about the centre in x and in y.
+# Map the columns to nets
+# Each mirror column holds one output's bottom pair of fingers and its mirror twin's top pair,
+# so every device has one finger at each position along the diffusion. The bottom pair drains
+# into the first drain strip and the top pair into the last, each through its own track.
+#   column   1      2      3      4      5
+#   rows 2-3 M4 X4  M3 X3  MR XR  M2 X2  M1 X1
+#   rows 0-1 M1 X1  M2 X2  MR XR  M3 X3  M4 X4
+# The cascode above each column is the output of its bottom pair.
 set columns {
-    1 {X1 X4 X1 G1 OUT1}
-    2 {X2 X3 X2 G2 OUT2}
-    3 {XR XR XR GR DR}
-    4 {X2 X3 X3 G3 OUT3}
-    5 {X1 X4 X4 G4 OUT4}
+    1 {X1 X4 G1 OUT1}
+    2 {X2 X3 G2 OUT2}
+    3 {XR XR GR DR}
+    4 {X3 X2 G3 OUT3}
+    5 {X4 X1 G4 OUT4}
 }
-set buses {XR X1 X2 X3 X4}
+set devices {XR MR X1 M1 X2 M2 X3 M3 X4 M4}
+set drain_strips [list 1 [expr {$rows - 1}]]
+set drain_shares {0.25 0.75}
+
+# Derive the horizontal plan
+set lefts [list $margin [expr {$margin + $dummy_width + $end_gap}]]
+for {set column 2} {$column <= 5} {incr column} {
+    lappend lefts [expr {[lindex $lefts end] + $finger_width + $tap_gap}]
+}
+lappend lefts [expr {[lindex $lefts end] + $finger_width + $end_gap}]
+set width [expr {[lindex $lefts end] + $dummy_width + $margin}]
+proc left {column} { return [lindex $::lefts $column] }
+proc right {column} {
+    set size [expr {$column == 0 || $column == 6 ? $::dummy_width : $::finger_width}]
+    return [expr {[lindex $::lefts $column] + $size}]
+}
+proc centre {column} { return [expr {([left $column] + [right $column]) / 2.0}] }
+set ring_x1 $ring_inset
+set ring_x2 [expr {$width - $ring_inset}]
+
+# Derive the vertical plan
+set step [expr {$finger_length + $strip_height}]
+set mirror_bottom $margin
+set mirror_top [expr {$mirror_bottom + $rows * $step + $strip_height}]
+set bus_bottom [expr {$mirror_top + $band_gap}]
+set bus_top [expr {$bus_bottom + [llength $buses] * $bus_pitch}]
+set cascode_bottom [expr {$bus_top + $band_gap}]
+set cascode_top [expr {$cascode_bottom + 3 * $strip_height + 2 * $cascode_length}]
+set height [expr {$cascode_top + $margin}]
+set ring_y1 $ring_inset
+set ring_y2 [expr {$height - $ring_inset}]
+set vgn_bar [expr {($ring_y1 + $ring_width + $mirror_bottom) / 2.0}]
+proc strip_y {index} { return [expr {$::mirror_bottom + $index * $::step}] }
+proc bus_y {net} { return [expr {$::bus_bottom + [lsearch $::buses $net] * $::bus_pitch + $::bus_pitch / 2.0}] }
+
+# Place each mirror finger's gate, the reference column at its own length
+proc gate_span {column row} {
+    set inset [expr {$column == 3 ? ($::finger_length - $::reference_length) / 2.0 : 0}]
+    set y [expr {[strip_y $row] + $::strip_height + $inset}]
+    return [list $y [expr {$y + $::finger_length - 2 * $inset}]]
+}
 
 # Draw the p-tap ring on VSS
 puts "fanout_array: substrate ring"
-lassign $ring_outer ring_x1 ring_y1 ring_x2 ring_y2
 foreach {x1 y1 x2 y2} [list \
-        $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 0.5}] \
-        $ring_x1 [expr {$ring_y2 - 0.5}] $ring_x2 $ring_y2 \
-        $ring_x1 $ring_y1 [expr {$ring_x1 + 0.5}] $ring_y2 \
-        [expr {$ring_x2 - 0.5}] $ring_y1 $ring_x2 $ring_y2] {
+        $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring_width}] \
+        $ring_x1 [expr {$ring_y2 - $ring_width}] $ring_x2 $ring_y2 \
+        $ring_x1 $ring_y1 [expr {$ring_x1 + $ring_width}] $ring_y2 \
+        [expr {$ring_x2 - $ring_width}] $ring_y1 $ring_x2 $ring_y2] {
     rect psubdiff $x1 $y1 $x2 $y2
     rect locali [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
     rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
@@ -93,119 +148,141 @@ foreach {x1 y1 x2 y2} [list \
     rect viali [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
 }
 
-# Draw the mirror columns, four fingers each, with the sources on VSS across the row
+# Draw the VSS strap along the bottom edge, stacked down to the ring away from the VGN pin
+set ring_middle [expr {$ring_y1 + $ring_width / 2.0}]
+rect metal3 0 $ring_y1 $width [expr {$ring_y1 + $strap_height}]
+foreach column {0 1 2 4 5 6} {
+    via_stack [centre $column] $ring_middle
+}
+
+# Draw the mirror columns, sources on the outer and middle strips, drains on the others
+# Each drain strip has first metal only over the half that holds its own via, so the bottom
+# pair's track crosses the top pair's strip on local interconnect alone. In every column but
+# the reference one that strip is another X net.
 puts "fanout_array: mirror row"
 for {set column 0} {$column <= 6} {incr column} {
     set x1 [left $column]
     set x2 [right $column]
     rect ndiff $x1 $mirror_bottom $x2 $mirror_top
-    set inset [expr {$column == 3 ? $reference_inset : 0}]
-    for {set row 0} {$row < 4} {incr row} {
-        set y [expr {$mirror_bottom + $strip_height + $row * $step}]
-        rect poly $x1 [expr {$y + $inset}] $x2 [expr {$y + $finger_length - $inset}]
+    for {set row 0} {$row < $rows} {incr row} {
+        lassign [gate_span $column $row] y1 y2
+        rect poly $x1 $y1 $x2 $y2
     }
-    for {set index 0} {$index <= 4} {incr index} {
-        strip ndiffc $x1 $x2 [expr {$mirror_bottom + $index * $step}]
+    for {set index 0} {$index <= $rows} {incr index} {
+        set metal [list $x1 $x2]
+        if {$index in $drain_strips && $column >= 1 && $column <= 5} {
+            set half [expr {($x1 + $x2) / 2.0}]
+            set metal [expr {$index == [lindex $drain_strips 0] ? [list $x1 $half] : [list $half $x2]}]
+        }
+        strip ndiffc $x1 $x2 [strip_y $index] {*}$metal
     }
 }
-foreach index {1 3} {
-    set y [expr {$mirror_bottom + $index * $step}]
+
+# Join the sources to VSS across the whole row
+for {set index 0} {$index <= $rows} {incr index 2} {
+    set y [strip_y $index]
     rect metal1 [expr {$ring_x1 + 0.05}] [expr {$y - 0.055}] [expr {$ring_x2 - 0.05}] [expr {$y + 0.345}]
 }
 
-# Join the mirror gates on VGN, in three pieces a row split at the tap stripes, each contacted at both ends
-# The middle piece crosses the gaps beside the reference column at the reference length. Columns 2
-# and 4 keep full-length poly 0.25 um past their diffusion there, so their gates keep an endcap.
-set vgn_tracks [list [expr {[left 1] - 0.75}] [expr {[right 1] + 1.25}] [expr {[left 5] - 1.25}] [expr {[right 5] + 0.75}]]
-set contacts [list [expr {[left 1] - 0.75}] [expr {[right 1] + 0.45}] [expr {[left 2] - 0.45}] \
-    [expr {[right 4] + 0.45}] [expr {[left 5] - 0.45}] [expr {[right 5] + 0.75}]]
-for {set row 0} {$row < 4} {incr row} {
-    set y [expr {$mirror_bottom + $strip_height + $row * $step}]
-    set centre [expr {$y + $finger_length / 2.0}]
-    foreach {x1 x2} [linsert $contacts 3 [right 2] [left 4]] {
-        rect poly [expr {$x1 - 0.25}] $y [expr {$x2 + 0.25}] [expr {$y + $finger_length}]
+# Contact every mirror gate at both ends and join each row on first metal
+# Each finger's poly stops in the gap beside it, so no poly crosses a tap stripe.
+set vgn_tracks [list [expr {[left 1] - $end_gap / 2.0}] [expr {[right 5] + $end_gap / 2.0}]]
+for {set column 1} {$column <= 5} {incr column} {
+    set contact_left [expr {$column == 1 ? [lindex $vgn_tracks 0] : [left $column] - 0.45}]
+    set contact_right [expr {$column == 5 ? [lindex $vgn_tracks 1] : [right $column] + 0.45}]
+    for {set row 0} {$row < $rows} {incr row} {
+        lassign [gate_span $column $row] y1 y2
+        set middle [expr {($y1 + $y2) / 2.0}]
+        rect poly [expr {$contact_left - 0.25}] $y1 [expr {$contact_right + 0.25}] $y2
+        gate_contact $contact_left $middle 0.5 0.2 0.6
+        gate_contact $contact_right $middle 0.5 0.2 0.6
     }
-    rect poly [right 2] [expr {$y + $reference_inset}] [left 4] [expr {$y + $finger_length - $reference_inset}]
-    foreach x $contacts {
-        gate_contact $x $centre 0.5 0.2 0.6
-    }
-    foreach {x1 x2} [lrange $contacts 1 4] {
-        rect metal1 $x1 [expr {$centre - 0.6}] $x2 [expr {$centre + 0.6}]
-    }
+}
+for {set row 0} {$row < $rows} {incr row} {
+    lassign [gate_span 1 $row] y1 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    rect metal1 [lindex $vgn_tracks 0] [expr {$middle - 0.6}] [lindex $vgn_tracks 1] [expr {$middle + 0.6}]
     foreach x $vgn_tracks {
-        via via1 $x $centre
+        via via1 $x $middle
     }
 }
-set vgn_bar 1.5
-foreach x $vgn_tracks {
-    track $x $vgn_bar [expr {$mirror_bottom + $strip_height + 3 * $step + $finger_length / 2.0 + 0.2}]
-}
-rect metal2 [expr {[lindex $vgn_tracks 0] - 0.15}] $vgn_bar [expr {[lindex $vgn_tracks end] + 0.15}] [expr {$vgn_bar + 0.3}]
-set vgn_pin [expr {[lindex $ring_outer 2] / 2.0}]
-track $vgn_pin 0 [expr {$vgn_bar + 0.3}]
 
-# Draw the p-tap stripes beside the inner output columns, joined to the VSS source bars
-foreach x [lrange $vgn_tracks 1 2] {
+# Bring VGN down to a bar and out at the bottom edge
+set top_gate [expr {[lindex [gate_span 1 [expr {$rows - 1}]] 0] + $finger_length / 2.0}]
+foreach x $vgn_tracks {
+    track $x [expr {$vgn_bar - 0.15}] [expr {$top_gate + 0.2}]
+}
+rect metal2 [expr {[lindex $vgn_tracks 0] - 0.15}] [expr {$vgn_bar - 0.15}] [expr {[lindex $vgn_tracks 1] + 0.15}] [expr {$vgn_bar + 0.15}]
+set vgn_pin [centre 3]
+track $vgn_pin 0 [expr {$vgn_bar + 0.15}]
+
+# Draw a p-tap stripe in every gap between mirror columns, tied to the VSS source bars
+# The ring alone leaves the middle columns far more than 15 um from a tap (LU.2).
+for {set column 1} {$column < 5} {incr column} {
+    set x [expr {([right $column] + [left [expr {$column + 1}]]) / 2.0}]
     rect psubdiff [expr {$x - 0.25}] $mirror_bottom [expr {$x + 0.25}] $mirror_top
     rect locali [expr {$x - 0.085}] [expr {$mirror_bottom + 0.04}] [expr {$x + 0.085}] [expr {$mirror_top - 0.04}]
     rect psubdiffcont [expr {$x - 0.085}] [expr {$mirror_bottom + 0.12}] [expr {$x + 0.085}] [expr {$mirror_top - 0.12}]
-    foreach index {1 3} {
-        set y [expr {$mirror_bottom + $index * $step}]
+    for {set index 0} {$index <= $rows} {incr index 2} {
+        set y [strip_y $index]
         rect viali [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + 0.23}]
     }
 }
 
-# Tie the dummy fingers to VSS, gates contacted between the ring and the row
+# Tie the dummy columns to VSS, gates contacted on their outer side
 foreach column {0 6} side {-1 1} {
     set x1 [left $column]
     set x2 [right $column]
     set contact_x [expr {$side < 0 ? $x1 - 0.75 : $x2 + 0.75}]
-    for {set row 0} {$row < 4} {incr row} {
-        set y [expr {$mirror_bottom + $strip_height + $row * $step}]
-        rect poly [expr {min($x1, $contact_x) - 0.25}] $y [expr {max($x2, $contact_x) + 0.25}] [expr {$y + $finger_length}]
-        gate_contact $contact_x [expr {$y + $finger_length / 2.0}] 0.5 0.2 0.6
+    for {set row 0} {$row < $rows} {incr row} {
+        lassign [gate_span $column $row] y1 y2
+        rect poly [expr {min($x1, $contact_x) - 0.25}] $y1 [expr {max($x2, $contact_x) + 0.25}] $y2
+        gate_contact $contact_x [expr {($y1 + $y2) / 2.0}] 0.5 0.2 0.6
     }
     set plate_x1 [expr {$side < 0 ? $ring_x1 + 0.05 : $x1}]
     set plate_x2 [expr {$side < 0 ? $x2 : $ring_x2 - 0.05}]
     rect metal1 $plate_x1 [expr {$mirror_bottom - 0.055}] $plate_x2 [expr {$mirror_top + 0.055}]
 }
 
-# Take every mirror drain up on second metal: inner rows at the column middle, outer rows to its left
-# Every drain track runs through the whole bus band, whichever bus it lands on, so that the five X
-# nets carry the same length of wire.
+# Take each drain strip up on second metal through the whole bus band
+# Every X net gets one bottom-pair and one top-pair drain strip, each with a track that ends at
+# the top of the band, and one cascode source track that starts at its bottom. The five nets so
+# carry the same junction area, wire length and via count.
 puts "fanout_array: drain tracks and X buses"
-set bus_top [expr {$bus_bottom + [llength $buses] - 0.6}]
-set bus_left [expr {[left 1] + 1.0}]
-set bus_right [expr {[left 5] + 5.0}]
 foreach {column nets} $columns {
-    lassign $nets inner outer
-    set x1 [left $column]
-    set inner_x [expr {$x1 + 3.0}]
-    set outer_x [expr {$x1 + 1.5}]
-    set inner_bus [expr {$bus_bottom + [lsearch $buses $inner] + 0.2}]
-    set outer_bus [expr {$bus_bottom + [lsearch $buses $outer] + 0.2}]
-    track $inner_x [expr {$mirror_bottom - 0.055}] $bus_top
-    track $outer_x [expr {$mirror_bottom - 0.055}] $bus_top
-    via via1 $inner_x [expr {$mirror_bottom + 2 * $step + 0.145}]
-    via via1 $outer_x [expr {$mirror_bottom + 0.145}]
-    via via1 $outer_x [expr {$mirror_bottom + 4 * $step + 0.145}]
-    via via2 $inner_x $inner_bus
-    via via2 $outer_x $outer_bus
+    lassign $nets bottom_net top_net
+    foreach net [list $bottom_net $top_net] index $drain_strips share $drain_shares {
+        set x [expr {[left $column] + $share * $finger_width}]
+        set y [expr {[strip_y $index] + $strip_height / 2.0}]
+        track $x [expr {$y - 0.2}] $bus_top
+        via via1 $x $y
+        via via2 $x [bus_y $net]
+    }
 }
 
-# Lay the five X buses on third metal, all of one length
-foreach net $buses {
-    set y [expr {$bus_bottom + [lsearch $buses $net]}]
-    rect metal3 $bus_left $y $bus_right [expr {$y + 0.4}]
+# Lay the bus lines on third metal, the X lines all of one length between VSS shields
+set bus_left [expr {[left 1] + [lindex $drain_shares 0] * $finger_width - 0.5}]
+set bus_right [expr {[left 5] + [lindex $drain_shares 1] * $finger_width + 0.5}]
+foreach net $buses index [lsearch -all $buses *] {
+    set y [expr {$bus_bottom + $index * $bus_pitch + ($bus_pitch - $bus_width) / 2.0}]
+    if {$net eq "VSS"} {
+        rect metal3 $ring_x1 $y $ring_x2 [expr {$y + $bus_width}]
+        via_stack [expr {$ring_x1 + $ring_width / 2.0}] [expr {$y + $bus_width / 2.0}]
+        via_stack [expr {$ring_x2 - $ring_width / 2.0}] [expr {$y + $bus_width / 2.0}]
+    } else {
+        rect metal3 $bus_left $y $bus_right [expr {$y + $bus_width}]
+    }
 }
 
-# Draw the thick-oxide cascode row, reference in the middle, dummies tied to VSS at the ends
+# Draw the thick-oxide cascode row above, dummies at the ends tied to VSS
 puts "fanout_array: cascode row"
 set gate_y [list [expr {$cascode_bottom + $strip_height}] [expr {$cascode_bottom + 2 * $strip_height + $cascode_length}]]
-set cascode_top [expr {$cascode_bottom + 3 * $strip_height + 2 * $cascode_length}]
+proc cascode_span {column} {
+    set size [expr {$column == 0 || $column == 6 ? $::dummy_width : $::cascode_width}]
+    return [list [expr {[centre $column] - $size / 2.0}] [expr {[centre $column] + $size / 2.0}]]
+}
 for {set column 0} {$column <= 6} {incr column} {
-    set x1 [expr {[left $column] + 0.5}]
-    set x2 [expr {$x1 + $cascode_width}]
+    lassign [cascode_span $column] x1 x2
     rect mvndiff $x1 $cascode_bottom $x2 $cascode_top
     foreach y $gate_y {
         rect poly [expr {$x1 - 1.0}] $y [expr {$x2 + 0.13}] [expr {$y + $cascode_length}]
@@ -215,7 +292,7 @@ for {set column 0} {$column <= 6} {incr column} {
         strip mvndiffc $x1 $x2 [expr {$cascode_bottom + $index * ($strip_height + $cascode_length)}]
     }
 }
-foreach {x1 x2} [list [expr {$ring_x1 + 0.05}] [expr {[right 0] - 0.5}] [expr {[left 6] - 0.5}] [expr {$ring_x2 - 0.05}]] {
+foreach {x1 x2} [list [expr {$ring_x1 + 0.05}] [lindex [cascode_span 0] 1] [expr {[lindex [cascode_span 6] 0] - 0.95}] [expr {$ring_x2 - 0.05}]] {
     rect metal1 $x1 [expr {$cascode_bottom - 0.055}] $x2 [expr {$cascode_top + 0.055}]
 }
 
@@ -223,43 +300,96 @@ foreach {x1 x2} [list [expr {$ring_x1 + 0.05}] [expr {[right 0] - 0.5}] [expr {[
 set strap_y1 [expr {[lindex $gate_y 0] + $cascode_length / 2.0}]
 set strap_y2 [expr {[lindex $gate_y 1] + $cascode_length / 2.0}]
 foreach {column nets} $columns {
-    set x [expr {[left $column] - 0.25}]
+    set x [expr {[lindex [cascode_span $column] 0] - 0.75}]
     rect metal1 [expr {$x - 0.2}] $strap_y1 [expr {$x + 0.2}] $strap_y2
 }
 
-# Take the cascode source, gate and drain up to the top edge
+# Take the cascode gate, drain and source up to the top edge
 set pins {}
 foreach {column nets} $columns {
-    lassign $nets inner outer source gate drain
-    set x1 [left $column]
-    set source_x [expr {$x1 + 4.5}]
-    set drain_x [expr {$x1 + 3.0}]
-    set gate_x [expr {$x1 - 0.25}]
-    set source_bus [expr {$bus_bottom + [lsearch $buses $source] + 0.2}]
-    set drain_y [expr {$cascode_bottom + $strip_height + $cascode_length + 0.145}]
-    track $source_x $bus_bottom $top
-    via via2 $source_x $source_bus
-    via via1 $source_x [expr {$cascode_bottom + 0.145}]
-    via via1 $source_x [expr {$cascode_top - 0.145}]
-    track $drain_x [expr {$drain_y - 0.2}] $top
+    lassign $nets source top_net gate drain
+    set gate_x [expr {[lindex [cascode_span $column] 0] - 0.75}]
+    set source_x [centre $column]
+    set drain_x [expr {$source_x + $cascode_width / 4.0}]
+    set drain_y [expr {$cascode_bottom + $strip_height + $cascode_length + $strip_height / 2.0}]
+    track $source_x $bus_bottom $height
+    via via2 $source_x [bus_y $source]
+    via via1 $source_x [expr {$cascode_bottom + $strip_height / 2.0}]
+    via via1 $source_x [expr {$cascode_top - $strip_height / 2.0}]
+    track $drain_x [expr {$drain_y - 0.2}] $height
     via via1 $drain_x $drain_y
-    track $gate_x [expr {$strap_y2 - 0.2}] $top
+    track $gate_x [expr {$strap_y2 - 0.2}] $height
     via via1 $gate_x $strap_y2
     lappend pins $gate $gate_x $drain $drain_x $source $source_x
 }
 
-# Label the ports on metal
+# Make the ports, in the schematic's order, with their class and use
 puts "fanout_array: ports"
+set order {VSS VGN DR OUT1 OUT2 OUT3 OUT4 XR X1 X2 X3 X4 GR G1 G2 G3 G4}
 foreach {name x} $pins {
-    box values [format %.3fum [expr {$x - 0.15}]] [format %.3fum [expr {$top - 0.3}]] [format %.3fum [expr {$x + 0.15}]] [format %.3fum $top]
-    label $name c metal2
+    set class [expr {[string match X* $name] ? "output" : [string match G* $name] ? "input" : "bidirectional"}]
+    pin $name metal2 [expr {$x - 0.15}] [expr {$height - 0.3}] [expr {$x + 0.15}] $height [expr {[lsearch $order $name] + 1}] $class analog
 }
-box values [format %.3fum [expr {$vgn_pin - 0.15}]] 0um [format %.3fum [expr {$vgn_pin + 0.15}]] 0.3um
-label VGN c metal2
-box values 0.05um 0.55um 0.45um 0.95um
-label VSS c metal1
+pin VGN metal2 [expr {$vgn_pin - 0.15}] 0 [expr {$vgn_pin + 0.15}] 0.3 [expr {[lsearch $order VGN] + 1}] input analog
+pin VSS metal3 0 $ring_y1 $width [expr {$ring_y1 + $strap_height}] [expr {[lsearch $order VSS] + 1}] bidirectional ground
+
+# Fix the boundary
+# The property is read in the current units, which are set first: under Magic's default units
+# it is read in lambda while box values answers in internal units, so the boundary came out twice
+# the cell's size.
+units microns
+property FIXED_BBOX [format "0 0 %.3f %.3f" $width $height]
+
+# Write the drawn mirror fingers for the stress bench
+# Magic's extraction carries no SA or SB, so the fingers are written from this placement instead.
+puts "fanout_array: writing build/layout/fanout_array_fingers.spice"
+
+# Measure the diffusion between two gates, shared by both, or between a gate and the end
+proc region {column lower upper} {
+    set low [expr {$lower < 0 ? $::mirror_bottom : [lindex [gate_span $column $lower] 1]}]
+    set high [expr {$upper >= $::rows ? $::mirror_top : [lindex [gate_span $column $upper] 0]}]
+    set share [expr {$lower < 0 || $upper >= $::rows ? 1 : 2}]
+    set size [expr {$high - $low}]
+    return [list [expr {$::finger_width * $size / $share}] [expr {2 * ($::finger_width + $size) / $share}]]
+}
+
+# List each finger with its junctions and its distances to the diffusion ends
+set fingers {}
+foreach {column nets} $columns {
+    for {set row 0} {$row < $rows} {incr row} {
+        set net [lindex $nets [expr {$row < $rows / 2 ? 0 : 1}]]
+        lassign [gate_span $column $row] y1 y2
+        lassign [region $column [expr {$row - 1}] $row] below_area below_perimeter
+        lassign [region $column $row [expr {$row + 1}]] above_area above_perimeter
+        if {$row % 2 == 0} {
+            lassign [list $above_area $above_perimeter $below_area $below_perimeter] ad pd as ps
+        } else {
+            lassign [list $below_area $below_perimeter $above_area $above_perimeter] ad pd as ps
+        }
+        lappend fingers [format "X%s_c%dr%d %s VGN VSS VSS sky130_fd_pr__nfet_01v8 w=%.6g l=%.6g nf=1 ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+            [dict get $devices $net] $column $row $net $finger_width [expr {$y2 - $y1}] $ad $as $pd $ps] \
+            [expr {$y1 - $mirror_bottom}] [expr {$mirror_top - $y2}]
+    }
+}
+
+# Write the fingers as drawn, and again without SA and SB
+set file [open build/layout/fanout_array_fingers.spice w]
+puts $file "* Written by layout/fanout_array.tcl from its placement of the mirror fingers. Do not edit."
+foreach {suffix flat} {drawn 0 flat 1} {
+    puts $file ""
+    puts $file ".subckt fanout_array_fingers_$suffix VSS VGN XR X1 X2 X3 X4"
+    foreach {line sa sb} $fingers {
+        if {$flat} {
+            puts $file "$line sa=0 sb=0"
+        } else {
+            puts $file [format "%s sa=%.6g sb=%.6g" $line $sa $sb]
+        }
+    }
+    puts $file ".ends"
+}
+close $file
 
 # Write the GDS
-puts "fanout_array: $ring_x2 um by $top um, writing build/layout/fanout_array.gds"
+puts [format "fanout_array: %.2f um by %.2f um, writing build/layout/fanout_array.gds" $width $height]
 gds write build/layout/fanout_array.gds
 quit -noprompt

@@ -9,7 +9,8 @@ T {thick oxide, no impact ionisation at 1.4 V} 200 -420 0 0 0.2 0.2 {}
 T {VDSAT under 100 mV, Rout over 100 GOhm at ff -40 C} 200 -395 0 0 0.2 0.2 {}
 T {800 um2 each: 0.19% sigma against IN at -40 C, 3 sigma under 1%} 200 -220 0 0 0.2 0.2 {}
 T {W/L=2 lowers gm/ID, VDSAT 144 to 228 mV over corners} 200 -195 0 0 0.2 0.2 {}
-T {dummies at both ends of each row} 1160 -420 0 0 0.2 0.2 {}
+T {thick dummies, two 2 um fingers over the dummy columns} 1160 -420 0 0 0.2 0.2 {}
+T {thin dummies, four 2 um fingers: mirror length, narrow to save area} 1160 -220 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -680 0 0 {name=p1 lab=VSS}
 C {ipin.sym} 0 -650 0 0 {name=p2 lab=VGN}
 C {iopin.sym} 0 -620 0 0 {name=p3 lab=DR}
@@ -77,22 +78,22 @@ C {lab_pin.sym} 920 -350 0 1 {name=l37 sig_type=std_logic lab=OUT4}
 C {lab_pin.sym} 880 -320 0 0 {name=l38 sig_type=std_logic lab=G4}
 C {lab_pin.sym} 920 -320 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -290 0 1 {name=l40 sig_type=std_logic lab=X4}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 -120 0 0 {name=MD1 L=20 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -120 0 0 {name=MD1 L=20 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 -150 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 -120 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -120 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -90 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 -120 0 0 {name=MD2 L=20 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -120 0 0 {name=MD2 L=20 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 -150 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 -120 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 -120 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 -90 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1180 -320 0 0 {name=CD1 L=0.5 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1180 -320 0 0 {name=CD1 L=0.5 W=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1200 -350 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 -320 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -320 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -290 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 -320 0 0 {name=CD2 L=0.5 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1340 -320 0 0 {name=CD2 L=0.5 W=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1360 -350 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 -320 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 -320 0 1 {name=l55 sig_type=std_logic lab=VSS}
