@@ -76,18 +76,13 @@ class BenchRun:
             print(f"  {name} absent, as it must be", flush=True)
 
 
-def run_bench(tmp_path, deck, macro, values=None, label="", fixture="fixture.spice"):
-    print(f"{deck}: {label}", flush=True)
-    benches = tmp_path / "benches"
-    spice = tmp_path / "spice"
-    benches.mkdir()
-    spice.mkdir()
+def parameter_header(values):
+    return "".join(f".param {name}={value:.12g}\n" for name, value in (values or {}).items())
 
-    # lay out the deck with the stand-ins in place of the macro and fixture
+
+def run_deck(tmp_path, deck):
+    benches = tmp_path / "benches"
     shutil.copy(BENCHES / f"{deck}.sp", benches / f"{deck}.sp")
-    shutil.copy(CASES / fixture, benches / "fixture.spice")
-    header = "".join(f".param {name}={value:.12g}\n" for name, value in (values or {}).items())
-    (spice / "fanout.spice").write_text(header + (CASES / macro).read_text())
     (benches / ".spiceinit").write_text("set num_threads=1\n")
 
     # run in batch mode from the bench folder
@@ -101,6 +96,19 @@ def run_bench(tmp_path, deck, macro, values=None, label="", fixture="fixture.spi
     log = result.stdout + result.stderr
     (tmp_path / f"{deck}.log").write_text(log)
     return BenchRun(log)
+
+
+def run_bench(tmp_path, deck, macro, values=None, label="", fixture="fixture.spice"):
+    print(f"{deck}: {label}", flush=True)
+    benches = tmp_path / "benches"
+    spice = tmp_path / "spice"
+    benches.mkdir()
+    spice.mkdir()
+
+    # lay out the stand-ins in place of the macro and fixture
+    shutil.copy(CASES / fixture, benches / "fixture.spice")
+    (spice / "fanout.spice").write_text(parameter_header(values) + (CASES / macro).read_text())
+    return run_deck(tmp_path, deck)
 
 
 def with_worst(count, worst, typical, position):
@@ -493,6 +501,80 @@ def test_ramp_worst_output(tmp_path, position):
     values = mirror_values(gains, routs)
     run = run_bench(tmp_path, "ramp", "mirror.spice", values, f"worst at output {position + 1}")
     run.check("error_pct", 100 * ramp_errors((0.996, 1.001, 1.001, 1.001), routs).max())
+
+
+# Length-of-diffusion stress
+
+LAYOUT_SCRIPT = TESTS.parent / "layout" / "fanout_array.tcl"
+FINGER_PORTS = ["vss", "vgn", "xr", "x1", "x2", "x3", "x4"]
+
+
+def run_stress(tmp_path, case, values=None, label=""):
+    print(f"stress: {label}", flush=True)
+    benches = tmp_path / "benches"
+    layout = tmp_path / "build" / "layout"
+    benches.mkdir()
+    layout.mkdir(parents=True)
+
+    # lay out the stand-in where the layout script writes the drawn fingers
+    if case is not None:
+        text = parameter_header(values) + (CASES / case).read_text()
+        (layout / "fanout_array_fingers.spice").write_text(text)
+    return run_deck(tmp_path, "stress")
+
+
+def stress_values(drawn, flat, drawn_r=1.0, flat_r=1.0):
+    values = {"unit_s": 1e-5, "drawn_r": drawn_r, "flat_r": flat_r}
+    for k, (one, other) in enumerate(zip(drawn, flat), start=1):
+        values[f"drawn{k}"] = one
+        values[f"flat{k}"] = other
+    return values
+
+
+def worst_shift_pct(drawn, flat, drawn_r=1.0, flat_r=1.0):
+    return max(100 * abs((one / drawn_r) / (other / flat_r) - 1) for one, other in zip(drawn, flat))
+
+
+def test_stress_known_answer(tmp_path):
+    drawn = (1.0003, 0.9991, 1.0004, 1.0)
+    flat = (1.0, 1.0001, 0.9999, 1.0002)
+    values = stress_values(drawn, flat, drawn_r=1.0002, flat_r=0.9998)
+    run = run_stress(tmp_path, "fingers.spice", values, "known answer")
+
+    # output 2 moves most, and downwards, once each copy is taken against its own MR
+    run.check("shift_pct", worst_shift_pct(drawn, flat, 1.0002, 0.9998))
+
+
+@pytest.mark.parametrize(
+    "shifts",
+    [(0.0004, -0.0001, 0.00005, 0.0002), (0.0002, 0.00005, -0.0001, 0.0004)],
+    ids=["worst_first", "worst_last"],
+)
+def test_stress_worst_output(tmp_path, shifts):
+    drawn = tuple(1 + shift for shift in shifts)
+    run = run_stress(tmp_path, "fingers.spice", stress_values(drawn, (1.0,) * 4), f"shifts {shifts}")
+    run.check("shift_pct", 0.04)
+
+
+def test_stress_fingers_missing(tmp_path):
+    run = run_stress(tmp_path, None, label="finger file not written")
+    run.check_missing("shift_pct")
+
+
+def test_stress_fingers_garbled(tmp_path):
+    run = run_stress(tmp_path, "fingers_garbled.spice", label="truncated element line")
+    run.check_missing("shift_pct")
+
+
+def test_stress_stand_in_ports():
+    print("pins: fingers.spice against the layout script", flush=True)
+
+    # take the port list from the line that writes each finger subcircuit
+    written = re.search(r"\.subckt fanout_array_fingers_\$suffix ([^\"]+)\"", LAYOUT_SCRIPT.read_text())
+    assert written, f"{LAYOUT_SCRIPT.name} writes no finger subcircuit"
+    assert written.group(1).lower().split() == FINGER_PORTS
+    for name, pins in subckt_pins(CASES / "fingers.spice").items():
+        assert pins == FINGER_PORTS, f"pins of {name} differ from the layout script's"
 
 
 # Garbled stand-in
