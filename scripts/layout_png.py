@@ -10,8 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "fanout_array.gds"
 PNG = ROOT / "doc" / "fanout_array.png"
 LAYER_PROPERTIES = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-WIDTH = 900
-HEIGHT = 740
+WIDTH = 640
 
 # Drawn layers to show, as (layer, datatype): diffusion, tap, poly, contacts, li, metals 1 to 3 with
 # their vias, and the thick-oxide marker. Implants and the other markers would hide the devices.
@@ -41,8 +40,10 @@ while not layer.at_end():
     node.visible = (node.source_layer, node.source_datatype) in SHOWN
     layer.next()
 
-# Write the picture
+# Write the picture at the cell's own aspect ratio
 view.zoom_fit()
+outline = view.active_cellview().cell.dbbox()
+height = round(WIDTH * outline.height() / outline.width())
 PNG.parent.mkdir(exist_ok=True)
-view.save_image(str(PNG), WIDTH, HEIGHT)
+view.save_image(str(PNG), WIDTH, height)
 print(f"layout_png: wrote {PNG.relative_to(ROOT)}, {PNG.stat().st_size // 1024} kB")

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "fanout_array.spice"
 NETS = ("XR", "X1", "X2", "X3", "X4")
 MIRROR = "sky130_fd_pr__nfet_01v8"
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6, "k": 1e3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 
@@ -22,7 +22,9 @@ def value(text):
     if not match:
         raise ValueError(text)
     number, suffix = match.groups()
-    scale = SUFFIXES.get(suffix[:1].lower(), 1.0) if suffix else 1.0
+    suffix = suffix.lower()
+    key = "meg" if suffix.startswith("meg") else suffix[:1]
+    scale = SUFFIXES.get(key, 1.0) if suffix else 1.0
     return float(number) * scale
 
 
@@ -74,13 +76,13 @@ missing = [net for net in NETS if capacitance[net] == 0.0 or junctions[net]["dra
 if missing:
     fail(f"no capacitance or mirror drain on {', '.join(missing)}")
 
-# Print the table
-print(f"{'net':<6}{'C total fF':>12}{'drain um2':>12}{'drain um':>11}{'all junction um2':>18}{'all junction um':>17}")
+# Print the table, mirror drains first, then every junction on the net with the cascode's
+print(f"{'net':<6}{'extracted fF':>14}{'drain um2':>12}{'drain um':>11}{'junctions um2':>16}{'junctions um':>15}")
 for net in NETS:
     row = junctions[net]
     print(
-        f"{net:<6}{1e15 * capacitance[net]:>12.2f}{row['drain_area']:>12.3f}{row['drain_perimeter']:>11.2f}"
-        f"{row['area']:>18.3f}{row['perimeter']:>17.2f}"
+        f"{net:<6}{1e15 * capacitance[net]:>14.2f}{row['drain_area']:>12.3f}{row['drain_perimeter']:>11.2f}"
+        f"{row['area']:>16.3f}{row['perimeter']:>15.2f}"
     )
 spread = max(capacitance.values()) / min(capacitance.values()) - 1
 print(f"xcaps: capacitance spread {100 * spread:.1f} %", flush=True)

@@ -62,15 +62,17 @@ The project adds its own rows to the same run, all met at the five corners. They
 | Highest VS above VDD around a 5 ns low pulse on EN | at most 100 mV | 22 mV | ss_hot |
 | Output error 10 us after a 5 ns low pulse on EN | at most 1 % | 0.0033 % | ff_hot |
 
-`build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.14 % at ff_hot). Items that are not built or not met would stand in `signoff/pending`, which CI prints, and it is empty: both configurations end in `SIGNOFF PASS`.
+`build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.19 % at ff_hot). Items that are not built or not met would stand in `signoff/pending`, which CI prints, and it is empty: both configurations end in `SIGNOFF PASS`.
 
 Three planted faults are patches that signoff applies to a copy of the project. Each must be caught, and each is:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | compensation_dropped | the booster's compensation capacitor deleted | pm_booster, 21 to 28 deg |
-| reference_length | MR drawn and netlisted at L=7 in place of 8 | model_accuracy, 10.6 % to 11.1 % |
+| reference_length | MR drawn and netlisted at L=18 in place of 20 | model_accuracy, 9.85 % to 9.90 % |
 | cascode_strap_open | one cascode's gate strap left out of the layout | LVS |
+
+The reference_length figures come from the model bench on a patched copy (`signoff sim signoff/fanout.toml model` at tt, ss_cold and ff_hot), where the same bench gives 0.00079 % at tt without the patch.
 
 Outside CI, `make crossings` runs the shortest bench of each block at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices), and every row is met there (`runs/crossings.md`). The closest is the wake-up peak, 18.7 uA at fs, 1.62 V, -40 C, and the slowest wake-up is 1.41 us at fs, 1.98 V, 105 C.
 
@@ -78,7 +80,21 @@ Outside CI, `make crossings` runs the shortest bench of each block at eleven cro
 
 ![Layout of fanout_array](doc/fanout_array.png)
 
-The array is 57.0 um by 46.5 um. MR sits in the centre column and each output's four fingers lie symmetric about the centre in both directions, with dummy columns at both ends, the thick-oxide cascodes in their own row above, and a substrate ring.
+The array is 77.0 um by 103.3 um. Each of the five mirror columns is one diffusion with four fingers along the channel and five contact strips, with the sources on the two outer strips and the middle one. MR fills the centre column. Every other column holds one output's bottom pair of fingers and its mirror twin's top pair (M1 with M4, M2 with M3), so every device has one finger at each position along the diffusion, two drain strips and its centroid at the centre of the array. Narrow dummy columns close both ends, a p-tap stripe lies in every gap between mirror columns, and the thick-oxide cascodes sit in their own row above the X bus lines, which have a VSS line on each outer side. VGN leaves at the bottom edge and the other signal pins at the top edge, all on second metal, and VSS is a third-metal strap along the bottom edge.
+
+The kit's nfet_01v8 has length-of-diffusion terms (SA and SB) that Magic's extraction never writes. The layout script therefore also writes `build/layout/fanout_array_fingers.spice`, which lists every mirror finger with its drawn SA and SB, and the stress bench compares those fingers with the same fingers without SA and SB. The project row stress_shift holds the worst output's shift of its ratio to MR to 0.05 %. It is below 1e-7 % at all five corners (`signoff sim signoff/fanout.toml stress --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`), because every device sees the same positions. The same bench gave 0.27 % at tt and 0.32 % at ss_cold for a copy of the finger list in which M3 and M4 had every finger at the diffusion ends and M1 and M2 none.
+
+The five mirror drain nets carry the same junctions, wire lengths and via counts. `python3 scripts/xcaps.py` prints them side by side from `build/extracted/fanout_array.spice`, which `signoff extract signoff/fanout_array.toml fanout_array` writes:
+
+| Net | Extracted capacitance | Mirror drain area | Mirror drain perimeter |
+|---|---|---|---|
+| XR | 26.42 fF | 5.8 um2 | 41.16 um |
+| X1 | 27.07 fF | 5.8 um2 | 41.16 um |
+| X2 | 27.18 fF | 5.8 um2 | 41.16 um |
+| X3 | 27.17 fF | 5.8 um2 | 41.16 um |
+| X4 | 27.09 fF | 5.8 um2 | 41.16 um |
+
+XR is about 0.7 fF lower because both of its drain tracks run in the reference column, while every other X net shares its column with another X net.
 
 ## Pins
 
