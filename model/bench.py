@@ -78,7 +78,7 @@ def gate_area(devices, gate, net=None):
 # Block benches
 
 def run_array(folder, includes, drain, vdd, offsets=GATE_OFFSETS_MV):
-    fields = dict(vx=drain, vx_raised=drain + DRAIN_STEP, iin=INPUT_CURRENT,
+    fields = dict(vx=drain, vx_raised=drain + DRAIN_STEP, vx_lowered=drain - DRAIN_STEP, iin=INPUT_CURRENT,
                   gate_low=0.2, gate_high=1.2, gate_step=GATE_STEP,
                   cascode_low=0.4, cascode_high=vdd, cascode_step=0.01,
                   gate_offsets=" ".join(str(offset) for offset in offsets),
@@ -103,6 +103,7 @@ def fit_gate(mirror, sweeps, drain_step, switch_leakage=0.0):
         mirror["v-sweep"], -mirror["i(vxr_m)"],
         np.array([-mirror[f"i(vx{k}_m)"] for k in range(1, OUTPUTS + 1)]),
         np.array([-mirror[f"i(vx{k}_d)"] for k in range(1, OUTPUTS + 1)]),
+        np.array([-mirror[f"i(vx{k}_l)"] for k in range(1, OUTPUTS + 1)]),
         drain_step, INPUT_CURRENT, leakage_at_input(sweeps, switch_leakage))
 
 
@@ -125,6 +126,7 @@ def fit_array(cascode_gate, mirror, sweeps, drain_step, switch_leakage):
 
 
 def run_booster(folder, includes, gate, cascode_gate, vdd):
+    say(f"booster bench at a mirror gate of {1000 * gate:.2f} mV")
     # keep the output levels clear of the supply, where the booster's load leaves saturation
     shifts = [shift for shift in LEVEL_SHIFTS_MV if cascode_gate + shift / 1000 <= vdd - BOOSTER_CLEARANCE]
     fields = dict(vdd=vdd, gate=gate, vx=FIRST_DRAIN_GUESS, cascode_gate=cascode_gate, frequency=BOOSTER_FREQUENCY,
@@ -137,6 +139,8 @@ def run_booster(folder, includes, gate, cascode_gate, vdd):
     levels = cascode_gate + np.array(shifts) / 1000
     booster = fit_booster(series["const.input"], series["const.output"], levels, series["const.gain"],
                           cascode_gate, figures["target"])
+    say(f"booster gain {booster.gain_at(cascode_gate):.0f}, trip {1000 * booster.trip:.2f} mV, "
+        f"rail {figures['rail']:.3f} V, switch leakage {1e12 * figures['switch_leakage']:.1f} pA")
     return booster, figures
 
 
@@ -189,13 +193,17 @@ def main():
     say(f"mirror gate areas {', '.join(f'{area:.0f}' for area in mirror_area)} um2, booster input {booster_area:.0f} um2")
 
     # array at a first drain level, then the booster, then the array at the booster's trip point
+    # The booster and the mirror gate are found twice, because the booster's target follows VGN,
+    # which moves by a few mV from the first drain level to the trip point, and ro_m changes by
+    # about 1 % per mV of drain there.
     say("array bench at a first drain level")
     cascode_gate, mirror_table, sweeps = run_array(folder, blocks, FIRST_DRAIN_GUESS, vdd, offsets=(0,))
-    first_mirror = fit_gate(mirror_table, sweeps, DRAIN_STEP)
-    say("booster bench")
-    booster, booster_figures = run_booster(folder, blocks, first_mirror.gate, cascode_gate, vdd)
-    say(f"booster gain {booster.gain_at(cascode_gate):.0f}, trip {1000 * booster.trip:.1f} mV, rail {booster_figures['rail']:.3f} V, "
-        f"switch leakage {1e12 * booster_figures['switch_leakage']:.1f} pA")
+    gate = fit_gate(mirror_table, sweeps, DRAIN_STEP).gate
+    booster, booster_figures = run_booster(folder, blocks, gate, cascode_gate, vdd)
+    say(f"array bench at the first trip point, {1000 * booster.trip:.2f} mV")
+    cascode_gate, mirror_table, sweeps = run_array(folder, blocks, booster.trip, vdd, offsets=(0,))
+    gate = fit_gate(mirror_table, sweeps, DRAIN_STEP, booster_figures["switch_leakage"]).gate
+    booster, booster_figures = run_booster(folder, blocks, gate, cascode_gate, vdd)
     say("array bench at the trip point")
     cascode_gate, mirror_table, sweeps = run_array(folder, blocks, booster.trip, vdd)
     mirror, cascode = fit_array(cascode_gate, mirror_table, sweeps, DRAIN_STEP, booster_figures["switch_leakage"])
@@ -204,7 +212,7 @@ def main():
     say(f"mismatch bench, {SAMPLE_UNITS} mirror units and boosters")
     currents, trips = run_samples(folder, blocks, mirror, booster, cascode_gate, vdd)
     nominal = np.concatenate([[1.0], mirror.gain])
-    mismatch = fit_mismatch(currents, nominal, mirror_area, trips, booster_area)
+    mismatch = fit_mismatch(currents, nominal, mirror_area, mirror.efficiency, trips, booster_area)
     model = FanoutModel(mirror=mirror, cascode=cascode, booster=booster, mismatch=mismatch)
 
     # prediction against the macro at 0.9 V
@@ -231,7 +239,8 @@ def main():
     print(f"booster_trip_mv = {1000 * booster.trip:.2f}")
     print(f"rout_floor_mohm = {model.rout_at(FLOOR) / 1e6:.1f}")
     print(f"rout_top_mohm = {model.rout_at(vdd - HEADROOM) / 1e6:.1f}")
-    print(f"mirror_coefficient_pct_um = {mismatch.mirror_coefficient:.3f}")
+    print(f"mirror_gm_id = {mirror.efficiency[0]:.3f}")
+    print(f"threshold_coefficient_mv_um = {mismatch.threshold_coefficient:.3f}")
     print(f"booster_coefficient_mv_um = {mismatch.booster_coefficient:.3f}")
     print(f"pair_sigma_pct = {model.pair_sigma():.4g}")
     print(f"agreement_pct = {agreement(predicted, transistor):.4g}")

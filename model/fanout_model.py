@@ -24,6 +24,7 @@ class Mirror:
     gain: np.ndarray              # I_Mk / I_MR with equal gate and drain voltages, per output (array bench)
     output_resistance: np.ndarray  # ohm, ro_m of M1..M4 at the booster's drain level (array bench)
     input_leakage: float          # A, drain-to-bulk current of CR at IN, which MR never sees (array bench)
+    efficiency: np.ndarray        # 1/V, gm/ID of MR, M1..M4 at that gate (array bench)
 
 
 @dataclass
@@ -60,14 +61,14 @@ class Booster:
 
 @dataclass
 class Mismatch:
-    mirror_coefficient: float     # % um, current mismatch of one mirror device times sqrt(W L) (samples bench)
+    threshold_coefficient: float  # mV um, A_VT of the mirror devices (samples bench, through gm/ID)
     mirror_area: np.ndarray       # um2, gate area of MR, M1..M4 (netlist)
     booster_coefficient: float    # mV um, input offset of one booster times sqrt(W L) (samples bench)
     booster_area: float           # um2, gate area of the booster's input device (netlist)
 
-    def mirror_sigma(self):
-        """Relative current sigma of MR, M1..M4."""
-        return self.mirror_coefficient / 100 / np.sqrt(self.mirror_area)
+    def threshold_sigma(self):
+        """Threshold sigma of MR, M1..M4, in V."""
+        return self.threshold_coefficient / 1000 / np.sqrt(self.mirror_area)
 
     def booster_sigma(self):
         """Input offset sigma of one booster, in V."""
@@ -132,16 +133,44 @@ class FanoutModel:
         error = self.currents(levels, input_current) / input_current - 1
         return 100 * float(np.max(np.abs(error)))
 
+    def mirror_sigma(self):
+        """Relative current sigma of MR, M1..M4, from each device's threshold sigma and gm/ID."""
+        return self.mirror.efficiency * self.mismatch.threshold_sigma()
+
     def draw(self, count, seed):
         """Draw device deviations of MR, M1..M4 and booster offsets of R, 1..4."""
         generator = np.random.default_rng(seed)
-        devices = generator.normal(size=(count, OUTPUTS + 1)) * self.mismatch.mirror_sigma()
+        devices = generator.normal(size=(count, OUTPUTS + 1)) * self.mirror_sigma()
         offsets = generator.normal(size=(count, OUTPUTS + 1)) * self.mismatch.booster_sigma()
         return devices, offsets
 
+    def sensitivity(self, input_current, step=1e-6):
+        """Change of each output's error against IN per unit of each deviation, as [output, source],
+        with the sources d_R, d_1..d_4 and then x_R, x_1..x_4 in V.
+
+        The slopes are taken through currents(), so that the sigma and covariance follow the same
+        equation as drawn samples.
+        """
+        sources = 2 * (OUTPUTS + 1)
+        unit = np.eye(sources) * step
+        devices = np.concatenate([unit, -unit])[:, :OUTPUTS + 1]
+        offsets = np.concatenate([unit, -unit])[:, OUTPUTS + 1:]
+        currents = self.currents([self.mirror.gate], input_current, (devices, offsets))[:, :, 0]
+        return ((currents[:sources] - currents[sources:]) / (2 * step * input_current)).T
+
+    def error_covariance(self, input_current):
+        """Covariance of the outputs' errors against IN from mismatch, as [output, output]."""
+        spread = np.concatenate([self.mirror_sigma(), np.full(OUTPUTS + 1, self.mismatch.booster_sigma())])
+        slope = self.sensitivity(input_current)
+        return slope @ np.diag(spread ** 2) @ slope.T
+
+    def output_sigma(self, input_current):
+        """Each output's sigma against IN from mismatch, relative."""
+        return np.sqrt(np.diag(self.error_covariance(input_current)))
+
     def pair_sigma(self):
         """Sigma of the difference of outputs 1 and 2, in %, as the match bench takes it."""
-        devices = self.mismatch.mirror_sigma()[1:3]
+        devices = self.mirror_sigma()[1:3]
         drain = self.mismatch.booster_sigma() / (self.mirror.output_resistance[:2] * self.mirror.input_current)
         return 100 * float(np.sqrt(np.sum(devices ** 2) + np.sum(drain ** 2)))
 

@@ -21,11 +21,12 @@ def solve_gate(gate, current, target):
     return root, float(curve(root, 1))
 
 
-def fit_mirror(gate, reference, outputs, raised, drain_step, input_current, input_leakage):
-    """Mirror gate for the input current, gains at equal drains, and ro_m of each output.
+def fit_mirror(gate, reference, outputs, raised, lowered, drain_step, input_current, input_leakage):
+    """Mirror gate for the input current, gains at equal drains, gm/ID of every device, and ro_m
+    of each output.
 
-    gate: swept VGN; reference: MR current; outputs, raised: M1..M4 currents, [output, gate],
-    with their drains at the booster's level and raised by drain_step. input_leakage(v) is CR's
+    gate: swept VGN; reference: MR current; outputs, raised, lowered: M1..M4 currents, [output, gate],
+    with their drains at the booster's level, raised and lowered by drain_step. input_leakage(v) is CR's
     drain-to-bulk current with its drain at v, which the input current feeds but MR never sees.
     """
     log_reference = interpolate.CubicSpline(gate, np.log(reference))
@@ -38,13 +39,20 @@ def fit_mirror(gate, reference, outputs, raised, drain_step, input_current, inpu
     level = optimize.brentq(shortfall, gate[0], gate[-1], xtol=1e-9)
     mirror_current = float(np.exp(log_reference(level)))
 
-    at_level = np.array([np.exp(interpolate.CubicSpline(gate, np.log(row))(level)) for row in outputs])
+    # gm/ID is the slope of the log current along the gate
+    log_outputs = [interpolate.CubicSpline(gate, np.log(row)) for row in outputs]
+    at_level = np.array([np.exp(curve(level)) for curve in log_outputs])
+    efficiency = np.array([log_reference(level, 1)] + [curve(level, 1) for curve in log_outputs], dtype=float)
+    if not np.all(efficiency > 0):
+        raise FitError("a mirror device's current does not rise with its gate")
+
     raised_level = np.array([np.exp(interpolate.CubicSpline(gate, np.log(row))(level)) for row in raised])
-    if np.any(raised_level <= at_level):
-        raise FitError("raising the mirror drains did not raise the current")
+    lowered_level = np.array([np.exp(interpolate.CubicSpline(gate, np.log(row))(level)) for row in lowered])
+    if np.any(raised_level <= at_level) or np.any(at_level <= lowered_level):
+        raise FitError("the mirror current does not rise with its drain voltage")
     return Mirror(input_current=input_current, gate=float(level), gain=at_level / mirror_current,
-                  output_resistance=drain_step / (raised_level - at_level),
-                  input_leakage=float(input_leakage(level)))
+                  output_resistance=2 * drain_step / (raised_level - lowered_level),
+                  input_leakage=float(input_leakage(level)), efficiency=efficiency)
 
 
 def fit_cascode(level, gates, channel, drain, body, source_step, targets):
@@ -100,22 +108,29 @@ def fit_booster(inputs, outputs, levels, gains, gate_level, target):
     return Booster(level=outputs, gain=gains, trip=float(trip), target=float(target))
 
 
-def fit_mismatch(currents, nominal_gain, mirror_area, trips, booster_area):
-    """Area-scaled mismatch coefficients from the samples of mirror units and boosters.
+def fit_mismatch(currents, nominal_gain, mirror_area, efficiency, trips, booster_area):
+    """Threshold mismatch coefficients, in the PDK's form sigma_VT = A_VT / sqrt(W L), from the
+    samples of mirror units and boosters.
 
     currents: [unit, device] drain currents of MR, M1..M4 in each mirror unit, all at one gate and
-    drain voltage; nominal_gain: each device's current against MR's without mismatch; trips: each
-    booster's input voltage at the cascode gate level. A device's relative sigma is A / sqrt(W L),
-    so each unit's mean is taken with the areas as weights, and A is the maximum-likelihood value.
+    drain voltage; nominal_gain: each device's current against MR's without mismatch; efficiency:
+    each device's gm/ID there; trips: each booster's input voltage at the cascode gate level. A
+    device's log current deviates by gm/ID A_VT / sqrt(W L), so each unit's common log current is
+    taken with W L / (gm/ID)^2 as weights, and A_VT is the maximum-likelihood value.
     """
     units, devices = currents.shape
     if units < 3 or len(trips) < 3:
         raise FitError("too few mismatch samples")
+    efficiency = np.asarray(efficiency, dtype=float)
+    if efficiency.shape != (devices,) or not np.all(efficiency > 0):
+        raise FitError("every mirror device needs a positive gm/ID")
     deviation = np.log(currents / nominal_gain)
-    weights = np.asarray(mirror_area, dtype=float)
+    area = np.asarray(mirror_area, dtype=float)
+    weights = area / efficiency ** 2
     centre = (deviation * weights).sum(axis=1, keepdims=True) / weights.sum()
-    variance = ((deviation - centre) ** 2 * weights).sum() / (units * (devices - 1))
+    threshold = (deviation - centre) / efficiency
+    variance = (threshold ** 2 * area).sum() / (units * (devices - 1))
     offset_sigma = float(np.std(trips, ddof=1))
-    return Mismatch(mirror_coefficient=100 * float(np.sqrt(variance)), mirror_area=weights,
+    return Mismatch(threshold_coefficient=1000 * float(np.sqrt(variance)), mirror_area=area,
                     booster_coefficient=1000 * offset_sigma * float(np.sqrt(booster_area)),
                     booster_area=float(booster_area))

@@ -1,5 +1,6 @@
 # Behavioural model checks on synthetic data
 
+import importlib.util
 import os
 import pathlib
 import subprocess
@@ -8,10 +9,12 @@ import sys
 import numpy as np
 import pytest
 
-MODEL = pathlib.Path(__file__).resolve().parent.parent / "model"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
 sys.path.insert(0, str(MODEL))
 
-from fanout_model import Booster, Cascode, FanoutModel, Mirror, Mismatch, agreement  # noqa: E402
+import fanout_model  # noqa: E402
+from fanout_model import agreement  # noqa: E402
 from fit import FitError, fit_booster, fit_cascode, fit_mirror, fit_mismatch  # noqa: E402
 from spice import BenchError, check_log, expand_units, read_figures, read_series, read_table  # noqa: E402
 
@@ -37,21 +40,69 @@ def cascode_current(gate, source, level):
     return 0.5 * CASCODE_BETA * overdrive ** 2 * (1 + CASCODE_LAMBDA * (level - source))
 
 
-def flat_model(gains, rout=1e9, level=np.linspace(0.4, 1.6, 61)):
-    """A model with one output resistance for every output, made from its own terms."""
+# mismatch terms with known values
+GM_ID = 10.0
+A_VT = 3.0
+MIRROR_AREA = np.array([800.0, 800, 200, 800, 800])
+MIRROR_RESISTANCE = np.array([1e6, 2e6, 1e6, 0.5e6])
+BOOSTER_COEFFICIENT = 12.0
+BOOSTER_AREA = 8.0
+
+
+def build_model(module=fanout_model, gains=(1, 1, 1, 1), rout=1e9, level=np.linspace(0.4, 1.6, 61), leakage=0.0,
+                gate=0.7, input_leakage=0.0, mirror_resistance=1e6):
+    """A model whose regulated resistance and drain leakage are given at each level, made from its own terms.
+
+    With a booster gain of 1 and no body effect, Rout = ro_c (1 + 2 ro_m gm_c) + ro_m sets gm_c.
+    """
     outputs = len(gains)
     ones = np.ones((outputs, len(level)))
     ro_c = 1e5
-    ro_m = 1e6
-    gm_c = (rout / ro_c - 1) / (2 * ro_m)
-    mirror = Mirror(input_current=INPUT_CURRENT, gate=0.7, gain=np.asarray(gains, dtype=float),
-                    output_resistance=np.full(outputs, ro_m), input_leakage=0.0)
-    cascode = Cascode(level=level, gate=ones, transconductance=gm_c * ones, body=0 * ones,
-                      output_resistance=ro_c * ones, drain_leakage=0 * ones)
-    booster = Booster(level=np.array([0.5, 1.5]), gain=np.array([1.0, 1.0]), trip=0.25, target=0.25)
-    mismatch = Mismatch(mirror_coefficient=4.0, mirror_area=np.full(outputs + 1, 192.0),
-                        booster_coefficient=10.0, booster_area=8.0)
-    return FanoutModel(mirror=mirror, cascode=cascode, booster=booster, mismatch=mismatch)
+    ro_m = np.broadcast_to(np.asarray(mirror_resistance, dtype=float), (outputs,)).copy()
+    gm_c = (np.asarray(rout) - ro_m[:, None] - ro_c) / (2 * ro_c * ro_m[:, None]) * ones
+    mirror = module.Mirror(input_current=INPUT_CURRENT, gate=gate, gain=np.asarray(gains, dtype=float),
+                           output_resistance=ro_m, input_leakage=input_leakage,
+                           efficiency=np.full(outputs + 1, GM_ID))
+    cascode = module.Cascode(level=np.asarray(level, dtype=float), gate=ones.copy(), transconductance=gm_c,
+                             body=0 * ones, output_resistance=ro_c * ones, drain_leakage=leakage * ones)
+    booster = module.Booster(level=np.array([0.5, 1.5]), gain=np.array([1.0, 1.0]), trip=0.25, target=0.25)
+    mismatch = module.Mismatch(threshold_coefficient=A_VT, mirror_area=np.full(outputs + 1, 800.0),
+                               booster_coefficient=BOOSTER_COEFFICIENT, booster_area=BOOSTER_AREA)
+    return module.FanoutModel(mirror=mirror, cascode=cascode, booster=booster, mismatch=mismatch)
+
+
+def flat_model(gains, rout=1e9, level=np.linspace(0.4, 1.6, 61)):
+    """A model with one output resistance for every output."""
+    return build_model(gains=gains, rout=rout, level=level)
+
+
+def mismatch_model(module=fanout_model):
+    """A model with unequal mirror areas and unequal ro_m, for known sigma and covariance."""
+    model = build_model(module, mirror_resistance=MIRROR_RESISTANCE)
+    model.mismatch.mirror_area = MIRROR_AREA.copy()
+    return model
+
+
+def model_copy(tmp_path, name, substitutions):
+    """Import a copy of the model with text substituted, each original found exactly once."""
+    text = (MODEL / "fanout_model.py").read_text()
+    for old, new in substitutions:
+        assert text.count(old) == 1, f"{name}: the model no longer reads {old!r}"
+        text = text.replace(old, new)
+    path = tmp_path / f"fanout_model_{name}.py"
+    path.write_text(text)
+    spec = importlib.util.spec_from_file_location(f"fanout_model_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+# Copies of the model with one term removed or altered
+MODEL_FAULTS = {
+    "reference_deviation_dropped": [("(1 + devices[..., 1:]) / (1 + devices[..., :1])", "(1 + devices[..., 1:])")],
+    "reference_offset_flipped": [("(offsets[..., 1:] - offsets[..., :1])", "(offsets[..., 1:] + offsets[..., :1])")],
+}
 
 
 # Fits with a known answer
@@ -60,16 +111,21 @@ def test_mirror_fit_recovers_square_law():
     print("mirror fit on a square-law device", flush=True)
     gate = np.linspace(0.5, 1.2, 141)
     reference = square_law(gate, DRAIN)
-    outputs = np.array([factor * square_law(gate, DRAIN) for factor in (1.0, 1.01, 0.99, 1.0)])
-    raised = np.array([factor * square_law(gate, DRAIN + DRAIN_STEP) for factor in (1.0, 1.01, 0.99, 1.0)])
-    mirror = fit_mirror(gate, reference, outputs, raised, DRAIN_STEP, INPUT_CURRENT, lambda value: 0.0)
+    factors = (1.0, 1.01, 0.99, 1.0)
+    outputs = np.array([factor * square_law(gate, DRAIN) for factor in factors])
+    raised = np.array([factor * square_law(gate, DRAIN + DRAIN_STEP) for factor in factors])
+    lowered = np.array([factor * square_law(gate, DRAIN - DRAIN_STEP) for factor in factors])
+    mirror = fit_mirror(gate, reference, outputs, raised, lowered, DRAIN_STEP, INPUT_CURRENT, lambda value: 0.0)
     expected_gate = THRESHOLD + np.sqrt(2 * INPUT_CURRENT / (BETA * (1 + LAMBDA * DRAIN)))
     expected_ro = 1 / (0.5 * BETA * (expected_gate - THRESHOLD) ** 2 * LAMBDA)
+    expected_gm_id = 2 / (expected_gate - THRESHOLD)
     print(f"  gate {mirror.gate:.5f} V, expected {expected_gate:.5f} V", flush=True)
     print(f"  ro_m {mirror.output_resistance[0]:.4g} ohm, expected {expected_ro:.4g} ohm", flush=True)
+    print(f"  gm/ID {mirror.efficiency[0]:.4f} 1/V, expected {expected_gm_id:.4f} 1/V", flush=True)
     assert mirror.gate == pytest.approx(expected_gate, abs=1e-5)
     assert mirror.gain == pytest.approx([1.0, 1.01, 0.99, 1.0], rel=1e-6)
-    assert mirror.output_resistance[0] == pytest.approx(expected_ro, rel=0.01)
+    assert mirror.output_resistance[0] == pytest.approx(expected_ro, rel=0.001)
+    assert mirror.efficiency == pytest.approx(np.full(5, expected_gm_id), rel=1e-4)
 
 
 def test_mirror_fit_takes_leakage_from_input():
@@ -78,7 +134,9 @@ def test_mirror_fit_takes_leakage_from_input():
     current = square_law(gate, DRAIN)
     outputs = np.array([current] * 4)
     raised = np.array([square_law(gate, DRAIN + DRAIN_STEP)] * 4)
-    mirror = fit_mirror(gate, current, outputs, raised, DRAIN_STEP, INPUT_CURRENT, lambda value: 0.01 * INPUT_CURRENT)
+    lowered = np.array([square_law(gate, DRAIN - DRAIN_STEP)] * 4)
+    mirror = fit_mirror(gate, current, outputs, raised, lowered, DRAIN_STEP, INPUT_CURRENT,
+                        lambda value: 0.01 * INPUT_CURRENT)
     mirror_current = float(np.interp(mirror.gate, gate, current))
     print(f"  mirror current {mirror_current:.6g} A", flush=True)
     assert mirror_current == pytest.approx(0.99 * INPUT_CURRENT, rel=1e-3)
@@ -90,8 +148,8 @@ def test_mirror_fit_refuses_current_outside_sweep():
     gate = np.linspace(0.5, 0.6, 21)
     current = square_law(gate, DRAIN)
     with pytest.raises(FitError):
-        fit_mirror(gate, current, np.array([current] * 4), np.array([current * 1.01] * 4), DRAIN_STEP,
-                   INPUT_CURRENT, lambda value: 0.0)
+        fit_mirror(gate, current, np.array([current] * 4), np.array([current * 1.01] * 4),
+                   np.array([current * 0.99] * 4), DRAIN_STEP, INPUT_CURRENT, lambda value: 0.0)
 
 
 def test_cascode_fit_recovers_square_law():
@@ -136,18 +194,44 @@ def test_booster_trip_sign():
 
 
 def test_mismatch_fit_recovers_coefficients():
-    print("mismatch fit on 2000 synthetic units", flush=True)
+    print("mismatch fit on 2000 synthetic units of unequal area and gm/ID", flush=True)
     generator = np.random.default_rng(7)
-    area = np.array([192.0, 192, 192, 192, 192])
-    sigma = 0.04 / np.sqrt(area)
+    area = np.array([800.0, 800, 200, 800, 3200])
+    efficiency = np.array([10.0, 10, 14, 10, 8])
+    threshold = generator.normal(size=(2000, 5)) * A_VT / 1000 / np.sqrt(area)
     gain = np.array([1.0, 1.001, 0.999, 1.0, 1.0])
-    currents = INPUT_CURRENT * gain * np.exp(generator.normal(size=(2000, 5)) * sigma)
+    currents = INPUT_CURRENT * gain * np.exp(efficiency * threshold)
     trips = 0.3 + generator.normal(size=2000) * 0.010 / np.sqrt(8.0)
-    mismatch = fit_mismatch(currents, gain, area, trips, 8.0)
-    print(f"  mirror {mismatch.mirror_coefficient:.3f} % um, booster {mismatch.booster_coefficient:.2f} mV um",
-          flush=True)
-    assert mismatch.mirror_coefficient == pytest.approx(4.0, rel=0.05)
+    mismatch = fit_mismatch(currents, gain, area, efficiency, trips, 8.0)
+    print(f"  A_VT {mismatch.threshold_coefficient:.3f} mV um, expected {A_VT}; booster "
+          f"{mismatch.booster_coefficient:.2f} mV um, expected 10", flush=True)
+    assert mismatch.threshold_coefficient == pytest.approx(A_VT, rel=0.03)
     assert mismatch.booster_coefficient == pytest.approx(10.0, rel=0.05)
+    assert mismatch.mirror_area == pytest.approx(area)
+
+    # the current coefficient depends on gm/ID, so taking gm/ID too high must read A_VT low
+    wrong = fit_mismatch(currents, gain, area, 2 * efficiency, trips, 8.0)
+    assert wrong.threshold_coefficient == pytest.approx(A_VT / 2, rel=0.03)
+
+
+@pytest.mark.parametrize("efficiency", [[10.0, 10, 10, 10], [10.0, 10, 0, 10, 10], [10.0, 10, float("nan"), 10, 10]])
+def test_mismatch_fit_refuses_bad_gm_id(efficiency):
+    print(f"mismatch fit with gm/ID {efficiency}", flush=True)
+    currents = INPUT_CURRENT * np.ones((16, 5))
+    with pytest.raises(FitError):
+        fit_mismatch(currents, np.ones(5), np.full(5, 800.0), efficiency, np.full(16, 0.3), 8.0)
+
+
+def test_mirror_sigma_follows_area_and_gm_id():
+    print("mirror sigma at another size and another gm/ID", flush=True)
+    model = mismatch_model()
+    model.mirror.efficiency = np.array([10.0, 10, 10, 20, 10])
+    sigma = model.mirror_sigma()
+    expected = model.mirror.efficiency * A_VT / 1000 / np.sqrt(MIRROR_AREA)
+    print(f"  {', '.join(f'{100 * value:.4f}' for value in sigma)} %", flush=True)
+    assert sigma == pytest.approx(expected, rel=1e-12)
+    assert sigma[2] == pytest.approx(2 * sigma[1])
+    assert sigma[3] == pytest.approx(2 * sigma[1])
 
 
 # Model equations
@@ -210,13 +294,100 @@ def test_pair_sigma_from_coefficients():
     print("pair sigma from the coefficients", flush=True)
     model = flat_model([1, 1, 1, 1])
     model.mismatch.booster_coefficient = 0.0
-    expected = 100 * np.sqrt(2) * 0.04 / np.sqrt(192)
+    expected = 100 * np.sqrt(2) * GM_ID * A_VT / 1000 / np.sqrt(800)
     print(f"  {model.pair_sigma():.4f} %, expected {expected:.4f} %", flush=True)
     assert model.pair_sigma() == pytest.approx(expected)
     devices, offsets = model.draw(20000, seed=3)
     currents = model.currents([0.9], INPUT_CURRENT, (devices, offsets))[:, :, 0]
     spread = 100 * np.std((currents[:, 0] - currents[:, 1]) / INPUT_CURRENT)
     assert spread == pytest.approx(expected, rel=0.03)
+
+
+# Mismatch with known coefficients
+
+def expected_covariance():
+    """Covariance of the output errors against IN from the known terms of mismatch_model."""
+    mirror = GM_ID * A_VT / 1000 / np.sqrt(MIRROR_AREA)
+    drain = BOOSTER_COEFFICIENT / 1000 / np.sqrt(BOOSTER_AREA) / (MIRROR_RESISTANCE * INPUT_CURRENT)
+    covariance = mirror[0] ** 2 + np.outer(drain, drain)
+    return covariance + np.diag(mirror[1:] ** 2 + drain ** 2)
+
+
+def drawn_errors(model, count=200000):
+    currents = model.currents([0.9], INPUT_CURRENT, model.draw(count, seed=11))[:, :, 0]
+    return currents / INPUT_CURRENT - 1
+
+
+def check_output_sigma(module):
+    model = mismatch_model(module)
+    expected = np.sqrt(np.diag(expected_covariance()))
+    analytic = model.output_sigma(INPUT_CURRENT)
+    drawn = np.std(drawn_errors(model), axis=0)
+    print(f"  sigma against IN {', '.join(f'{100 * value:.4f}' for value in analytic)} %, expected "
+          f"{', '.join(f'{100 * value:.4f}' for value in expected)} %", flush=True)
+    assert analytic == pytest.approx(expected, rel=1e-6)
+    assert drawn == pytest.approx(expected, rel=0.01)
+
+
+def check_output_covariance(module):
+    model = mismatch_model(module)
+    expected = expected_covariance()
+    analytic = model.error_covariance(INPUT_CURRENT)
+    drawn = np.cov(drawn_errors(model).T)
+    print(f"  covariance of outputs 1 and 2 {analytic[0, 1]:.4g}, drawn {drawn[0, 1]:.4g}, expected "
+          f"{expected[0, 1]:.4g}", flush=True)
+    assert analytic == pytest.approx(expected, rel=1e-6)
+    assert drawn[0, 1] == pytest.approx(expected[0, 1], rel=0.03)
+    assert drawn[2, 3] == pytest.approx(expected[2, 3], rel=0.03)
+
+
+def check_reference_offset(module):
+    model = mismatch_model(module)
+    devices = np.zeros((3, 5))
+    offsets = np.zeros((3, 5))
+    offsets[0, 0] = 0.002
+    offsets[1, 1] = 0.002
+    devices[2, 0] = 0.01
+    # at the voltage of IN the output carries no swing from its Rout
+    errors = model.currents([model.mirror.gate], INPUT_CURRENT, (devices, offsets))[:, :, 0] / INPUT_CURRENT - 1
+    print(f"  booster R 2 mV high: {', '.join(f'{1e6 * value:.1f}' for value in errors[0])} ppm", flush=True)
+
+    # a higher trip of booster R raises MR's drain, so every output falls by x_R / (ro_m I)
+    assert errors[0] == pytest.approx(-0.002 / (MIRROR_RESISTANCE * INPUT_CURRENT), rel=1e-9)
+    assert errors[1] == pytest.approx([0.002 / (MIRROR_RESISTANCE[0] * INPUT_CURRENT), 0, 0, 0], abs=1e-12)
+    assert errors[2] == pytest.approx(np.full(4, 1 / 1.01 - 1), rel=1e-9)
+
+
+MISMATCH_CHECKS = (check_output_sigma, check_output_covariance, check_reference_offset)
+
+
+def test_output_sigma_from_known_coefficients():
+    print("each output's sigma against IN from known coefficients", flush=True)
+    check_output_sigma(fanout_model)
+
+
+def test_output_covariance_from_known_coefficients():
+    print("covariance between outputs, which share MR and booster R", flush=True)
+    check_output_covariance(fanout_model)
+
+
+def test_reference_offset_moves_every_output():
+    print("booster R's offset and MR's deviation against every output", flush=True)
+    check_reference_offset(fanout_model)
+
+
+@pytest.mark.parametrize("fault", ["reference_deviation_dropped", "reference_offset_flipped"])
+def test_reference_faults_fail_known_answers(tmp_path, fault):
+    print(f"model copy with {fault.replace('_', ' ')}", flush=True)
+    module = model_copy(tmp_path, fault, MODEL_FAULTS[fault])
+    failed = []
+    for check in MISMATCH_CHECKS:
+        try:
+            check(module)
+        except AssertionError:
+            failed.append(check.__name__)
+    print(f"  failed: {', '.join(failed) or 'none'}", flush=True)
+    assert failed
 
 
 # Bench logs that must fail

@@ -10,13 +10,21 @@ Vx3_m x3_m 0 {vx}
 Vx4_m x4_m 0 {vx}
 Xmirror 0 gate_m xr_m x1_m x2_m x3_m x4_m xr_m x1_m x2_m x3_m x4_m 0 0 0 0 0 fanout_array
 
-* the same with the output drains raised, for the mirror's output resistance
+* the same with the output drains raised and lowered, for the mirror's output resistance
+* The step is taken on both sides of the drain level, because ro_m of these devices changes by
+* about 1 % per mV there.
 Vxr_d xr_d 0 {vx}
 Vx1_d x1_d 0 {vx_raised}
 Vx2_d x2_d 0 {vx_raised}
 Vx3_d x3_d 0 {vx_raised}
 Vx4_d x4_d 0 {vx_raised}
 Xraised 0 gate_m xr_d x1_d x2_d x3_d x4_d xr_d x1_d x2_d x3_d x4_d 0 0 0 0 0 fanout_array
+Vxr_l xr_l 0 {vx}
+Vx1_l x1_l 0 {vx_lowered}
+Vx2_l x2_l 0 {vx_lowered}
+Vx3_l x3_l 0 {vx_lowered}
+Vx4_l x4_l 0 {vx_lowered}
+Xlowered 0 gate_m xr_l x1_l x2_l x3_l x4_l xr_l x1_l x2_l x3_l x4_l 0 0 0 0 0 fanout_array
 
 * cascodes from sources held at the drain level, mirror off
 Vg_c gate_c 0 1
@@ -52,7 +60,7 @@ let gate_level = 0
 
 * sweep the mirror gate
 dc Vgn_m {gate_low} {gate_high} {gate_step}
-wrdata mirror.data i(vxr_m) i(vx1_m) i(vx2_m) i(vx3_m) i(vx4_m) i(vxr_d) i(vx1_d) i(vx2_d) i(vx3_d) i(vx4_d)
+wrdata mirror.data i(vxr_m) i(vx1_m) i(vx2_m) i(vx3_m) i(vx4_m) i(vxr_d) i(vx1_d) i(vx2_d) i(vx3_d) i(vx4_d) i(vx1_l) i(vx2_l) i(vx3_l) i(vx4_l)
 
 * find the cascode gate for the input current at 0.9 V
 dc Vg_c {cascode_low} {cascode_high} {cascode_step}
