@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from fanout_model import OUTPUTS, FanoutModel, agreement  # noqa: E402
+from fanout_model import OUTPUTS, FanoutModel, agreement, error_gap, rout_deviation, sigma_ratio  # noqa: E402
 from fit import FitError, fit_booster, fit_cascode, fit_mirror, fit_mismatch  # noqa: E402
 from spice import ROOT, BenchError, read_figures, read_series, read_table, run_deck, write_deck  # noqa: E402
 
@@ -24,7 +24,9 @@ GATE_OFFSETS_MV = (-100, -50, 0, 50, 100, 200, 300)
 LEVEL_SHIFTS_MV = (-200, -100, -50, 0, 50, 100, 150, 200, 250, 300, 400, 500)
 BOOSTER_CLEARANCE = 0.2
 SAMPLE_UNITS = 16
+MACRO_SAMPLES = 30
 BOOSTER_FREQUENCY = 1e-3
+MACRO_FREQUENCY = 1e-3
 MACRO_LEVEL = 0.9
 FLOOR = 0.6
 HEADROOM = 0.3
@@ -160,10 +162,52 @@ def run_samples(folder, includes, mirror, booster, cascode_gate, vdd):
     return currents, trips
 
 
-def run_macro(folder, includes, vdd):
-    names = ["input_current", "input_voltage"] + [f"output{k}" for k in range(1, OUTPUTS + 1)]
-    log = run_deck(write_deck("macro", folder, includes, dict(vdd=vdd)))
-    return read_figures(log, names, "macro bench")
+def check_levels(printed, asked, what):
+    if len(printed) != len(asked) or not np.allclose(printed, asked, atol=1e-6):
+        raise BenchError(f"macro bench: {what} at {list(printed)} V, not at {list(asked)} V")
+
+
+def read_macro(log, levels, ends):
+    """Input and output currents at each level, and each output's resistance at the ends."""
+    outputs = [f"const.output{k}" for k in range(1, OUTPUTS + 1)]
+    currents = read_series(log, ["const.level", "const.input_current", "const.input_voltage"] + outputs, "macro bench")
+    check_levels(currents["const.level"], levels, "currents")
+    resistances = [f"const.rout{k}" for k in range(1, OUTPUTS + 1)]
+    rout = read_series(log, ["const.rout_level"] + resistances, "macro bench")
+    check_levels(rout["const.rout_level"], ends, "output resistance")
+    return dict(input_current=currents["const.input_current"], input_voltage=currents["const.input_voltage"],
+                outputs=np.array([currents[name] for name in outputs]), rout=np.array([rout[name] for name in resistances]))
+
+
+def run_macro(folder, includes, vdd, levels, ends):
+    fields = dict(vdd=vdd, levels=" ".join(f"{level:.4f}" for level in levels),
+                  ends=" ".join(f"{level:.4f}" for level in ends), frequency=MACRO_FREQUENCY)
+    return read_macro(run_deck(write_deck("macro", folder, includes, fields)), levels, ends)
+
+
+def sample_vectors(count):
+    return [[f"i(vin_{unit})"] + [f"i(vm{k}_{unit})" for k in range(1, OUTPUTS + 1)] for unit in range(1, count + 1)]
+
+
+def sample_errors(table, count):
+    """Each output's error against IN in every macro sample, as [sample, output]."""
+    rows = []
+    for names in sample_vectors(count):
+        missing = [name for name in names if name not in table]
+        if missing:
+            raise BenchError(f"macro samples: {', '.join(missing)} not written")
+        rows.append([table[name][0] for name in names])
+    currents = np.array(rows)
+    if not np.all(currents > 0):
+        raise BenchError("macro samples: a macro carries no current")
+    return currents[:, 1:] / currents[:, :1] - 1
+
+
+def run_macro_samples(folder, includes, vdd):
+    vectors = [name for names in sample_vectors(MACRO_SAMPLES) for name in names]
+    fields = dict(vdd=vdd, level=MACRO_LEVEL, vectors=" ".join(vectors))
+    run_deck(write_deck("macro_samples", folder, includes, fields, units=MACRO_SAMPLES))
+    return sample_errors(read_table(pathlib.Path(folder) / "macro_samples.data"), MACRO_SAMPLES)
 
 
 # Model bench
@@ -215,26 +259,50 @@ def main():
     mismatch = fit_mismatch(currents, nominal, mirror_area, mirror.efficiency, trips, booster_area)
     model = FanoutModel(mirror=mirror, cascode=cascode, booster=booster, mismatch=mismatch)
 
+    # macro at the floor, at 0.9 V and at the top of the range
+    top = round(vdd - HEADROOM, 4)
+    macro_levels = (FLOOR, MACRO_LEVEL, top)
+    ends = (FLOOR, top)
+    say(f"macro at {', '.join(f'{level:g}' for level in macro_levels)} V, output resistance at {FLOOR:g} and {top:g} V")
+    macro = run_macro(folder, macro_includes, vdd, macro_levels, ends)
+
     # prediction against the macro at 0.9 V
-    say("macro at 0.9 V")
-    macro = run_macro(folder, macro_includes, vdd)
-    input_current = macro["input_current"]
-    transistor = np.array([macro[f"output{k}"] for k in range(1, OUTPUTS + 1)])
+    middle = macro_levels.index(MACRO_LEVEL)
+    input_current = float(macro["input_current"][middle])
+    transistor = macro["outputs"][:, middle]
     predicted = model.currents(MACRO_LEVEL, input_current)[:, 0]
     levels = np.linspace(FLOOR, vdd - HEADROOM, int(round((vdd - HEADROOM - FLOOR) / 0.01)) + 1)
     worst = model.worst_error(levels, input_current)
+
+    # errors and output resistance over the range
+    level_predicted = np.array([model.currents(level, current)[:, 0]
+                                for level, current in zip(macro_levels, macro["input_current"])]).T
+    gap = error_gap(level_predicted, macro["outputs"], macro["input_current"])
+    model_rout = np.array([model.output_resistance_at(level) for level in ends]).T
+    rout_error = rout_deviation(model_rout, macro["rout"])
+
+    # mismatch against macros that draw their own
+    say(f"mismatch of {MACRO_SAMPLES} macros at {MACRO_LEVEL} V")
+    samples = run_macro_samples(folder, macro_includes, vdd)
+    model_sigma = model.output_sigma(input_current)
+    sample_sigma = np.std(samples, axis=0, ddof=1)
+    worst_output, ratio = sigma_ratio(model_sigma, samples)
 
     # record the fitted parameters for the records outside CI
     def lists(block):
         return {key: np.asarray(value).tolist() for key, value in vars(block).items()}
 
     record = dict(corner=setting["SIGNOFF_CORNER"], vdd=vdd, input_current=input_current,
-                  transistor=transistor.tolist(), predicted=predicted.tolist(), mirror=lists(mirror),
-                  cascode=lists(cascode), booster=lists(booster), mismatch=lists(mismatch))
+                  transistor=transistor.tolist(), predicted=predicted.tolist(),
+                  levels=list(macro_levels), level_input_current=macro["input_current"].tolist(),
+                  level_transistor=macro["outputs"].tolist(), level_predicted=level_predicted.tolist(),
+                  rout_levels=list(ends), rout_transistor=macro["rout"].tolist(), rout_model=model_rout.tolist(),
+                  sample_errors=samples.tolist(), model_sigma=model_sigma.tolist(),
+                  mirror=lists(mirror), cascode=lists(cascode), booster=lists(booster), mismatch=lists(mismatch))
     (folder / "model.json").write_text(json.dumps(record, indent=1))
 
     print(f"mirror_gate_v = {mirror.gate:.5f}")
-    print(f"macro_input_v = {macro['input_voltage']:.5f}")
+    print(f"macro_input_v = {macro['input_voltage'][middle]:.5f}")
     print(f"booster_gain = {booster.gain_at(cascode_gate):.1f}")
     print(f"booster_trip_mv = {1000 * booster.trip:.2f}")
     print(f"rout_floor_mohm = {model.rout_at(FLOOR) / 1e6:.1f}")
@@ -245,6 +313,12 @@ def main():
     print(f"pair_sigma_pct = {model.pair_sigma():.4g}")
     print(f"agreement_pct = {agreement(predicted, transistor):.4g}")
     print(f"worst_error_pct = {worst:.4g}")
+    print(f"error_gap_ppm = {gap:.4g}")
+    print(f"rout_deviation_pct = {rout_error:.4g}")
+    print(f"sigma_output = {worst_output + 1}")
+    print(f"model_sigma_pct = {100 * model_sigma[worst_output]:.4g}")
+    print(f"sample_sigma_pct = {100 * sample_sigma[worst_output]:.4g}")
+    print(f"sigma_ratio = {ratio:.4g}")
 
 
 if __name__ == "__main__":

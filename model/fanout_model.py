@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import integrate
+from scipy import integrate, stats
 
 OUTPUTS = 4
 
@@ -15,6 +15,58 @@ def agreement(predicted, transistor):
     if predicted.shape != transistor.shape or not np.all(transistor > 0):
         raise ValueError("model and transistor currents do not pair up")
     return 100 * float(np.max(np.abs(predicted - transistor) / transistor))
+
+
+def error_gap(predicted, transistor, input_current):
+    """Worst |model error - transistor error| over the outputs and levels, in ppm of IN.
+
+    predicted, transistor: output currents as [output, level]; input_current: I_IN at each level.
+    """
+    predicted = np.asarray(predicted, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    input_current = np.asarray(input_current, dtype=float)
+    if predicted.ndim != 2 or predicted.shape != transistor.shape or input_current.shape != predicted.shape[1:]:
+        raise ValueError("model and transistor currents do not pair up by output and level")
+    if not (np.all(np.isfinite(predicted)) and np.all(np.isfinite(transistor)) and np.all(input_current > 0)):
+        raise ValueError("a current is not finite or IN carries no current")
+    model_error = predicted / input_current - 1
+    transistor_error = transistor / input_current - 1
+    return 1e6 * float(np.max(np.abs(model_error - transistor_error)))
+
+
+def rout_deviation(model_rout, transistor_rout):
+    """Worst |Rout_model / Rout_transistor - 1| over the outputs and levels, in %."""
+    model_rout = np.asarray(model_rout, dtype=float)
+    transistor_rout = np.asarray(transistor_rout, dtype=float)
+    if model_rout.shape != transistor_rout.shape or model_rout.size == 0:
+        raise ValueError("model and transistor output resistances do not pair up")
+    if not (np.all(model_rout > 0) and np.all(transistor_rout > 0)):
+        raise ValueError("an output resistance is not positive")
+    return 100 * float(np.max(np.abs(model_rout / transistor_rout - 1)))
+
+
+def sigma_ratio(model_sigma, errors):
+    """Model sigma over sample sigma for the output whose samples are least likely under the model.
+
+    model_sigma: each output's sigma against IN; errors: each sample's output errors against IN, as
+    [sample, output]. An output's sample variance times (n - 1) over the model's variance follows
+    chi-square with n - 1 degrees of freedom, so the output with the smallest two-sided tail
+    probability is the worst. Returns that output's index, from 0, and its ratio.
+    """
+    model_sigma = np.asarray(model_sigma, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 2 or errors.shape[1] != model_sigma.shape[0] or errors.shape[0] < 3:
+        raise ValueError("too few samples, or samples and model outputs do not pair up")
+    if not (np.all(np.isfinite(errors)) and np.all(model_sigma > 0)):
+        raise ValueError("a sample is not finite or a model sigma is not positive")
+    if np.any(np.ptp(errors, axis=0) == 0):
+        raise ValueError("the samples of an output do not spread")
+    count = errors.shape[0]
+    sample_sigma = np.std(errors, axis=0, ddof=1)
+    statistic = (count - 1) * sample_sigma ** 2 / model_sigma ** 2
+    tail = 2 * np.minimum(stats.chi2.cdf(statistic, count - 1), stats.chi2.sf(statistic, count - 1))
+    worst = int(np.argmin(tail))
+    return worst, float(model_sigma[worst] / sample_sigma[worst])
 
 
 @dataclass
@@ -97,10 +149,15 @@ class FanoutModel:
         leakage_conductance = np.gradient(self.cascode.drain_leakage, self.cascode.level, axis=1)
         return 1 / (1 / self.regulated_resistance() + leakage_conductance)
 
+    def output_resistance_at(self, level):
+        """Output resistance of each output at one output voltage."""
+        if not self.cascode.level[0] <= level <= self.cascode.level[-1]:
+            raise ValueError(f"output voltage {level:.3f} V outside the fitted range")
+        return np.array([np.interp(level, self.cascode.level, row) for row in self.output_resistance()])
+
     def rout_at(self, level):
         """Least output resistance of the four outputs at one output voltage."""
-        rout = self.output_resistance()
-        return min(np.interp(level, self.cascode.level, row) for row in rout)
+        return float(np.min(self.output_resistance_at(level)))
 
     def currents(self, level, input_current, deviation=None):
         """Output currents I_k(V) for the input current I_IN, as [output, level] or [sample, output, level].

@@ -5,6 +5,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -14,7 +15,8 @@ MODEL = ROOT / "model"
 sys.path.insert(0, str(MODEL))
 
 import fanout_model  # noqa: E402
-from fanout_model import agreement  # noqa: E402
+from bench import read_macro, sample_errors, sample_vectors  # noqa: E402
+from fanout_model import agreement, error_gap, rout_deviation, sigma_ratio  # noqa: E402
 from fit import FitError, fit_booster, fit_cascode, fit_mirror, fit_mismatch  # noqa: E402
 from spice import BenchError, check_log, expand_units, read_figures, read_series, read_table  # noqa: E402
 
@@ -100,6 +102,12 @@ def model_copy(tmp_path, name, substitutions):
 
 # Copies of the model with one term removed or altered
 MODEL_FAULTS = {
+    "gain_error_dropped": [("        mirror_current = input_current - self.mirror.input_leakage\n"
+                            "        scale = self.mirror.gain\n",
+                            "        mirror_current = input_current\n"
+                            "        scale = np.ones_like(self.mirror.gain)\n")],
+    "rout_dropped": [("return (scale * mirror_current)[..., None] + swing + leakage",
+                      "return (scale * mirror_current)[..., None] + leakage")],
     "reference_deviation_dropped": [("(1 + devices[..., 1:]) / (1 + devices[..., :1])", "(1 + devices[..., 1:])")],
     "reference_offset_flipped": [("(offsets[..., 1:] - offsets[..., :1])", "(offsets[..., 1:] + offsets[..., :1])")],
 }
@@ -388,6 +396,200 @@ def test_reference_faults_fail_known_answers(tmp_path, fault):
             failed.append(check.__name__)
     print(f"  failed: {', '.join(failed) or 'none'}", flush=True)
     assert failed
+
+
+# Model against the macro over the output range
+
+# Figures of the model bench at ss_hot on the schematic (signoff sim signoff/fanout.toml model --schematic
+# --corner ss_hot): the model's regulated Rout and drain leakage at some of its levels, and the macro's
+# errors against IN. The four outputs agree to within 1e-7 there, so one stands for all.
+SS_HOT = dict(
+    level=[0.56, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.32],
+    rout_mohm=[1313, 1635, 2344, 2818, 3167, 3620, 4049, 4454, 4915],
+    leakage_pa=[63.14, 63.18, 63.28, 63.38, 63.48, 63.58, 63.68, 63.78, 63.90],
+    gate=0.72005,
+    input_leakage_pa=323.0,
+    input_current=9.99852859e-6,
+    levels=[0.6, 0.9, 1.32],
+    transistor_ppm=[-31.741, -20.026, -10.185],
+)
+
+
+def error_gap_limit():
+    config = tomllib.loads((ROOT / "signoff" / "fanout.toml").read_text())
+    rows = [row for row in config["spec"] if row["name"] == "model_error_gap"]
+    assert len(rows) == 1, "signoff/fanout.toml has no single model_error_gap row"
+    return rows[0]["max"]
+
+
+def typed_gap(module, figures):
+    level = np.array(figures["level"])
+    model = build_model(module, rout=1e6 * np.array(figures["rout_mohm"]), level=level,
+                        leakage=1e-12 * np.array(figures["leakage_pa"]), gate=figures["gate"],
+                        input_leakage=1e-12 * figures["input_leakage_pa"])
+    current = figures["input_current"]
+    predicted = model.currents(figures["levels"], current)
+    transistor = current * (1 + 1e-6 * np.array([figures["transistor_ppm"]] * 4))
+    return error_gap(predicted, transistor, np.full(len(figures["levels"]), current))
+
+
+def test_error_gap_limit_catches_model_copies(tmp_path):
+    limit = error_gap_limit()
+    print(f"error gap at ss_hot against the {limit} ppm row", flush=True)
+    real = typed_gap(fanout_model, SS_HOT)
+    print(f"  model {real:.3f} ppm", flush=True)
+    assert real < limit / 2
+    for fault in ("gain_error_dropped", "rout_dropped"):
+        gap = typed_gap(model_copy(tmp_path, fault, MODEL_FAULTS[fault]), SS_HOT)
+        print(f"  copy with {fault.replace('_', ' ')} {gap:.3f} ppm", flush=True)
+        assert gap > limit
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_error_gap_of_unequal_outputs(order):
+    print(f"error gap with the worst output at the {'end' if order > 0 else 'start'}", flush=True)
+    input_current = np.array([10e-6, 10e-6, 10.1e-6])
+    transistor = np.outer([1.0, 1.0, 1.0, 1.0], input_current) * (1 + 1e-6 * np.array([-3.0, 2.0, 8.0]))
+    shift = 1e-6 * np.array([[0.5, -1.0, 0.2], [0.0, 0.3, -0.4], [1.5, 0.0, 0.0], [0.2, 0.2, -4.5]])[::order]
+    predicted = transistor + shift * input_current
+    value = error_gap(predicted, transistor, input_current)
+    print(f"  {value:.3f} ppm", flush=True)
+    assert value == pytest.approx(4.5, rel=1e-6)
+
+
+def test_error_gap_garbled_fails():
+    print("error gap with missing or garbled currents", flush=True)
+    good = np.full((4, 3), 10e-6)
+    input_current = np.full(3, 10e-6)
+    assert error_gap(good, good, input_current) == 0
+    with pytest.raises(ValueError):
+        error_gap(good[:3], good, input_current)
+    with pytest.raises(ValueError):
+        error_gap(good, good, input_current[:2])
+    garbled = good.copy()
+    garbled[2, 1] = np.nan
+    with pytest.raises(ValueError):
+        error_gap(garbled, good, input_current)
+    with pytest.raises(ValueError):
+        error_gap(good, good, np.array([10e-6, 0, 10e-6]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rout_deviation_of_unequal_outputs(order):
+    print(f"Rout deviation with the worst output at the {'end' if order > 0 else 'start'}", flush=True)
+    transistor = np.array([[5e9, 11e9]] * 4)
+    model_rout = (transistor * np.array([[1.02, 0.97], [1.0, 1.05], [0.95, 1.01], [1.0, 0.88]]))[::order]
+    value = rout_deviation(model_rout, transistor)
+    print(f"  {value:.3f} %", flush=True)
+    assert value == pytest.approx(12.0)
+
+
+def test_rout_deviation_garbled_fails():
+    print("Rout deviation with missing or garbled resistances", flush=True)
+    good = np.full((4, 2), 5e9)
+    with pytest.raises(ValueError):
+        rout_deviation(good[:, :1], good)
+    with pytest.raises(ValueError):
+        rout_deviation(np.empty((0, 2)), np.empty((0, 2)))
+    for value in (np.nan, 0.0, -5e9):
+        garbled = good.copy()
+        garbled[1, 1] = value
+        with pytest.raises(ValueError):
+            rout_deviation(garbled, good)
+
+
+def standard_samples(count, outputs, seed=5):
+    """Samples of mean 0 and sample sigma exactly 1 for each output."""
+    values = np.random.default_rng(seed).normal(size=(count, outputs))
+    values -= values.mean(axis=0)
+    return values / values.std(axis=0, ddof=1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sigma_ratio_picks_least_likely_output(order):
+    print(f"sigma ratio with the worst output at the {'end' if order > 0 else 'start'}", flush=True)
+    model_sigma = np.full(4, 0.0015)
+
+    # Ratios 0.82 and 1.24: the first is the further out for chi-square with 29 degrees of freedom,
+    # though the second is the further from 1 on a log scale.
+    ratios = np.array([1.0, 1.24, 0.82, 1.1])[::order]
+    errors = standard_samples(30, 4) * model_sigma / ratios
+    output, value = sigma_ratio(model_sigma, errors)
+    print(f"  output {output + 1}, ratio {value:.4f}", flush=True)
+    assert output == (2 if order > 0 else 1)
+    assert value == pytest.approx(0.82)
+
+    ratios = np.array([0.75, 1.0, 1.0, 1.5])[::order]
+    output, value = sigma_ratio(model_sigma, standard_samples(30, 4) * model_sigma / ratios)
+    assert value == pytest.approx(1.5)
+
+
+def test_sigma_ratio_garbled_fails():
+    print("sigma ratio with too few, garbled or unspread samples", flush=True)
+    model_sigma = np.full(4, 0.0015)
+    good = standard_samples(30, 4) * 0.0015
+    assert sigma_ratio(model_sigma, good)[1] == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        sigma_ratio(model_sigma, good[:2])
+    with pytest.raises(ValueError):
+        sigma_ratio(model_sigma[:3], good)
+    garbled = good.copy()
+    garbled[7, 2] = np.nan
+    with pytest.raises(ValueError):
+        sigma_ratio(model_sigma, garbled)
+    with pytest.raises(ValueError):
+        sigma_ratio(np.array([0.0015, 0.0015, 0.0, 0.0015]), good)
+    flat = good.copy()
+    flat[:, 3] = 0.001
+    with pytest.raises(ValueError):
+        sigma_ratio(model_sigma, flat)
+
+
+# Macro bench logs and tables
+
+def macro_log(levels=(0.6, 0.9, 1.5), ends=(0.6, 1.5), rout="5.0e+09"):
+    lines = []
+    for index, level in enumerate(levels):
+        lines += [f"const.level = {level}", "const.input_current = 1.0e-05", "const.input_voltage = 7.2e-01"]
+        lines += [f"const.output{k} = {1e-5 * (1 + 1e-6 * (k + index)):.10e}" for k in range(1, 5)]
+    for level in ends:
+        lines += [f"const.rout_level = {level}"] + [f"const.rout{k} = {rout}" for k in range(1, 5)]
+    return "\n".join(lines) + "\n"
+
+
+def test_macro_log_reads():
+    print("macro log at three levels and two ends", flush=True)
+    macro = read_macro(macro_log(), (0.6, 0.9, 1.5), (0.6, 1.5))
+    assert macro["outputs"].shape == (4, 3)
+    assert macro["outputs"][3, 2] == pytest.approx(1e-5 * (1 + 6e-6))
+    assert macro["rout"] == pytest.approx(np.full((4, 2), 5e9))
+
+
+@pytest.mark.parametrize("log", [macro_log(levels=(0.6, 0.9)), macro_log(levels=(0.6, 0.9, 1.4)),
+                                 macro_log(ends=(0.6,)), macro_log(rout="nan"), macro_log(rout="******")],
+                         ids=["level_missing", "level_moved", "end_missing", "rout_nan", "rout_garbled"])
+def test_macro_log_garbled_fails(log):
+    print("macro log with a level missing or a figure garbled", flush=True)
+    with pytest.raises(BenchError):
+        read_macro(log, (0.6, 0.9, 1.5), (0.6, 1.5))
+
+
+def test_macro_samples_read():
+    print("macro samples against their own input currents", flush=True)
+    table = {}
+    for unit, names in enumerate(sample_vectors(3), start=1):
+        table[names[0]] = np.array([10e-6 * unit])
+        for k, name in enumerate(names[1:], start=1):
+            table[name] = np.array([10e-6 * unit * (1 + 0.001 * k)])
+    errors = sample_errors(table, 3)
+    assert errors.shape == (3, 4)
+    assert errors[2] == pytest.approx([0.001, 0.002, 0.003, 0.004])
+    del table["i(vm3_2)"]
+    with pytest.raises(BenchError):
+        sample_errors(table, 3)
+    table["i(vm3_2)"] = np.array([0.0])
+    with pytest.raises(BenchError):
+        sample_errors(table, 3)
 
 
 # Bench logs that must fail
