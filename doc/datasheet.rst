@@ -278,6 +278,78 @@ The Python model in ``model/`` gives each output's current as
    I_k(V) = g_k \frac{1 + \delta_k}{1 + \delta_R}\left(1 + \frac{x_k - x_R}{r_{o,m} I_M}\right)(I_{IN} - I_{leak})
             + \int_{V_{IN}}^{V} \frac{dv}{R_{out,k}(v)} + I_{db,k}(V)
 
-with :math:`R_{out} = r_{o,c}\,(1 + r_{o,m}\,(g_{m,c}\,(1 + A) + g_{mb,c})) + r_{o,m}`. Here :math:`g_k` is the mirror gain with equal gate and drain voltages, :math:`\delta` the relative current mismatch of each mirror device, :math:`x` each booster's input offset, :math:`I_{leak}` the current that enters IN but never reaches the reference device, :math:`V_{IN}` the voltage at IN, :math:`A` the booster's low-frequency gain at the cascode gate voltage that each output needs, and :math:`I_{db}` the cascode's drain-to-bulk current. Mismatch is drawn from area-scaled coefficients, about 4.3 % um for a mirror device and 10 mV um for a booster's input offset at tt.
+with :math:`R_{out} = r_{o,c}\,(1 + r_{o,m}\,(g_{m,c}\,(1 + A) + g_{mb,c})) + r_{o,m}`. Here :math:`g_k` is the mirror gain with equal gate and drain voltages, :math:`\delta` the relative current mismatch of each mirror device, :math:`x` each booster's input offset, :math:`I_{leak}` the current that enters IN but never reaches the reference device, :math:`V_{IN}` the voltage at IN, :math:`A` the booster's low-frequency gain at the cascode gate voltage that each output needs, and :math:`I_{db}` the cascode's drain-to-bulk current.
 
-The model bench (``signoff sim signoff/fanout.toml model --corner CORNER``) fits every parameter again at each run from three block testbenches under ``benches/model/``: the array with its mirror drains and cascode gates set by the testbench, one booster beside the bias generator and the power-down cell, and 16 mismatch units of the array and of the booster. It then simulates the whole macro at 0.9 V and prints the model's agreement with it and the model's worst output error. The fitted parameters are written to ``model.json`` in the run's folder, and ``fanout_model.from_record`` rebuilds the model from that file for your own system simulations.
+Mismatch follows the PDK's form. The threshold of each mirror device deviates with a sigma of :math:`A_{VT} / \sqrt{W L}`, and the model turns that into :math:`\delta` through the device's gm/ID from the array testbench, so the same :math:`A_{VT}` holds at another device size or bias. Each booster's input offset is scaled by the area of its input device in the same way. Each output's sigma against IN, and the covariance between outputs that share MR and booster R, are taken from the current equation above.
+
+The model bench (``signoff sim signoff/fanout.toml model --corner CORNER``) fits every parameter again at each run from three block testbenches under ``benches/model/``: the array with its mirror drains and cascode gates set by the testbench, one booster beside the bias generator and the power-down cell, and 16 mismatch units of the array and of the booster. It then simulates the whole macro with its outputs at 0.6 V, 0.9 V and VDD - 0.3 V, with a 1 mHz AC signal on the outputs at the two ends, and 30 copies of the macro in one deck, each drawing its own mismatch. The model is held against them in five rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - model_agreement
+     - worst output current against the macro's at 0.9 V
+     - at most 0.5 %
+   * - model_accuracy
+     - model's worst output error against IN, 0.6 V to VDD - 0.3 V
+     - at most 1 %
+   * - model_error_gap
+     - model's output error against the macro's, every output at the three levels
+     - at most 5 ppm of IN
+   * - model_rout
+     - model's Rout against the macro's, every output at 0.6 V and VDD - 0.3 V
+     - within 15 %
+   * - model_sigma
+     - model's sigma of an output against IN over the sigma of the 30 copies, for the output least likely under the model
+     - 0.7964 to 1.3443
+
+The 5 ppm limit lies well above the model's own gap and below that of a model which leaves out either of its two systematic terms. Without its gain error (the mirror gain and the current that IN loses before MR), a copy of the model misses by 33 ppm at ss_hot and 51 ppm at ff_hot, and without its Rout term by 9 to 16 ppm at every corner. The model_sigma band holds 95 % of the ratio when 30 samples are drawn from the model's own sigma (chi-square with 29 degrees of freedom).
+
+The figures below come from ``signoff sim signoff/fanout.toml model --schematic --corner tt,ss_cold,ss_hot,ff_hot,ff_cold``, with every cell simulated from its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A_VT (mV um)
+     - gm/ID of MR (1/V)
+     - Error gap (ppm)
+     - Rout deviation (%)
+     - Sigma ratio
+   * - tt
+     - 2.962
+     - 9.55
+     - 0.24
+     - 2.1
+     - 0.781
+   * - ss_cold
+     - 2.972
+     - 11.29
+     - 0.91
+     - 2.8
+     - 0.778
+   * - ss_hot
+     - 2.956
+     - 8.20
+     - 1.12
+     - 4.2
+     - 0.788
+   * - ff_hot
+     - 2.948
+     - 8.25
+     - 0.21
+     - 2.3
+     - 0.784
+   * - ff_cold
+     - 2.964
+     - 11.37
+     - 0.28
+     - 3.7
+     - 0.770
+
+The fitted A_VT stays within 1 % over the corners while gm/ID changes by 39 %, as the PDK's form expects. model_sigma misses at every corner and stands in ``signoff/pending``. The 16 fixed-seed mismatch units put A_VT about 9 % below the 3.24 mV um that the PDK gives an nfet_01v8 of W=40 and L=20, and output 2 of the 30 copies spreads 17 % to 21 % wider than even that value predicts. With the PDK's value the ratio would lie between 0.83 and 0.86.
+
+The fitted parameters are written to ``model.json`` in the run's folder, with the macro's currents, output resistance and samples beside them, and ``fanout_model.from_record`` rebuilds the model from that file for your own system simulations.

@@ -62,7 +62,7 @@ The project adds its own rows to the same run, all met at the five corners. They
 | Highest VS above VDD around a 5 ns low pulse on EN | at most 100 mV | 22 mV | ss_hot |
 | Output error 10 us after a 5 ns low pulse on EN | at most 1 % | 0.0033 % | ff_hot |
 
-`build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.14 % at ff_hot). Items that are not built or not met would stand in `signoff/pending`, which CI prints, and it is empty: both configurations end in `SIGNOFF PASS`.
+`build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.14 % at ff_hot). Items that are not built or not met stand in `signoff/pending`, which CI prints. It holds one row, model_sigma, which the behavioural model misses with its fixed seeds. The model bench judges the model against the macro in three rows of its own, model_error_gap, model_rout and model_sigma, whose figures from the schematic are given in the datasheet's section on the behavioural model.
 
 Three planted faults are patches that signoff applies to a copy of the project. Each must be caught, and each is:
 
