@@ -127,3 +127,73 @@ The repair of W1 changed the power-down cell and the rail follower, so it was re
      - ``make crossings``
 
 Checked and held in that review: the five corners and eleven crossing corners, EN low for 20 ns to 1 us and high again, high pulses of 30 to 300 ns during power-down, a reference 20 us late, EN ramps of 1 to 100 us at ff_hot, supply ramps of 1 to 100 us settling within 1 %, the rail follower's margin with one output open and one shorted, the powered-down current at ff_hot and the leakage of the VGN clamp. The repairs of V1 and V3 were simulated afterwards at tt, ss_cold, ff_cold and sf at 1.62 V and -40 C, with EN held at 0.7 VDD and with low pulses of 1 to 30 ns, and were not reviewed again.
+
+Review of the signed-off macro
+------------------------------
+
+Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was reviewed again from its netlists, layout script, GDS, model and datasheet, with every bench rerun at the crossing corners, 200 mismatch samples at tt, a slow supply ramp, a late reference and the loops at both ends of the output range. The findings are what the macro would still get wrong in silicon or in a chip although every row passed. T1, T2, T6, T7, T9 and T11 are fixed. T3, T4, T5, T8 and T10 concern the edges of operation and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Length-of-diffusion stress. Every finger of M3 and M4 sat at a diffusion end and none of M1 and M2, which with the drawn SA and SB gave OUT1 and OUT2 +0.84 % and OUT3 and OUT4 -0.68 % at tt. Magic's extraction writes no SA or SB, so no run saw it.
+     - high
+     - Each mirror column runs S D S D S with VSS on the outer strips, and holds one device's bottom pair and its twin's top pair. Every device has one finger at each position along the diffusion, and its centroid at the array's centre. The layout script writes every finger with its drawn SA and SB into ``build/layout/fanout_array_fingers.spice``.
+     - row stress_shift (stress bench, at most 0.05 %) at every corner
+   * - T2
+     - Each output's sigma against IN was 0.42 to 0.45 % at tt and up to 0.57 % at the cold corners, so its three-sigma error exceeded 1 %, and about 7 % of parts at tt had an output more than 1 % from IN.
+     - high
+     - Mirror devices of 800 um2 at W/L=2 (W=40, L=20), which lowers both the threshold mismatch and gm/ID. The X target generator was rescaled to keep the 0.6 V floor, and a charge aid keeps the wake-up within 2 us with the larger gate. The choice is in ``runs/accuracy.md``.
+     - rows accuracy_out1 to accuracy_out4 (30 samples, three sigma, every corner); ``make mismatch``, ``runs/mismatch.md``
+   * - T3
+     - A supply ramp with EN tied high gives output peaks of 62.5 uA at ss_cold, because nothing holds the power-down state while VDD is too low to bias the macro.
+     - high
+     - Open.
+     - row supply_ramp judges the settled error only
+   * - T4
+     - Every fall of EN sends a spike of about 1 ns and up to 75 uA into every output, because VGN collapses before the cascode gates are clamped.
+     - high
+     - Open.
+     - none
+   * - T5
+     - The transient benches integrate with the trapezoidal rule, which rings, so settling figures taken at the last crossing of a 1 % band depend on the time step.
+     - medium
+     - Open for the glitch, ramp and supply benches. The wake-up bench now integrates with gear, and its figures were checked with the time step halved (``runs/accuracy.md``).
+     - none for the other transient benches
+   * - T6
+     - The model's two locked rows could not fail, because the model predicts from the macro's own input current, and its Rout and mismatch were compared with transistors only in records.
+     - medium
+     - The model bench simulates the macro at 0.6 V, 0.9 V and VDD - 0.3 V, at both ends of the range for Rout, and as 30 copies that draw their own mismatch. A copy of the model without its gain-error term or its Rout term misses the error-gap row. The sigma row's band holds 95 % of the worst of four outputs' ratios.
+     - rows model_error_gap (5 ppm), model_rout (15 %) and model_sigma at every corner; tests/test_model.py
+   * - T7
+     - Dropping MR's deviation or flipping the sign of booster R's offset passed every test of the model.
+     - medium
+     - Tests with known coefficients for each output's sigma against IN, the covariance of two outputs and booster R's offset. The mismatch model takes each device's threshold mismatch as A_VT over the square root of its area, through its gm/ID, as the kit does.
+     - tests/test_model.py
+   * - T8
+     - With EN high and the reference starting late, the mirror drains float near the cascode gates less a threshold, and the VGN step then lifts them to VDD or past it.
+     - medium
+     - Open. The drain clamp added for the larger gate holds each X below VGN plus a PMOS threshold, but no bench runs a late reference yet.
+     - none
+   * - T9
+     - The five X nets differed in junction area (6.4 to 9.9 um2), wiring (18 to 23.5 fF) and vias, while the script's comment said they were alike.
+     - low
+     - Each device has two drain strips of the same area, two tracks through the whole bus band and the same vias, and VSS lines shield the outer bus lines. XR remains 0.7 fF below the others because both its tracks run in its own column.
+     - extracted X capacitances side by side in ``runs/accuracy.md``
+   * - T10
+     - Integration figures in the README and datasheet came from one-off decks, the datasheet advised trimming the reference, and its three-sigma figures carried no interval.
+     - low
+     - The trim advice is gone, and every statistical figure now carries its 95 % interval. The integration figures still come from the earlier one-off decks, so this stays open.
+     - ``runs/mismatch.md``
+   * - T11
+     - The layout script's vertical plan was fixed numbers, ports were bare labels, VSS was a label on the ring, and the cell had no boundary.
+     - low
+     - The plan is derived from the size variables (a size of W=8, L=16 per finger also passes DRC and LVS), every pin is a Magic port with class and use, VSS is a third-metal strap along the bottom edge, the boundary is fixed and every finger lies at least 5 um from the cell edge.
+     - DRC and LVS in ``signoff/fanout_array.toml``; a LEF once the top cell exists

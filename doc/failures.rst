@@ -75,3 +75,8 @@ With five 800 um2 mirror devices VGN carries about 24 pF, and the reference alon
 The first aid used thin-oxide NMOS switches of W=2. With VGN near 0.77 V at ss_cold their gate drive was under 0.1 V above threshold, so the capacitor gave up its charge over microseconds. It kept pushing VGN up after the input loop had settled, the outputs sat 2 % high 3 us after the edge, and the wake-up took 3.5 us. The switches are now low-threshold devices of W=4, which share within nanoseconds.
 
 A shared charge lands in proportion to VDD and to the MIM capacitance, while the final VGN depends on neither. At 9.8 pF the aid lifted VGN 4 mV past its final value at ss, 1.98 V, -40 C and 22 mV past it at ff, 1.98 V, -40 C with the capacitors high, where the outputs peaked at 21.7 uA. A MOS gate of the mirror's own kind precharged to VDD was tried in its place, and its landing moved by 76 mV between 1.62 V and 1.98 V at ff and 105 C and by 170 mV between W=60 and W=100. The MIM capacitor is now 8.2 pF, which leaves at least 30 mV of margin at every locked and crossing corner on the schematic (row wakeup_aid_margin, 20 mV). The price is a slower finish at the hot corners, where the reference must charge the last 100 mV or more through the input loop's time constant, so the wake-up takes up to 1.75 us at ff_hot against the design aim of 1.5 us.
+
+Length-of-diffusion spread in the first drawn array
+---------------------------------------------------
+
+In the first drawn array the channels ran along the columns and every finger of M3 and M4 lay at a diffusion end, 0.29 um from it, while M1 and M2 lay inside. With the drawn SA and SB the kit's nfet_01v8 put OUT1 and OUT2 0.84 % high and OUT3 and OUT4 0.68 % low at tt, a spread of 1.5 % between outputs. The centroids coincided, so the array passed its own ratio row, and Magic's extraction writes no SA or SB, so no extracted run could see the stress. Each column now runs S D S D S with VSS on the outer strips and holds one device's bottom pair and its twin's top pair, so every device has one finger at each position along the diffusion. The layout script writes every finger with its drawn SA and SB, and the stress bench compares the array with and without them: the shift is below 1e-7 % at the five corners, where a copy of the finger list with M3 and M4 moved to the diffusion ends gives 0.27 % at tt (row stress_shift).

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "runs/crossings.toml"
 RECORD = ROOT / "runs" / "crossings.md"
 BUILD = "build/crossings"
-BENCHES = ("transfer", "rout", "headroom", "loop", "wakeup", "supply", "stuck")
+BENCHES = ("transfer", "rout", "headroom", "loop", "wakeup", "supply", "stuck", "stress")
 PARALLEL = 3
 COMMAND = f"signoff sim {CONFIG} BENCH --corner CORNER -j 1 --out {BUILD}/BENCH/CORNER"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
