@@ -6,7 +6,7 @@ Cascode candidates above the fan-out mirror device, Rout at the top of the outpu
 
 * set the mirror gate for 10 uA with the drain at 250 mV
 Iset 0 dset 10u
-Xset dset gate 0 0 sky130_fd_pr__nfet_01v8 L=8 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+Xset dset gate 0 0 sky130_fd_pr__nfet_01v8 L=20 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Bset gate 0 V = {vdd/2}*(1 + tanh({gain}*(V(dset) - 0.25)/{vdd/2}))
 
@@ -14,7 +14,7 @@ Bset gate 0 V = {vdd/2}*(1 + tanh({gain}*(V(dset) - 0.25)/{vdd/2}))
 * The amplifier swings from 0 V to VDD, as a booster does, and is bounded with tanh so that the sweep
 * stays solvable below the knee, where the cascode leaves saturation and the loop opens.
 .subckt held_mirror x cg gate
-Xmirror x gate 0 0 sky130_fd_pr__nfet_01v8 L=8 W=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+Xmirror x gate 0 0 sky130_fd_pr__nfet_01v8 L=20 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Bamp cg 0 V = {vdd/2}*(1 + tanh({gain}*(0.25 - V(x))/{vdd/2}))
 .ends

@@ -14,6 +14,7 @@ The runs are:
 
 - ``signoff run signoff/fanout.toml``: every row of the specification at the five corners below (``make signoff``).
 - ``make datasheet``: the curves and the model records, which the script ``scripts/datasheet.py`` draws and lists in ``runs/datasheet.md``. It runs ``signoff sim signoff/fanout.toml BENCH`` for the transfer, wakeup, loop, rout and model benches at the five corners and for the match bench with 30 samples at tt.
+- ``make mismatch``: 200 mismatch samples at tt and 100 at each other corner on the extracted array, recorded in ``runs/mismatch.md``.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -93,8 +94,8 @@ Operating conditions
      - 10 uA
      - The outputs copy it, and every figure is taken at it.
    * - Voltage at IN, set by the macro
-     - 0.647 V (ff_hot)
-     - 0.737 V (ss_cold)
+     - 0.689 V (ff_hot)
+     - 0.765 V (ss_cold)
      - model, mirror gate at 10 uA from the array testbench
    * - Output voltage
      - 0.6 V
@@ -124,87 +125,93 @@ Least, typical and greatest values over the five corners, from ``signoff run sig
      - Limit
      - Source
    * - Worst output error, no mismatch
-     - 0.0007 %
-     - 0.0007 %
-     - 0.0040 % (ff_hot)
+     - 0.0008 %
+     - 0.0008 %
+     - 0.0045 % (ff_hot)
      - at most 1 %
      - extracted array, transfer bench
    * - Output error at 0.9 V, no mismatch
      - 0.0002 %
      - 0.0002 %
-     - 0.0037 % (ff_hot)
+     - 0.0040 % (ff_hot)
      - at most 1 %
      - extracted array, transfer bench
    * - Output-to-output mismatch sigma, OUT1 against OUT2 at 0.9 V
      -
-     - 0.50 %
+     - 0.22 %
      -
      - at most 1 %
      - extracted array, match bench, 30 samples at tt
-   * - Mismatch sigma of one output against IN
-     - 0.37 % (ss_hot)
-     - 0.43 %
-     - 0.52 % (ff_cold)
+   * - Error of one output against IN, mean less and plus three sigma
+     - -0.82 % (OUT3, ff_cold)
+     - -0.66 % to 0.61 %
+     - 0.77 % (OUT1, ff_cold)
+     - within 1 %
+     - extracted array, match bench, 30 samples at each corner
+   * - Three-sigma error of one output against IN, worst output
+     - 0.51 % (OUT1, ss_hot)
+     - 0.58 %
+     - 0.76 % (OUT1, ff_cold)
      -
-     - model, 20000 samples at each corner
+     - extracted array, make mismatch, 200 samples at tt and 100 at each other corner
    * - Output resistance, least over the output range
      - 1639 MOhm (ss_hot)
-     - 6254 MOhm
-     - 8094 MOhm (ff_cold)
+     - 5105 MOhm
+     - 6312 MOhm (ff_cold)
      - at least 300 MOhm
      - extracted array, rout bench at 10 Hz
    * - Wake-up to 1 % of the final current
-     - 1.06 us
-     - 1.18 us
-     - 1.28 us (ff_hot)
+     - 1.34 us
+     - 1.34 us
+     - 1.81 us (ff_hot)
      - at most 2 us
      - extracted array, wakeup bench
    * - Peak output current during wake-up
-     - 16.9 uA
-     - 17.2 uA
-     - 17.9 uA (ff_cold)
+     - 14.1 uA
+     - 15.7 uA
+     - 17.7 uA (ff_cold)
      - at most 20 uA
      - extracted array, wakeup bench
    * - Phase margin, booster loops
-     - 85.7 deg (ff_cold)
-     - 86.8 deg
-     - 88.0 deg
+     - 80.8 deg (ff_cold)
+     - 83.6 deg
+     - 85.8 deg
      - at least 55 deg
      - extracted array, loop bench
    * - Phase margin, rail follower
-     - 68.3 deg (ff_cold)
-     - 70.7 deg
-     - 72.2 deg
+     - 69.6 deg (ff_cold)
+     - 72.7 deg
+     - 74.5 deg
      - at least 55 deg
      - extracted array, loop bench
    * - Phase margin, input loop
-     - 77.8 deg (ss_cold)
-     - 82.8 deg
-     - 82.9 deg
+     - 84.1 deg (ff_cold)
+     - 85.6 deg
+     - 87.3 deg
      - at least 55 deg
      - extracted array, loop bench
    * - Overhead supply current at VDD
      -
-     - 36.8 uA
+     - 35.0 uA
      -
      - at most 60 uA at tt
      - extracted array, supply bench
    * - Powered-down current, VDD and IN, outputs at 0.9 V
      -
      -
-     - 1.08 nA (ff_hot)
+     - 0.40 nA (ff_hot)
      - at most 200 nA at ff_hot
      - extracted array, supply bench
    * - Model against transistors at 0.9 V
-     - 0.000001 %
-     - 0.000003 %
-     - 0.00024 % (ss_hot)
+     - 0.00001 %
+     - 0.00001 %
+     - 0.00005 % (ss_hot)
      - at most 0.5 %
      - model bench
    * - Model's worst output error
-     - 0.0007 %
-     - 0.0007 %
-     - 0.0042 % (ff_hot)
+     - 0.0009 %
+     - 0.0009 %
+     - 0.0045 % (ff_hot)
      - at most 1 %
      - model bench
 
@@ -223,18 +230,48 @@ The outputs follow IN to within 0.005 % at every corner when there is no mismatc
 
    Output resistance against output voltage (lines: model, markers: extracted array, rout bench at 10 Hz). The model gives the least of the four outputs.
 
-The output resistance is lowest at 0.6 V, where the cascode has the least drain-source voltage and the booster must drive its gate highest, so its gain is lowest. It is least at ss_hot, where the booster's gain at its operating level falls to about 80. The model lies within 10 % of the rout bench at 0.6 V and at VDD - 0.3 V at every corner (``runs/datasheet.md``).
+The output resistance is lowest at 0.6 V, where the cascode has the least drain-source voltage and the booster must drive its gate highest, so its gain is lowest. It is least at ss_hot, where the booster's gain at its operating level falls to about 96. The model lies within 5 % of the macro's own Rout at 0.6 V and at VDD - 0.3 V at every corner (row model_rout, ``runs/datasheet.md``).
 
 Accuracy and mismatch
 ---------------------
 
-Mismatch, not the circuit's systematic error, sets the accuracy of the outputs. The binding figure is the sigma of the difference between two outputs, 0.50 % at tt from 30 samples on the extracted array (limit 1 %). Each output's error against IN also carries the reference device's own mismatch.
+Mismatch, not the circuit's systematic error, sets the accuracy of the outputs. Each output is copied from MR, so its error against IN carries the threshold mismatch of its own mirror device and of MR, turned into current by gm/ID, and the input offsets of its booster and of booster R, turned into current by the mirror's drain conductance. The mirror devices are 800 um2 each at W/L=2, which keeps each output within 1 % of IN at three sigma at every corner without trim.
 
 .. figure:: datasheet_mismatch.png
 
    Each output's error against IN at 0.9 V, tt (filled: model, 20000 samples; outline: extracted array, match bench, 30 samples).
 
-From 20000 model samples at each corner, the 3-sigma error of one output against IN is 1.30 % at tt, 1.53 % at ss_cold, 1.11 % at ss_hot, 1.12 % at ff_hot and 1.55 % at ff_cold. The share of parts whose four outputs all lie within 1 % of IN is 92.9 % at tt and falls to 83.7 % at ff_cold. The cold corners are worse because the mirror runs at a higher gm/ID there, which turns the same threshold mismatch into more current mismatch. If your design needs every output within 1 % of IN at three sigma, trim the reference or use the outputs as ratios of each other.
+The rows accuracy_out1 to accuracy_out4 of the sign-off run judge each output's mean less and plus three sigma over 30 samples at every corner. The worst is -0.82 % (OUT3 at ff_cold). ``make mismatch`` runs more samples on the extracted array, 200 at tt and 100 at each other corner (``runs/mismatch.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Three-sigma error of the worst output against IN (95 % interval)
+     - Sigma of OUT1 against OUT2 (95 % interval)
+     - Parts with all four outputs within 1 % (95 % interval)
+   * - tt
+     - 0.58 % (0.51 % to 0.66 %)
+     - 0.17 % (0.16 % to 0.19 %)
+     - 100 % (98.1 % to 100 %)
+   * - ss_cold
+     - 0.73 % (0.60 % to 0.89 %)
+     - 0.23 % (0.20 % to 0.26 %)
+     - 100 % (96.3 % to 100 %)
+   * - ss_hot
+     - 0.51 % (0.42 % to 0.62 %)
+     - 0.16 % (0.14 % to 0.19 %)
+     - 100 % (96.3 % to 100 %)
+   * - ff_hot
+     - 0.52 % (0.43 % to 0.63 %)
+     - 0.16 % (0.14 % to 0.19 %)
+     - 100 % (96.3 % to 100 %)
+   * - ff_cold
+     - 0.76 % (0.63 % to 0.92 %)
+     - 0.24 % (0.21 % to 0.27 %)
+     - 100 % (96.3 % to 100 %)
+
+The cold corners are the worst because the mirror runs at a higher gm/ID there, which turns the same threshold mismatch into more current mismatch. The length-of-diffusion stress of the drawn array adds nothing measurable (row stress_shift, below 1e-7 %), because every mirror device has one finger at each position along its diffusion.
 
 Wake-up and power-down
 ----------------------
@@ -243,9 +280,9 @@ Wake-up and power-down
 
    EN, VS and the output currents through power-down and wake-up, 2 pF and a PMOS diode on each output (extracted array, ``signoff sim signoff/fanout.toml wakeup``).
 
-With EN low the tie between IN and VGN opens, so IN is released and your reference source settles at its compliance and draws no current. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on and VS is held at VDD. Outputs held anywhere in their range see only leakage, and the macro draws 1.08 nA at ff_hot.
+With EN low the tie between IN and VGN opens, so IN is released and your reference source settles at its compliance and draws no current. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on and VS is held at VDD. The charge aid's capacitor is held at VDD. Outputs held anywhere in their range see only leakage, and the macro draws 0.40 nA at ff_hot.
 
-When EN rises, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go, VGN rises on the reference current alone and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.28 us and peaks at no more than 17.9 uA on the way.
+When EN rises, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go and the charge aid shares its 8.2 pF with the 24 pF of mirror gate, which puts VGN 89 mV to 125 mV below its final value at the five corners (row wakeup_aid_margin, at least 20 mV). The reference current charges the rest, and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.81 us (ff_hot) and peaks at no more than 17.7 uA on the way. The hot corners are the slowest, because the aid lands furthest below the final VGN there and the reference charges the last 100 mV through the input loop's time constant.
 
 .. figure:: datasheet_loop.png
 
@@ -254,19 +291,19 @@ When EN rises, the tie closes while the VGN clamp still holds, so the charge sto
 Integration
 -----------
 
-The figures in this section that name no row come from one-off simulations of the extracted array made while the wake-up repair was reviewed (the design review's section on that repair). No make target repeats them.
+The figures in this section that name no row come from one-off simulations of an earlier state of the circuit, with 192 um2 mirror devices and no charge aid or drain clamps, made while the wake-up repair was reviewed (the design review's section on that repair). No make target repeats them, and they were not run again for the present circuit.
 
 Reference source
-   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.74 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. Start the reference before EN rises, or within 20 us after it. With EN high and no reference for 1 ms at ff_hot, the mirror drains were pumped to 2.13 V when the reference started.
+   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. Start the reference before EN rises, or within 20 us after it. With EN high and no reference for 1 ms at ff_hot, the mirror drains were pumped to 2.13 V when the reference started.
 
 Outputs
-   Keep every output between 0.6 V and VDD - 0.3 V. An output that is left open or shorted to VSS does not disturb the others (row stuck_outputs, 0.0036 % at ff_hot). The booster loops were checked with 2 pF and a PMOS diode on each output. Other loads were not simulated.
+   Keep every output between 0.6 V and VDD - 0.3 V. An output that is left open or shorted to VSS does not disturb the others (row stuck_outputs, 0.0045 % at ff_hot). The booster loops were checked with 2 pF and a PMOS diode on each output. Other loads were not simulated.
 
 Enable
    EN is a static CMOS input, high at 0.7 VDD or more. A low pulse shorter than about 2 ns is ignored, and a longer one powers the macro down and wakes it again, with a spike of about 1 ns (up to 72 uA) into every output at the power-down edge. After a 5 ns pulse the outputs took up to 6.6 us to settle within 1 %.
 
 Power-up
-   Hold EN low until VDD is within 1.62 V to 1.98 V if the outputs must not overshoot at power-up. With EN tied high, a supply ramp of 1 us gave peaks of 68 uA at ss_cold, because the clamps act only on EN. After a 10 us ramp with EN tied high the outputs settle within 0.0033 % (row supply_ramp).
+   Hold EN low until VDD is within 1.62 V to 1.98 V if the outputs must not overshoot at power-up. With EN tied high, a supply ramp of 1 us gave peaks of 68 uA at ss_cold, because the clamps act only on EN. After a 10 us ramp with EN tied high the outputs settle within 0.0035 % (row supply_ramp).
 
 Behavioural model
 -----------------
@@ -282,7 +319,7 @@ with :math:`R_{out} = r_{o,c}\,(1 + r_{o,m}\,(g_{m,c}\,(1 + A) + g_{mb,c})) + r_
 
 Mismatch follows the PDK's form. The threshold of each mirror device deviates with a sigma of :math:`A_{VT} / \sqrt{W L}`, and the model turns that into :math:`\delta` through the device's gm/ID from the array testbench, so the same :math:`A_{VT}` holds at another device size or bias. Each booster's input offset is scaled by the area of its input device in the same way. Each output's sigma against IN, and the covariance between outputs that share MR and booster R, are taken from the current equation above.
 
-The model bench (``signoff sim signoff/fanout.toml model --corner CORNER``) fits every parameter again at each run from three block testbenches under ``benches/model/``: the array with its mirror drains and cascode gates set by the testbench, one booster beside the bias generator and the power-down cell, and 16 mismatch units of the array and of the booster. It then simulates the whole macro with its outputs at 0.6 V, 0.9 V and VDD - 0.3 V, with a 1 mHz AC signal on the outputs at the two ends, and 30 copies of the macro in one deck, each drawing its own mismatch. The model is held against them in five rows.
+The model bench (``signoff sim signoff/fanout.toml model --corner CORNER``) fits every parameter again at each run from three block testbenches under ``benches/model/``: the array with its mirror drains and cascode gates set by the testbench, one booster beside the bias generator and the power-down cell, and 64 mismatch units of the array and of the booster. It then simulates the whole macro with its outputs at 0.6 V, 0.9 V and VDD - 0.3 V, with a 1 mHz AC signal on the outputs at the two ends, and 30 copies of the macro in one deck, each drawing its own mismatch. The model is held against them in five rows.
 
 .. list-table::
    :header-rows: 1
@@ -304,11 +341,11 @@ The model bench (``signoff sim signoff/fanout.toml model --corner CORNER``) fits
      - within 15 %
    * - model_sigma
      - model's sigma of an output against IN over the sigma of the 30 copies, for the output least likely under the model
-     - 0.7964 to 1.3443
+     - 0.7512 to 1.4657
 
-The 5 ppm limit lies well above the model's own gap and below that of a model which leaves out either of its two systematic terms. Without its gain error (the mirror gain and the current that IN loses before MR), a copy of the model misses by 33 ppm at ss_hot and 51 ppm at ff_hot, and without its Rout term by 9 to 16 ppm at every corner. The model_sigma band holds 95 % of the ratio when 30 samples are drawn from the model's own sigma (chi-square with 29 degrees of freedom).
+The 5 ppm limit lies well above the model's own gap and below that of a model which leaves out either of its two systematic terms. Without its gain error (the mirror gain and the current that IN loses before MR), a copy of the model misses by 33 ppm at ss_hot and 51 ppm at ff_hot, and without its Rout term by 9 to 16 ppm at every corner. The model_sigma band holds 95 % of the worst of the four outputs' ratios when 30 samples are drawn from the model's own sigma (chi-square with 29 degrees of freedom, taken at 98.73 % for each output). A single output's 95 % band is 0.7964 to 1.3443.
 
-The figures below come from ``signoff sim signoff/fanout.toml model --schematic --corner tt,ss_cold,ss_hot,ff_hot,ff_cold``, with every cell simulated from its schematic.
+The figures below come from the model bench in ``make datasheet`` (``signoff sim signoff/fanout.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold``), with the array extracted (``runs/datasheet.md``).
 
 .. list-table::
    :header-rows: 1
@@ -320,36 +357,36 @@ The figures below come from ``signoff sim signoff/fanout.toml model --schematic 
      - Rout deviation (%)
      - Sigma ratio
    * - tt
-     - 2.962
+     - 3.262
      - 9.55
      - 0.24
      - 2.1
-     - 0.781
+     - 1.339
    * - ss_cold
-     - 2.972
-     - 11.29
-     - 0.91
+     - 3.273
+     - 11.30
+     - 0.92
      - 2.8
-     - 0.778
+     - 1.353
    * - ss_hot
-     - 2.956
+     - 3.256
      - 8.20
-     - 1.12
-     - 4.2
-     - 0.788
+     - 1.15
+     - 4.4
+     - 1.336
    * - ff_hot
-     - 2.948
+     - 3.247
      - 8.25
      - 0.21
      - 2.3
-     - 0.784
+     - 1.333
    * - ff_cold
-     - 2.964
+     - 3.265
      - 11.37
      - 0.28
-     - 3.7
-     - 0.770
+     - 3.6
+     - 1.325
 
-The fitted A_VT stays within 1 % over the corners while gm/ID changes by 39 %, as the PDK's form expects. model_sigma misses at every corner and stands in ``signoff/pending``. The 16 fixed-seed mismatch units put A_VT about 9 % below the 3.24 mV um that the PDK gives an nfet_01v8 of W=40 and L=20, and output 2 of the 30 copies spreads 17 % to 21 % wider than even that value predicts. With the PDK's value the ratio would lie between 0.83 and 0.86.
+The fitted A_VT stays within 1 % over the corners while gm/ID changes by 39 %, as the PDK's form expects, and lies within 2 % of the PDK's own figure for this device. The sigma ratio is above 1 because output 4 of the 30 copies spreads narrowly with its fixed seeds. The 200 samples of ``make mismatch`` at tt give 0.174 % to 0.185 % for the four outputs, where the model gives 0.167 %.
 
 The fitted parameters are written to ``model.json`` in the run's folder, with the macro's currents, output resistance and samples beside them, and ``fanout_model.from_record`` rebuilds the model from that file for your own system simulations.

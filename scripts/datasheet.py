@@ -334,10 +334,13 @@ def write_record():
              "Rout bench 0.6 V (MOhm) | Rout model top (MOhm) | Rout bench top (MOhm) | Booster gain | "
              "Pair sigma (%) | 3 sigma of one output (%) | All four within 1% |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    checks = ["| Corner | A_VT (mV um) | gm/ID of MR (1/V) | Error gap (ppm) | Rout deviation (%) | Sigma ratio |",
+              "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         record, model = read_model(corner)
-        figures = read_log_figures(run_folder("model", corner), ["agreement_pct", "worst_error_pct", "booster_gain"],
-                                   "command.log")
+        names = ["agreement_pct", "worst_error_pct", "booster_gain", "threshold_coefficient_mv_um", "mirror_gm_id",
+                 "error_gap_ppm", "rout_deviation_pct", "sigma_ratio"]
+        figures = read_log_figures(run_folder("model", corner), names, "command.log")
         vdd = record["vdd"]
         levels, rout = read_rout_levels(corner)
         predicted = np.array(record["predicted"])
@@ -349,6 +352,10 @@ def write_record():
                      f"{np.interp(FLOOR, levels, rout) / 1e6:.0f} | {model.rout_at(vdd - HEADROOM) / 1e6:.0f} | "
                      f"{np.interp(vdd - HEADROOM, levels, rout) / 1e6:.0f} | {figures['booster_gain']:.0f} | "
                      f"{model.pair_sigma():.3f} | {3 * np.std(errors):.2f} | {100 * within:.1f} % |")
+        checks.append(f"| {corner} | {figures['threshold_coefficient_mv_um']:.3f} | {figures['mirror_gm_id']:.2f} | "
+                      f"{figures['error_gap_ppm']:.3g} | {figures['rout_deviation_pct']:.2f} | "
+                      f"{figures['sigma_ratio']:.3f} |")
+    lines += ["", "## Model against the macro at each corner", ""] + checks
     transistor = read_samples()
     pairs = transistor[:, 0] - transistor[:, 1]
     lines += ["", f"Transistor samples at tt: sigma of OUT1 against IN {np.std(transistor[:, 0], ddof=1):.3f} %, "

@@ -9,10 +9,11 @@ lugbiasfanout is a hard macro that copies one 10 uA reference current into four 
       └── tie switch ── VGN ─┴────────── gates of MR, M1…M4 ──────┘
                          │
                          └──► bias generator ──► VBP, VBN, VBC, VXT ──► rail follower ──► VS ──► five boosters
- EN ──► power-down switches: open the tie, clamp VGN, G1…G4, VBN, VBC, RG to VSS and GR, VBP to VDD
+ EN ──► power-down switches: open the tie, clamp VGN, G1…G4, VBN, VBC, RG to VSS and GR, VBP to VDD,
+        precharge the charge aid CA to VDD, and share it into VGN at wake-up
 ```
 
-The mirror devices, their cascodes and the reference column (`fanout_array`) are drawn in Magic and extracted. The boosters, the bias generator and the power-down switches are still schematics with estimated wire loads.
+The mirror devices (W=40, L=20, 800 um2 each, sized so that every output stays within 1 % of IN at three sigma), their cascodes and the reference column (`fanout_array`) are drawn in Magic and extracted. The boosters, the bias generator and the power-down switches are still schematics with estimated wire loads.
 
 The macro has no logic. EN drives the power-down switches through transistor-level inverters inside `fanout_pd`, so there is no logic testbench, no Liberty view and no OpenROAD flow. A behavioural model in Python (`model/`) stands beside the transistors, fitted again at every corner from block testbenches of the same netlists.
 
@@ -20,47 +21,56 @@ The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/fanout.toml`, at the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold. The array is simulated from its extracted netlist (capacitance only) and the other cells from their schematics, so the source column reads "extracted array". The two model rows come from the model bench in the same run, whose model is fitted from block testbenches of that extracted array and those schematics. The worst value over the corners is given, with the corner where it occurs. The mismatch row is the sigma of 30 fixed-seed samples at tt.
+Every figure below comes from one whole run, `signoff run signoff/fanout.toml` (`make signoff`), at the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold. The array is simulated from its extracted netlist (capacitance only) and the other cells from their schematics with estimated wire loads, so the source column reads "extracted array". signoff's own table calls these rows "met on the schematic", because three of the four cells are still schematics. The model rows come from the model bench in the same run, whose model is fitted from block testbenches of the same netlists. The worst value over the corners is given, with the corner where it occurs. The mismatch rows are the sigma of 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Worst output error, 0.6 V to VDD - 0.3 V, typical | at most 1 % | 0.00072 % | tt | extracted array |
-| Worst output error, 0.6 V to VDD - 0.3 V | at most 1 % | 0.0040 % | ff_hot | extracted array |
-| Systematic output error at 0.9 V | at most 1 % | 0.0037 % | ff_hot | extracted array |
-| Output-to-output mismatch sigma | at most 1.0 % | 0.50 % | tt | extracted array |
-| Output-to-output mismatch sigma, stretch | at most 0.5 % | 0.50 %, missed | tt | extracted array |
+| Worst output error, 0.6 V to VDD - 0.3 V, typical | at most 1 % | 0.00083 % | tt | extracted array |
+| Worst output error, 0.6 V to VDD - 0.3 V | at most 1 % | 0.0045 % | ff_hot | extracted array |
+| Systematic output error at 0.9 V | at most 1 % | 0.0040 % | ff_hot | extracted array |
+| Output-to-output mismatch sigma | at most 1.0 % | 0.22 % | tt | extracted array |
+| Output-to-output mismatch sigma, stretch | at most 0.5 % | 0.22 % | tt | extracted array |
 | Output impedance, 0.6 V to VDD - 0.3 V | at least 300 MOhm | 1639 MOhm | ss_hot | extracted array |
-| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.28 us | ff_hot | extracted array |
-| Phase margin of every booster loop, 2 pF per output | at least 55 deg | 85.7 deg | ff_cold | extracted array |
-| Phase margin of the rail follower | at least 55 deg | 68.3 deg | ff_cold | extracted array |
-| Phase margin of the input loop | at least 55 deg | 77.8 deg | ss_cold | extracted array |
-| Overhead supply current | at most 60 uA | 36.8 uA | tt | extracted array |
-| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 1.08 nA | ff_hot | extracted array |
-| Model against transistors at 0.9 V | at most 0.5 % | 0.00024 % | ss_hot | model against extracted array |
-| Model's worst output error | at most 1 % | 0.0042 % | ff_hot | model, fitted from extracted array |
+| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.81 us | ff_hot | extracted array |
+| Phase margin of every booster loop, 2 pF per output | at least 55 deg | 80.8 deg | ff_cold | extracted array |
+| Phase margin of the rail follower | at least 55 deg | 69.6 deg | ff_cold | extracted array |
+| Phase margin of the input loop | at least 55 deg | 84.1 deg | ff_cold | extracted array |
+| Overhead supply current | at most 60 uA | 35.0 uA | tt | extracted array |
+| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 0.40 nA | ff_hot | extracted array |
+| Model against transistors at 0.9 V | at most 0.5 % | 0.000045 % | ss_hot | model against extracted array |
+| Model's worst output error | at most 1 % | 0.0045 % | ff_hot | model, fitted from extracted array |
 
-The stretch row gates nothing. With 30 samples the sigma estimate itself spreads by about 13 %, and 200 samples at tt give 0.40 % (`make mismatch`, recorded in `runs/mismatch.md`).
+The systematic error is tiny, so mismatch sets the accuracy. Each output's error against IN, taken as the mean less and plus three sigma of 30 fixed-seed samples, is judged at every locked corner by the project rows accuracy_out1 to accuracy_out4 below. Outside CI, `make mismatch` runs 200 samples at tt and 100 at each other locked corner on the extracted array (`runs/mismatch.md`). The worst three-sigma error of one output against IN is 0.58 % at tt (95 % interval 0.51 % to 0.66 %) and 0.76 % at ff_cold (0.63 % to 0.92 %), and every sample at every corner has all four outputs within 1 % of IN (at ff_cold that share is 100 %, with a 95 % interval of 96.3 % to 100 %). The choice of the mirror's size and the runs behind it are in `runs/accuracy.md`.
 
-The systematic error is tiny, so mismatch sets the accuracy. From 20000 model samples, the 3-sigma error of one output against IN is 1.30 % at tt and up to 1.55 % at ff_cold, and 92.9 % of parts at tt (83.7 % at ff_cold) have all four outputs within 1 % of IN (`make datasheet`, recorded in `runs/datasheet.md`).
-
-The project adds its own rows to the same run, all met at the five corners. They are judged on the same extracted array:
+The project adds its own rows to the same run, all met at the five corners on the same extracted array:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Mirror device drain above its VDSAT, outputs at 0.6 V | at least 60 mV | 134 mV | ff_cold |
-| Cascode drain above its VDSAT, outputs at 0.6 V | at least 50 mV | 113 mV | ss_hot |
-| Every booster and bias generator device above its VDSAT | at least 50 mV | 120 mV | ff_cold |
-| Peak output current during wake-up | at most 20 uA | 17.9 uA | ff_cold |
-| Lowest VS from power-down through wake-up | at least -100 mV | 779 mV | ff_hot |
-| Highest VS above VDD from power-down through wake-up | at most 100 mV | 24 mV | ss_hot |
-| Outputs 3 and 4 with output 1 open and output 2 shorted | at most 1 % | 0.0036 % | ff_hot |
-| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0033 % | ff_hot |
-| Worst output error with EN high at 0.7 VDD | at most 1 % | 0.0040 % | ff_hot |
-| Wake-up with EN high at 0.7 VDD | at most 2 us | 1.28 us | ff_hot |
-| Input loop phase margin with EN high at 0.7 VDD | at least 55 deg | 77.8 deg | ss_cold |
-| Lowest VS around a 5 ns low pulse on EN | at least -100 mV | 613 mV | ff_hot |
-| Highest VS above VDD around a 5 ns low pulse on EN | at most 100 mV | 22 mV | ss_hot |
-| Output error 10 us after a 5 ns low pulse on EN | at most 1 % | 0.0033 % | ff_hot |
+| Output 1 against IN, mean less and plus three sigma of 30 samples | within 1 % | 0.77 % | ff_cold |
+| Output 2 against IN, mean less and plus three sigma of 30 samples | within 1 % | 0.68 % | ff_cold |
+| Output 3 against IN, mean less and plus three sigma of 30 samples | within 1 % | -0.82 % | ff_cold |
+| Output 4 against IN, mean less and plus three sigma of 30 samples | within 1 % | -0.65 % | ff_cold |
+| Worst output's shift of its ratio to MR from the drawn SA and SB | at most 0.05 % | 7.1e-8 % | ss_cold |
+| Mirror device drain above its VDSAT, outputs at 0.6 V | at least 60 mV | 102 mV | ff_cold |
+| Cascode drain above its VDSAT, outputs at 0.6 V | at least 50 mV | 125 mV | ss_hot |
+| Every booster and bias generator device above its VDSAT | at least 50 mV | 116 mV | ff_cold |
+| Peak output current during wake-up | at most 20 uA | 17.7 uA | ff_cold |
+| Mirror gate below its final value while the charge aid shares | at least 20 mV | 89 mV | ff_cold |
+| Lowest VS from power-down through wake-up | at least -100 mV | 774 mV | ff_hot |
+| Highest VS above VDD from power-down through wake-up | at most 100 mV | 63 mV | ff_hot |
+| Outputs 3 and 4 with output 1 open and output 2 shorted | at most 1 % | 0.0045 % | ff_hot |
+| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0035 % | ff_hot |
+| Worst output error with EN high at 0.7 VDD | at most 1 % | 0.0045 % | ff_hot |
+| Wake-up with EN high at 0.7 VDD | at most 2 us | 1.81 us | ff_hot |
+| Input loop phase margin with EN high at 0.7 VDD | at least 55 deg | 84.1 deg | ff_cold |
+| Lowest VS around a 5 ns low pulse on EN | at least -100 mV | 567 mV | ff_hot |
+| Highest VS above VDD around a 5 ns low pulse on EN | at most 100 mV | 8.9 mV | tt |
+| Output error 10 us after a 5 ns low pulse on EN | at most 1 % | 0.0028 % | ff_hot |
+| Model's error against the macro's at 0.6 V, 0.9 V and VDD - 0.3 V | at most 5 ppm of IN | 1.15 ppm | ss_hot |
+| Model's Rout against the macro's at 0.6 V and VDD - 0.3 V | within 15 % | 4.4 % | ss_hot |
+| Model's sigma over the sigma of 30 macro samples, worst output | 0.7512 to 1.4657 | 1.353 | ss_cold |
+
+The model rows can fail: a copy of the model without its gain-error term misses the 5 ppm row by 33 ppm at ss_hot, and one without its Rout term by 9 to 16 ppm at every corner (tests/test_model.py). The sigma row's band holds 95 % of the worst of four outputs' ratios when the model is right. For a single output the band would be 0.7964 to 1.3443, which output 4 at ss_cold (1.353) would just miss, because its 30 samples happen to spread narrowly. The model takes its threshold matching constant from 64 mirror units in the model bench (3.26 mV um at tt).
 
 `build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.19 % at ff_hot). Items that are not built or not met would stand in `signoff/pending`, which CI prints, and it is empty: both configurations end in `SIGNOFF PASS`.
 
@@ -68,13 +78,11 @@ Three planted faults are patches that signoff applies to a copy of the project. 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| compensation_dropped | the booster's compensation capacitor deleted | pm_booster, 21 to 28 deg |
+| compensation_dropped | the booster's compensation capacitor deleted | pm_booster, 11.4 to 19.6 deg |
 | reference_length | MR drawn and netlisted at L=18 in place of 20 | model_accuracy, 9.85 % to 9.90 % |
 | cascode_strap_open | one cascode's gate strap left out of the layout | LVS |
 
-The reference_length figures come from the model bench on a patched copy (`signoff sim signoff/fanout.toml model` at tt, ss_cold and ff_hot), where the same bench gives 0.00079 % at tt without the patch.
-
-Outside CI, `make crossings` runs the shortest bench of each block at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices), and every row is met there (`runs/crossings.md`). The closest is the wake-up peak, 18.7 uA at fs, 1.62 V, -40 C, and the slowest wake-up is 1.41 us at fs, 1.98 V, 105 C.
+Outside CI, `make crossings` runs the shortest bench of each block, and the stress bench, at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices), and every row is met there (`runs/crossings.md`). The slowest wake-up is 1.85 us at ff, 1.62 V, 105 C, and the closest the charge aid comes to its limit is 34.6 mV at ff, 1.98 V, -40 C with the capacitors high.
 
 ## Layout
 
@@ -102,7 +110,7 @@ XR is about 0.7 fF lower because both of its drain tracks run in the reference c
 |---|---|---|---|
 | VDD | supply | 1.62 V to 1.98 V | |
 | VSS | ground | 0 V | |
-| IN | current input | 10 uA into the pin, which sits at VGS of the mirror (0.65 V to 0.74 V) | reference from a PMOS current source on VDD |
+| IN | current input | 10 uA into the pin, which sits at VGS of the mirror (0.69 V to 0.77 V) | reference from a PMOS current source on VDD |
 | EN | static input | CMOS levels of VDD, high at 0.7 VDD or more | high: on. Low: powered down, with IN released |
 | OUT1 to OUT4 | current sinks | 0.6 V to VDD - 0.3 V | 10 uA each |
 
@@ -112,13 +120,15 @@ EN enters two inverters, so the macro sees a full-rail enable for any CMOS level
 
 With EN low the tie opens, so IN is released and your reference source settles at its compliance near VDD and draws no current. VGN, G1 to G4, VBN, VBC and RG are clamped to VSS and GR and VBP to VDD. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on, and the shunt holds VS at VDD. Outputs held anywhere in their range see only leakage.
 
-When EN rises, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. VGN then rises from 0 V on the reference current alone, and because the reference cascode is already on, the input settles as a cascoded diode without overshoot. The bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.28 us at the worst corner with 2 pF and a PMOS diode on it, and peaks at no more than 17.9 uA on the way.
+When EN rises, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. When the clamps let go, the charge aid shares an 8.2 pF capacitor, precharged to VDD in power-down, with the 24 pF of mirror gate on VGN. That puts VGN 35 mV to 160 mV below its final value within nanoseconds, and the reference current charges the rest. Because the reference cascode is already on, the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.81 us at the worst corner (1.85 us at the crossing corners) with 2 pF and a PMOS diode on it, and peaks at no more than 17.7 uA on the way.
+
+While VGN rises, a drain clamp in each booster holds its mirror drain below VGN plus a PMOS threshold. Without it the channel charge of the 800 um2 mirror gate pumped the floating drains up to 3.3 V at ss_hot.
 
 Keep these in mind when you integrate the macro:
 
 - Hold EN low until VDD is within 1.62 V to 1.98 V if the outputs must not overshoot at power-up. With EN tied high, a supply ramp of 1 us gave peaks of 68 uA at ss_cold, because the clamps act only on EN.
-- Start the reference before EN rises, or within 20 us after it. With EN high and no reference for 1 ms at ff_hot, the mirror drains were pumped to 2.13 V when the reference started.
-- EN is a static pin. A low pulse shorter than about 2 ns is ignored, and a longer one powers the macro down and wakes it again, with a spike of about 1 ns (up to 72 uA) into every output at the power-down edge. After a 5 ns pulse the outputs took up to 6.6 us to settle within 1 %.
+- Start the reference before EN rises, or within 20 us after it. With EN high and no reference for 1 ms at ff_hot, the mirror drains of an earlier state of the circuit were pumped to 2.13 V when the reference started. That case has not been run since the drain clamps were added.
+- EN is a static pin. A low pulse shorter than about 2 ns is ignored, and a longer one powers the macro down and wakes it again, with a spike of about 1 ns (up to 72 uA) into every output at the power-down edge. After a 5 ns pulse the outputs of an earlier state of the circuit took up to 6.6 us to settle within 1 %. These figures, like the ramp figure above, come from one-off decks of the earlier review and were not rerun for the larger mirror.
 
 ## Getting started
 
@@ -131,7 +141,7 @@ make check    # netlist, run the tests and run signoff on every configuration
 
 `make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`), and it took 2 min 42 s on a clean clone with eight cores. It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
 
-More targets make the records outside CI: `make crossings`, `make mismatch` (200 samples at tt, 30 at ss_cold and ff_hot), `make cascode` (the cascode candidates at the top of the output range) and `make datasheet` (the datasheet's plots and `runs/datasheet.md`, after `make signoff`). `make doc` redraws the layout picture from the built GDS.
+More targets make the records outside CI: `make crossings`, `make mismatch` (200 samples at tt and 100 at each other locked corner), `make sizes` (the mirror device candidates), `make cascode` (the cascode candidates at the top of the output range) and `make datasheet` (the datasheet's plots and `runs/datasheet.md`, after `make signoff`). `make doc` redraws the layout picture from the built GDS.
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. While you design, `signoff sim signoff/fanout.toml BENCH --corner CORNER` runs one bench at one corner.
 
@@ -147,5 +157,5 @@ More targets make the records outside CI: `make crossings`, `make mismatch` (200
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | known-answer tests of the benches' measurements and of the model's fits, with their stand-in netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design review table, the notes on design failures and the layout picture |
-| `runs/` | records made outside CI (crossing corners, mismatch, cascode choice, datasheet figures) and the configuration they run through |
+| `runs/` | records made outside CI (accuracy choice, crossing corners, mismatch, cascode choice, datasheet figures) and the configuration they run through |
 | `scripts/` | the scripts that write those records, the datasheet's plots and the layout picture |

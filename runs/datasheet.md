@@ -8,47 +8,66 @@ Model rows come from `signoff sim signoff/fanout.toml model` at each corner, Rou
 
 | Corner | Gain error at 0.9 V (%) | Agreement (%) | Worst error (%) | Rout model 0.6 V (MOhm) | Rout bench 0.6 V (MOhm) | Rout model top (MOhm) | Rout bench top (MOhm) | Booster gain | Pair sigma (%) | 3 sigma of one output (%) | All four within 1% |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.0002 | 2.9e-06 | 0.0007 | 6679 | 6254 | 14671 | 13725 | 280 | 0.436 | 1.30 | 92.9 % |
-| ss_cold | 0.0004 | 1.3e-05 | 0.0011 | 3455 | 3325 | 7058 | 6881 | 149 | 0.514 | 1.53 | 84.3 % |
-| ss_hot | 0.0017 | 0.00023 | 0.0028 | 1561 | 1639 | 5523 | 5565 | 81 | 0.372 | 1.11 | 97.6 % |
-| ff_hot | 0.0039 | 0.00021 | 0.0042 | 6587 | 6159 | 17607 | 16432 | 320 | 0.375 | 1.12 | 97.5 % |
-| ff_cold | 0.0002 | 1.1e-06 | 0.0007 | 8864 | 8094 | 18306 | 16687 | 431 | 0.518 | 1.55 | 83.7 % |
+| tt | 0.0002 | 9.9e-06 | 0.0009 | 5213 | 5105 | 11179 | 10986 | 294 | 0.166 | 0.50 | 100.0 % |
+| ss_cold | 0.0003 | 2.9e-05 | 0.0012 | 3014 | 2996 | 5858 | 6026 | 167 | 0.198 | 0.59 | 100.0 % |
+| ss_hot | 0.0020 | 4.5e-05 | 0.0032 | 1606 | 1639 | 4824 | 5045 | 96 | 0.139 | 0.42 | 100.0 % |
+| ff_hot | 0.0040 | 1.6e-05 | 0.0045 | 4921 | 4811 | 12564 | 12416 | 330 | 0.143 | 0.43 | 100.0 % |
+| ff_cold | 0.0002 | 9.6e-06 | 0.0009 | 6523 | 6312 | 13410 | 12939 | 440 | 0.204 | 0.61 | 100.0 % |
 
-Transistor samples at tt: sigma of OUT1 against IN 0.472 %, of the OUT1 to OUT2 difference 0.503 % (30 samples).
+## Model against the macro at each corner
+
+| Corner | A_VT (mV um) | gm/ID of MR (1/V) | Error gap (ppm) | Rout deviation (%) | Sigma ratio |
+|---|---|---|---|---|---|
+| tt | 3.262 | 9.55 | 0.238 | 2.11 | 1.339 |
+| ss_cold | 3.273 | 11.30 | 0.917 | 2.80 | 1.353 |
+| ss_hot | 3.256 | 8.20 | 1.15 | 4.38 | 1.336 |
+| ff_hot | 3.247 | 8.25 | 0.21 | 2.28 | 1.333 |
+| ff_cold | 3.265 | 11.37 | 0.282 | 3.63 | 1.325 |
+
+Transistor samples at tt: sigma of OUT1 against IN 0.186 %, of the OUT1 to OUT2 difference 0.221 % (30 samples).
 
 ## Rows of the last sign-off run
 
 | Row | Least | Typical (tt) | Greatest | Unit | Corners |
 |---|---|---|---|---|---|
-| function_typical | 0.0007208 | 0.0007208 | 0.0007208 | % | tt |
-| function | 0.0007208 | 0.0007208 | 0.004002 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| systematic | 0.0001921 | 0.0002082 | 0.003655 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| mismatch | 0.5035 | 0.5035 | 0.5035 | % | tt, sigma of 30 samples |
-| mismatch_stretch | 0.5035 | 0.5035 | 0.5035 | % | tt, sigma of 30 samples |
-| rout | 1639 | 6254 | 8094 | MOhm | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup | 1.057 | 1.182 | 1.279 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| pm_booster | 85.72 | 86.82 | 88.02 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| pm_rail | 68.25 | 70.65 | 72.16 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| pm_input | 77.8 | 82.79 | 82.94 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| overhead_current | 36.79 | 36.79 | 36.79 | uA | tt |
-| powerdown_current | 1.077 |  | 1.077 | nA | ff_hot |
-| model_agreement | 1.062e-06 | 2.873e-06 | 0.000235 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| model_accuracy | 0.0007046 | 0.0007046 | 0.004192 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_mirror | 134.4 | 160.5 | 188 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_floor | 113 | 204.4 | 285.1 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_reference | 184.4 | 299 | 409.1 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_booster | 132.3 | 393.8 | 654.4 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_replica | 198.9 | 420.7 | 624.4 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_shunt | 355.9 | 613.6 | 879 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_bias | 120.5 | 145.6 | 156.4 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup_peak | 16.85 | 17.24 | 17.91 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup_rail_low | 778.9 | 931.9 | 1075 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup_rail_high | 11.59 | 16.32 | 23.91 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| enable_level_function | 0.0007208 | 0.0007208 | 0.004002 | % | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
-| enable_level_wakeup | 1.058 | 1.186 | 1.283 | us | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
-| enable_level_pm_input | 77.8 | 82.79 | 82.94 | deg | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
-| glitch_rail_low | 613.3 | 807.2 | 994.5 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| glitch_rail_high | 11.09 | 15.25 | 21.74 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| glitch_recovery | 3.01e-05 | 0.0004983 | 0.003268 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| stuck_outputs | 0.0007211 | 0.0007211 | 0.003601 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| supply_ramp | 8.027e-05 | 0.0003987 | 0.003268 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| function_typical | 0.0008297 | 0.0008297 | 0.0008297 | % | tt |
+| function | 0.0008297 | 0.0008297 | 0.004476 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| systematic | 0.0001899 | 0.0001899 | 0.004022 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| mismatch | 0.2209 | 0.2209 | 0.2209 | % | tt, sigma of 30 samples |
+| mismatch_stretch | 0.2209 | 0.2209 | 0.2209 | % | tt, sigma of 30 samples |
+| rout | 1639 | 5105 | 6312 | MOhm | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup | 1.336 | 1.336 | 1.809 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| pm_booster | 80.76 | 83.55 | 85.75 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| pm_rail | 69.56 | 72.72 | 74.51 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| pm_input | 84.06 | 85.63 | 87.31 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| overhead_current | 35.02 | 35.02 | 35.02 | uA | tt |
+| powerdown_current | 0.3958 |  | 0.3958 | nA | ff_hot |
+| model_agreement | 9.55e-06 | 9.862e-06 | 4.509e-05 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_accuracy | 0.0008535 | 0.0008535 | 0.004462 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_mirror | 102.4 | 120.7 | 139.1 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_floor | 125.1 | 214.1 | 292.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_reference | 238.6 | 344.5 | 446.2 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_booster | 151.7 | 409.2 | 666.4 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_replica | 194.7 | 418.5 | 624.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_shunt | 375.8 | 633.6 | 898.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_bias | 115.7 | 139.7 | 151.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| accuracy_out1 | -0.6314 | -0.5018 | 0.7699 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| accuracy_out2 | -0.6662 | -0.546 | 0.6795 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| accuracy_out3 | -0.82 | -0.6574 | 0.7551 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| accuracy_out4 | -0.6522 | -0.5231 | 0.6134 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| wakeup_peak | 14.05 | 15.7 | 17.74 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup_aid_margin | 88.84 | 107.5 | 124.6 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup_rail_low | 773.8 | 934.3 | 1071 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup_rail_high | 26.53 | 45.69 | 63.18 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| enable_level_function | 0.0008297 | 0.0008297 | 0.004476 | % | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
+| enable_level_wakeup | 1.337 | 1.337 | 1.811 | us | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
+| enable_level_pm_input | 84.06 | 85.63 | 87.31 | deg | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
+| glitch_rail_low | 567.2 | 753.6 | 932.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| glitch_rail_high | -493.9 | 8.857 | 8.857 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| glitch_recovery | 0.001175 | 0.001795 | 0.002774 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| stress_shift | 2.22e-09 | 1.485e-08 | 7.078e-08 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| stuck_outputs | 0.0008305 | 0.0008305 | 0.004476 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| supply_ramp | 0.0001907 | 0.0002992 | 0.003468 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_error_gap | 0.2104 | 0.2383 | 1.154 | ppm | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_rout | 2.111 | 2.111 | 4.377 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_sigma | 1.325 | 1.339 | 1.353 |  | tt, ss_cold, ss_hot, ff_hot, ff_cold |
