@@ -139,7 +139,7 @@ make sim      # netlist the cells and run the macro at the typical corner
 make check    # netlist, run the tests and run signoff on every configuration
 ```
 
-`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`), and it took 2 min 42 s on a clean clone with eight cores. It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
+`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`), and it took 3 min 20 s on a clean clone with eight cores and an empty HOME. It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
 
 More targets make the records outside CI: `make crossings`, `make mismatch` (200 samples at tt and 100 at each other locked corner), `make sizes` (the mirror device candidates), `make cascode` (the cascode candidates at the top of the output range) and `make datasheet` (the datasheet's plots and `runs/datasheet.md`, after `make signoff`). `make doc` redraws the layout picture from the built GDS.
 
