@@ -39,15 +39,21 @@ def fit_mirror(gate, reference, outputs, raised, lowered, drain_step, input_curr
     level = optimize.brentq(shortfall, gate[0], gate[-1], xtol=1e-9)
     mirror_current = float(np.exp(log_reference(level)))
 
+    def log_curves(rows):
+        return [interpolate.CubicSpline(gate, np.log(row)) for row in rows]
+
+    def at_gate(rows):
+        return np.array([np.exp(curve(level)) for curve in log_curves(rows)])
+
     # gm/ID is the slope of the log current along the gate
-    log_outputs = [interpolate.CubicSpline(gate, np.log(row)) for row in outputs]
+    log_outputs = log_curves(outputs)
     at_level = np.array([np.exp(curve(level)) for curve in log_outputs])
     efficiency = np.array([log_reference(level, 1)] + [curve(level, 1) for curve in log_outputs], dtype=float)
     if not np.all(efficiency > 0):
         raise FitError("a mirror device's current does not rise with its gate")
 
-    raised_level = np.array([np.exp(interpolate.CubicSpline(gate, np.log(row))(level)) for row in raised])
-    lowered_level = np.array([np.exp(interpolate.CubicSpline(gate, np.log(row))(level)) for row in lowered])
+    raised_level = at_gate(raised)
+    lowered_level = at_gate(lowered)
     if np.any(raised_level <= at_level) or np.any(at_level <= lowered_level):
         raise FitError("the mirror current does not rise with its drain voltage")
     return Mirror(input_current=input_current, gate=float(level), gain=at_level / mirror_current,
