@@ -2,9 +2,13 @@ Bias fan-out supply ramp with EN tied high
 .include ../spice/fanout.spice
 .include fixture.spice
 .param vdd=1.8
+.param ramp=10u
+.csparam ramp={ramp}
+.param tstep=5n
+.csparam tstep={tstep}
 
-* supply rising over 10 us, reference on the same rail
-Vsupply vdd 0 pwl(0 0 10u {vdd})
+* supply rising from 0 V, reference on the same rail
+Vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 Xref vdd source bench_reference
 Vin source in 0
 Cin in 0 1p
@@ -24,17 +28,22 @@ Vm2 load2 out2 0
 Vm3 load3 out3 0
 Vm4 load4 out4 0
 
-.tran 5n 30u
+* gear integration, because the trapezoidal rule rings on the 1 % band
+.options method=gear
 
 .control
-run
+* run 20 us past the end of the ramp, with a step that follows the ramp
+let stop = ramp + 20u
+let step = tstep*(1 + ramp/20u)
+tran $&step $&stop
 
 * settled values over the last 2 us
-meas tran final1 avg i(vm1) from=28u to=30u
-meas tran final2 avg i(vm2) from=28u to=30u
-meas tran final3 avg i(vm3) from=28u to=30u
-meas tran final4 avg i(vm4) from=28u to=30u
-meas tran final_in avg i(vin) from=28u to=30u
+let from = stop - 2u
+meas tran final1 avg i(vm1) from=$&from to=$&stop
+meas tran final2 avg i(vm2) from=$&from to=$&stop
+meas tran final3 avg i(vm3) from=$&from to=$&stop
+meas tran final4 avg i(vm4) from=$&from to=$&stop
+meas tran final_in avg i(vin) from=$&from to=$&stop
 
 * error against the reference at the end of the run
 let e1 = abs(final1/final_in - 1)
@@ -57,6 +66,8 @@ meas tran last4 when away4=0.01 cross=last
 let pair12 = 0.5*(last1 + last2 + abs(last1 - last2))
 let pair34 = 0.5*(last3 + last4 + abs(last3 - last4))
 let settle_us = 1e6*0.5*(pair12 + pair34 + abs(pair12 - pair34))
+
+* highest current of any output over the whole run
 let peak12 = 0.5*(vecmax(i(vm1)) + vecmax(i(vm2)) + abs(vecmax(i(vm1)) - vecmax(i(vm2))))
 let peak34 = 0.5*(vecmax(i(vm3)) + vecmax(i(vm4)) + abs(vecmax(i(vm3)) - vecmax(i(vm4))))
 let peak_out_ua = 1e6*0.5*(peak12 + peak34 + abs(peak12 - peak34))

@@ -2,6 +2,7 @@ Bias fan-out supply current, enabled and then powered down, outputs held at 0.9 
 .include ../spice/fanout.spice
 .include fixture.spice
 .param vdd=1.8
+.param tstep=5n
 
 * supply, with the macro's own pin measured apart from the reference
 Vsupply vdd 0 {vdd}
@@ -23,7 +24,8 @@ Vm2 held out2 0
 Vm3 held out3 0
 Vm4 held out4 0
 
-.tran 5n 25u
+.options method=gear
+.tran {tstep} 25u
 
 .control
 run

@@ -3,6 +3,7 @@ Bias fan-out wake-up from the enable edge, 2 pF and a PMOS diode on each output
 .include fixture.spice
 .param vdd=1.8
 .param en_level=1
+.param tstep=2n
 
 * supply and reference
 Vsupply vdd 0 {vdd}
@@ -33,7 +34,7 @@ Vhalf half 0 {vdd/2}
 
 * gear integration, because the trapezoidal rule rings on the 1 % band
 .options method=gear
-.tran 2n 11.5u
+.tran {tstep} 11.5u
 
 .control
 run

@@ -126,12 +126,12 @@ The repair of W1 changed the power-down cell and the rail follower, so it was re
      - Regenerated with ``make crossings`` after the last change.
      - ``make crossings``
 
-Checked and held in that review: the five corners and eleven crossing corners, EN low for 20 ns to 1 us and high again, high pulses of 30 to 300 ns during power-down, a reference 20 us late, EN ramps of 1 to 100 us at ff_hot, supply ramps of 1 to 100 us settling within 1 %, the rail follower's margin with one output open and one shorted, the powered-down current at ff_hot and the leakage of the VGN clamp. The repairs of V1 and V3 were simulated afterwards at tt, ss_cold, ff_cold and sf at 1.62 V and -40 C, with EN held at 0.7 VDD and with low pulses of 1 to 30 ns, and were not reviewed again.
+Checked and held in that review, on the circuit of that time (192 um2 mirror devices, no charge aid): the five corners and eleven crossing corners, EN low for 20 ns to 1 us and high again, high pulses of 30 to 300 ns during power-down, a reference 20 us late, EN ramps of 1 to 100 us at ff_hot, supply ramps of 1 to 100 us settling within 1 %, the rail follower's margin with one output open and one shorted, the powered-down current at ff_hot and the leakage of the VGN clamp. The repairs of V1 and V3 were simulated afterwards at tt, ss_cold, ff_cold and sf at 1.62 V and -40 C, with EN held at 0.7 VDD and with low pulses of 1 to 30 ns, and were not reviewed again.
 
 Review of the signed-off macro
 ------------------------------
 
-Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was reviewed again from its netlists, layout script, GDS, model and datasheet, with every bench rerun at the crossing corners, 200 mismatch samples at tt, a slow supply ramp, a late reference and the loops at both ends of the output range. The findings are what the macro would still get wrong in silicon or in a chip although every row passed. T1, T2, T6, T7, T9 and T11 are fixed. T3, T4, T5, T8 and T10 concern the edges of operation and stay open.
+Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was reviewed again from its netlists, layout script, GDS, model and datasheet, with every bench rerun at the crossing corners, 200 mismatch samples at tt, a slow supply ramp, a late reference and the loops at both ends of the output range. The findings are what the macro would still get wrong in silicon or in a chip although every row passed. All eleven are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -155,18 +155,18 @@ Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was rev
    * - T3
      - A supply ramp with EN tied high gives output peaks of 62.5 uA at ss_cold, because nothing holds the power-down state while VDD is too low to bias the macro.
      - high
-     - Open.
-     - row supply_ramp judges the settled error only
+     - A supply-valid detector in the power-down cell (a pfet_01v8_lvt diode over an nfet_01v8 diode, mirrored into a sense against an lvt load, with about 100 mV of hysteresis) holds the power-down state until VDD can bias the macro. It is cut off with EN low.
+     - row ramp_peak (1 us, 10 us and 100 us ramps) at every corner; ``make edges`` sweeps 1 us to 1 ms
    * - T4
      - Every fall of EN sends a spike of about 1 ns and up to 75 uA into every output, because VGN collapses before the cascode gates are clamped.
      - high
-     - Open.
-     - none
+     - On entry the cascode gates are clamped first (ENB, W=2), VGN about 20 ns later (ENV), and the mirror drains after that (XK). fanout_pd's comments were rewritten with the cell.
+     - rows glitch_peak and glitch_recovery_time (5 ns and 100 ns pulses) at every corner
    * - T5
      - The transient benches integrate with the trapezoidal rule, which rings, so settling figures taken at the last crossing of a 1 % band depend on the time step.
      - medium
-     - Open for the glitch, ramp and supply benches. The wake-up bench now integrates with gear, and its figures were checked with the time step halved (``runs/accuracy.md``).
-     - none for the other transient benches
+     - Every transient bench (wakeup, glitch, ramp, supply, lateref, refloss) integrates with gear, and each of its figures was run again with the time step halved at ss_cold and ff_hot.
+     - ``runs/edges.md``, time-step check
    * - T6
      - The model's two locked rows could not fail, because the model predicts from the macro's own input current, and its Rout and mismatch were compared with transistors only in records.
      - medium
@@ -180,8 +180,8 @@ Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was rev
    * - T8
      - With EN high and the reference starting late, the mirror drains float near the cascode gates less a threshold, and the VGN step then lifts them to VDD or past it.
      - medium
-     - Open. The drain clamp added for the larger gate holds each X below VGN plus a PMOS threshold, but no bench runs a late reference yet.
-     - none
+     - A reference-absent detector holds the power-down state while no reference flows, with the cascode gates and the mirror drains clamped, and a returning reference runs the ordinary wake-up sequence.
+     - rows lateref_drain, lateref_peak and lateref_time at every corner; ``make edges`` sweeps delays of 0 to 1 ms
    * - T9
      - The five X nets differed in junction area (6.4 to 9.9 um2), wiring (18 to 23.5 fF) and vias, while the script's comment said they were alike.
      - low
@@ -190,10 +190,60 @@ Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was rev
    * - T10
      - Integration figures in the README and datasheet came from one-off decks, the datasheet advised trimming the reference, and its three-sigma figures carried no interval.
      - low
-     - The trim advice is gone, and every statistical figure now carries its 95 % interval. The integration figures still come from the earlier one-off decks, so this stays open.
-     - ``runs/mismatch.md``
+     - The trim advice is gone, and every statistical figure carries its 95 % interval. Every integration figure in the README and the datasheet now comes from a testbench of the sign-off run or from ``runs/edges.md``.
+     - ``runs/mismatch.md``, ``runs/edges.md``
    * - T11
      - The layout script's vertical plan was fixed numbers, ports were bare labels, VSS was a label on the ring, and the cell had no boundary.
      - low
      - The plan is derived from the size variables (a size of W=8, L=16 per finger also passes DRC and LVS), every pin is a Magic port with class and use, VSS is a third-metal strap along the bottom edge, the boundary is fixed and every finger lies at least 5 um from the cell edge.
      - DRC and LVS in ``signoff/fanout_array.toml``; a LEF once the top cell exists
+
+Review of the accuracy change
+-----------------------------
+
+The resized macro of the accuracy change was reviewed from its netlists and simulated outside CI at the crossing corners, with 200 mismatch samples at tt, EN pulses of 2 ns to 2 us, supply ramps with EN tied high, a late and a lost reference and a dip of VDD. Accuracy as drawn held. The findings concern the wake-up sequence. S1 to S4, S6 and S7 are fixed by the edge repair of the power-down cell. S5 belongs to the drawing of the remaining cells and stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Every EN pulse of 5 ns or more entered the full power-down, and its end cut the charge aid's precharge short, so the outputs ran on the reference alone and settled up to 2.51 us after a 5 ns pulse, with peaks up to 24.5 uA.
+     - high
+     - EN is filtered on both edges, so a pulse shorter than about 20 ns leaves the macro as it was. Once entered, the power-down state is held for 80 ns to 200 ns, more than five precharge time constants of CA, so every wake-up starts from a full precharge.
+     - rows glitch_peak and glitch_recovery_time at 5 ns and 100 ns; ``make edges`` sweeps 1 ns to 100 ns and pulses during the wake-up
+   * - S2
+     - A reference starting late left the outputs settling 2.5 to 3.2 us after it, and at ss_cold lifted XR to 2.14 V with VDD at 1.62 V. The aid fired only on the EN edge.
+     - high
+     - The reference-absent hold of T8 enters the whole power-down state while no reference flows (tie open, clamps on, CA precharged), and its end runs the ordinary wake-up sequence, aid included.
+     - rows lateref_drain, lateref_peak and lateref_time at every corner
+   * - S3
+     - A 30 us supply ramp with EN tied high peaked at 24.8 uA at sf, 1.62 V, -40 C.
+     - medium
+     - The supply-valid hold of T3.
+     - row ramp_peak; ``make edges``
+   * - S4
+     - The wake-up rested on an open-loop share that landed VGN 40 to 150 mV low, and every wake-up from a partial precharge was slower than 2 us.
+     - medium
+     - Every wake-up now starts from a full precharge (S1, S2). The faster precharge switch and the drain clamp that holds X at VSS until the share is done bring the worst wake-up to 1.64 us at ss_cold, from 1.81 us. The share itself is unchanged in size.
+     - rows wakeup and wakeup_aid_margin at every corner; ``make crossings``
+   * - S5
+     - The capacitors (CA alone is 64 by 64 um) and the array would put the macro above 20,000 um2 if drawn side by side.
+     - medium
+     - Open. The capacitors are to lie over the devices of their own cell when the remaining cells are drawn. The edge repair adds CZ (24 by 24 um), CB, CD, CF and CX to the power-down cell.
+     - the top cell's area, once drawn
+   * - S6
+     - The review table listed EN low for 20 ns to 1 us among the cases checked and held, which S1 contradicted, and fanout_pd's note on pulses under 50 ns was wrong.
+     - low
+     - The earlier checks are marked as made on the circuit of their time, and fanout_pd's notes were written anew with the cell.
+     - this table
+   * - S7
+     - A reference stopped for 10 us while running gave peaks of 28.8 uA to 35.3 uA on its return, with the outputs settling 2.1 to 3.0 us after it.
+     - high
+     - The reference-absent hold acts while running as well: after the timer the macro enters the power-down state, and the returning reference runs the ordinary wake-up sequence.
+     - rows refloss_drain, refloss_peak and refloss_time (10 us loss) at every corner; ``make edges`` sweeps losses of 0.5 us to 100 us

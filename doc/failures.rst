@@ -80,3 +80,28 @@ Length-of-diffusion spread in the first drawn array
 ---------------------------------------------------
 
 In the first drawn array the channels ran along the columns and every finger of M3 and M4 lay at a diffusion end, 0.29 um from it, while M1 and M2 lay inside. With the drawn SA and SB the kit's nfet_01v8 put OUT1 and OUT2 0.84 % high and OUT3 and OUT4 0.68 % low at tt, a spread of 1.5 % between outputs. The centroids coincided, so the array passed its own ratio row, and Magic's extraction writes no SA or SB, so no extracted run could see the stress. Each column now runs S D S D S with VSS on the outer strips and holds one device's bottom pair and its twin's top pair, so every device has one finger at each position along the diffusion. The layout script writes every finger with its drawn SA and SB, and the stress bench compares the array with and without them: the shift is below 1e-7 % at the five corners, where a copy of the finger list with M3 and M4 moved to the diffusion ends gives 0.27 % at tt (row stress_shift).
+
+Overshoot during a slow supply ramp with EN tied high
+-----------------------------------------------------
+
+With EN tied high, a 100 us supply ramp sent 21.5 uA into every output at ss_cold, and a 30 us ramp 19.3 uA (ramp bench with gear integration, before the supply-valid hold). The peak came near VDD = 1.2 V. Below that level the rail follower cannot make VS, booster R pulls GR low and the reference cascode is off, so the reference charges VGN above its final value with nothing to sink it. When VDD is high enough for the boosters, they lift every cascode gate at once onto that gate voltage. The power-down cell now holds the power-down state until a supply-valid detector trips. Its chain of a pfet_01v8_lvt diode over an nfet_01v8 diode tracks the thresholds that limit the macro, so the trip follows the process: 1.45 V to 1.55 V rising at ss_cold and about 1 V at ff_hot, where the macro already works at 0.9 V. The first detector loaded its sense with a pfet_01v8 from VDD, whose current grew with VDD exactly like the chain's, and it never tripped at tt. The load is now a pfet_01v8_lvt, which grows more slowly. Row ramp_peak judges ramps of 1 us, 10 us and 100 us at every corner.
+
+Spike into every output at the power-down edge
+----------------------------------------------
+
+Every fall of EN put a spike of about 1 ns and 43 uA to 75 uA into every output. The VGN clamp (W=40) emptied the 24 pF mirror gate in about 5 ns while the cascode gate clamps (W=1) still left G1 to G4 high, so the channel charge of the mirror devices was drawn through the cascodes from the outputs. The clamps now act in order on entry. ENB clamps G1 to G4 with W=2 devices within 2 ns, ENV, which rises over about 20 ns behind ENB, clamps VGN, and XK clamps the mirror drains after ENV. Row glitch_peak judges a 100 ns pulse, which powers the macro down, at every corner.
+
+Short EN pulses and a partial precharge
+---------------------------------------
+
+The delayed enable rose at once and fell slowly, so every EN pulse of 5 ns or more entered the full power-down, and the end of the pulse cut the charge aid's precharge short. CA then reached only part of VDD, the share landed VGN far below its final value, and the outputs took up to 2.5 us to recover. EN now passes a filter that is slow on both edges (MPF, MNF and CF), so a pulse shorter than about 20 ns leaves the macro as it was. Once the power-down state is entered, RUN is held low until H, charged through two long PMOS devices, has risen, which takes 80 ns to 200 ns. The precharge switches were too weak for that time at ss_cold: a pfet_01v8 of W=4 with its threshold near 1.1 V at -40 C brought CA only to 1.32 V of 1.62 V in 150 ns. MAP2 is now a pfet_01v8_lvt of W=8. MAP1 stays a standard-threshold device, because an lvt MAP1 leaked into VGN through the aid's closed switches and raised every output by 0.47 % at ff_hot.
+
+Late and lost reference
+-----------------------
+
+With EN high and no reference, VBP floated, the booster loads pulled the cascode gates towards VDD and the mirror drains floated near the gate voltage less a threshold. When the reference then started, the VGN step lifted the drains towards VDD or past it, and the outputs settled 2.5 us to 3.2 us after the reference. A reference stopped for 10 us while running gave peaks of 29 uA to 36 uA on its return. The power-down cell now senses IN with MR1 against a long PMOS load. When MR1 sees less than about a tenth of the reference for longer than the timer (1 us to 3 us), RA enters the power-down state, and a 0.1 uA pull-down keeps IN low while the macro is held with EN high. A returning reference lifts the released IN within tens of nanoseconds, and the macro runs the same wake-up sequence as after an EN edge, from a full precharge. The first detector had a sense of W/L=1 and a 0.6 us timer. It read the rising VGN of every wake-up as a missing reference and restarted the wake-up until it timed out (8.5 us at tt). The sense is now W=4, L=1 and the timer capacitor 1.1 pF. Rows lateref_drain, lateref_peak, lateref_time, refloss_drain, refloss_peak and refloss_time judge both cases at every corner.
+
+Mirror drains above VDD at every wake-up
+----------------------------------------
+
+The PMOS drain clamp MK held each mirror drain below VGN plus a PMOS threshold. At ss_cold that threshold is about 1.1 V, so the drains of X1 to X4 still reached 1.85 V with VDD at 1.62 V in an ordinary wake-up, and 30 mV above VDD at tt. The clamp is now an NMOS from X to VSS on the signal XK, which the power-down cell holds high in power-down and releases 80 ns to 100 ns after the other clamps, once the charge aid has shared and the mirror channels have formed. Two first versions failed. Released with the other clamps, XK let the share pump the drains to 3.8 V. Raised at once on entry, it held X at VSS while G1 to G4 were still high, and the cascodes drew 50 uA from every output. XK now rises after ENV on entry and falls slowly after release. Booster R's clamp is held off, because in power-down it would draw the reference through the reference cascode.

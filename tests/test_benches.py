@@ -80,9 +80,15 @@ def parameter_header(values):
     return "".join(f".param {name}={value:.12g}\n" for name, value in (values or {}).items())
 
 
-def run_deck(tmp_path, deck):
+def run_deck(tmp_path, deck, settings=None):
     benches = tmp_path / "benches"
-    shutil.copy(BENCHES / f"{deck}.sp", benches / f"{deck}.sp")
+    text = (BENCHES / f"{deck}.sp").read_text()
+
+    # set the deck's own parameters in its copy
+    for name, value in (settings or {}).items():
+        text, count = re.subn(rf"^\.param {name}=.*$", f".param {name}={value:.12g}", text, flags=re.MULTILINE)
+        assert count == 1, f"{deck}.sp has no .param {name}"
+    (benches / f"{deck}.sp").write_text(text)
     (benches / ".spiceinit").write_text("set num_threads=1\n")
 
     # run in batch mode from the bench folder
@@ -98,7 +104,7 @@ def run_deck(tmp_path, deck):
     return BenchRun(log)
 
 
-def run_bench(tmp_path, deck, macro, values=None, label="", fixture="fixture.spice"):
+def run_bench(tmp_path, deck, macro, values=None, label="", fixture="fixture.spice", settings=None):
     print(f"{deck}: {label}", flush=True)
     benches = tmp_path / "benches"
     spice = tmp_path / "spice"
@@ -108,7 +114,7 @@ def run_bench(tmp_path, deck, macro, values=None, label="", fixture="fixture.spi
     # lay out the stand-ins in place of the macro and fixture
     shutil.copy(CASES / fixture, benches / "fixture.spice")
     (spice / "fanout.spice").write_text(parameter_header(values) + (CASES / macro).read_text())
-    return run_deck(tmp_path, deck)
+    return run_deck(tmp_path, deck, settings)
 
 
 def with_worst(count, worst, typical, position):
@@ -527,6 +533,235 @@ def test_ramp_worst_output(tmp_path, position):
     run.check("error_pct", 100 * ramp_errors((0.996, 1.001, 1.001, 1.001), routs).max())
 
 
+# Edges of operation
+
+EN_RISE = 1e-6 + 0.05e-9
+EN_FALL = 11e-6 + 0.05e-9
+RAMP_EDGE = 10e-9
+STEP = 2e-9
+SLACK = 0.1e-9
+SPIKE_OUTSIDE = 30e-6
+
+
+def edge_values(taus=(200e-9,) * 4, gains=(1.0,) * 4, early=(0.0,) * 4, late=(0.0,) * 4,
+                levels=(0.3,) * 5, pumps=(0.0,) * 5, times=(5e-6, 6e-6, 7e-6), pin_v=PIN_V):
+    values = {"pin_v": pin_v, "vs_rest": VS_REST}
+    values.update(zip(("early_at", "late_at", "pump_at"), times))
+    for k in range(4):
+        values[f"tau{k + 1}"] = taus[k]
+        values[f"gain{k + 1}"] = gains[k]
+        values[f"early{k + 1}"] = early[k]
+        values[f"late{k + 1}"] = late[k]
+    for suffix, level, pump in zip(("_r", "1", "2", "3", "4"), levels, pumps):
+        values[f"level{suffix}"] = level
+        values[f"pump{suffix}"] = pump
+    return values
+
+
+def check_last_sample(run, name, expected):
+    # allow one 2 ns step early, because the deck reports the last sample outside the band
+    value = run.figure(name)
+    print(f"  {name} = {value:.6g}, expected {1e6 * (expected - STEP):.6g} to {1e6 * expected:.6g}", flush=True)
+    assert 1e6 * (expected - STEP - SLACK) <= value <= 1e6 * (expected + SLACK), run.log
+
+
+def pulse_recovery(tau, pulse=5e-9):
+    # EN is low from 0.05 ns after 11 us to 0.15 ns after the pulse's nominal end
+    held = -math.expm1(-(EN_FALL - EN_RISE) / tau)
+    sag = 1 - held * math.exp(-(pulse + 0.1e-9) / tau)
+    if sag < 0.01:
+        return 0.0
+    return 0.15e-9 + tau * math.log(sag / 0.01)
+
+
+def start_time(tau):
+    # an RC lag behind the reference's 10 ns ramp
+    return tau * math.log(100 * tau / RAMP_EDGE * math.expm1(RAMP_EDGE / tau))
+
+
+GLITCH_TAUS = (150e-9, 400e-9, 60e-9, 1000e-9)
+
+
+@pytest.mark.parametrize(
+    "taus, pulse",
+    [
+        pytest.param(GLITCH_TAUS, 5e-9, id="worst_first"),
+        pytest.param(GLITCH_TAUS[::-1], 5e-9, id="worst_last"),
+        pytest.param(GLITCH_TAUS, 20e-9, id="pulse_20ns"),
+    ],
+)
+def test_glitch_recovery(tmp_path, taus, pulse):
+    values = edge_values(taus, times=(3e-6, 4e-6, 5e-6))
+    label = f"taus {taus}, pulse {pulse:g}"
+    run = run_bench(tmp_path, "glitch", "edges.spice", values, label, settings={"pulse": pulse})
+
+    # expect the output whose sag lasts longest against its own time constant
+    check_last_sample(run, "recovery_us", max(pulse_recovery(tau, pulse) for tau in taus))
+
+
+def test_glitch_recovery_within_band(tmp_path):
+    values = edge_values((1000e-9,) * 4, times=(3e-6, 4e-6, 5e-6))
+    run = run_bench(tmp_path, "glitch", "edges.spice", values, "no output leaves the band")
+
+    # a 5.1 ns sag of a 1 us lag stays inside 1 %
+    assert pulse_recovery(1000e-9) == 0.0
+    run.check("recovery_us", 0.0, tolerance=1e-9)
+
+
+@pytest.mark.parametrize(
+    "gains",
+    [(1.004, 0.998, 1.001, 0.9995), (0.9995, 1.001, 0.998, 1.004)],
+    ids=["worst_first", "worst_last"],
+)
+def test_glitch_error(tmp_path, gains):
+    # hold IN 50 mV below VDD, so that the fixture gives 10 uA times tanh(1) and not 10 uA
+    values = edge_values(gains=gains, times=(3e-6, 4e-6, 5e-6), pin_v=VDD - 0.05)
+    run = run_bench(tmp_path, "glitch", "edges.spice", values, f"gains {gains}")
+    run.check("error_pct", 100 * max(abs(gain - 1) for gain in gains))
+
+
+@pytest.mark.parametrize(
+    "late",
+    [(8e-6, 3e-6, 1e-6, 0.5e-6), (0.5e-6, 1e-6, 3e-6, 8e-6)],
+    ids=["largest_first", "largest_last"],
+)
+def test_glitch_peak(tmp_path, late):
+    tau = 300e-9
+    spike_at = 11.003e-6
+    values = edge_values((tau,) * 4, early=(SPIKE_OUTSIDE,) * 4, late=late, times=(10.99e-6, spike_at, 5e-6))
+    run = run_bench(tmp_path, "glitch", "edges.spice", values, f"spikes {late} inside the pulse")
+
+    # count the spike inside the pulse, on outputs that have sagged since EN fell, and not the one before it
+    held = -math.expm1(-(EN_FALL - EN_RISE) / tau) * math.exp(-(spike_at - EN_FALL) / tau)
+    run.check("peak_out_ua", 1e6 * (IREF * held + max(late)))
+
+
+LATEREF_TAUS = (300e-9, 200e-9, 400e-9, 250e-9)
+
+# start the stand-in's reference after its early spike and pump
+LATEREF_START = {"ref_start": 20e-6}
+
+
+@pytest.mark.parametrize(
+    "taus, ref_start",
+    [
+        pytest.param(LATEREF_TAUS, 20e-6, id="slowest_third"),
+        pytest.param(LATEREF_TAUS[::-1], 20e-6, id="slowest_second"),
+        pytest.param((400e-9, 200e-9, 250e-9, 300e-9), 5e-6, id="start_5us"),
+    ],
+)
+def test_lateref_time(tmp_path, taus, ref_start):
+    values = edge_values(taus, times=(2e-6, 3e-6, 4e-6))
+    label = f"taus {taus}, start {ref_start:g}"
+    run = run_bench(tmp_path, "lateref", "edges.spice", values, label, settings={"ref_start": ref_start})
+    check_last_sample(run, "time_us", start_time(max(taus)))
+
+
+@pytest.mark.parametrize(
+    "gains, late",
+    [
+        ((1.002, 0.999, 1.0, 1.001), (6e-6, 2e-6, 1e-6, 4e-6)),
+        ((1.001, 1.0, 0.999, 1.002), (4e-6, 1e-6, 2e-6, 6e-6)),
+    ],
+    ids=["largest_first", "largest_last"],
+)
+def test_lateref_peak(tmp_path, gains, late):
+    # leave out the larger spike while EN is high and the reference is still off
+    values = edge_values(gains=gains, early=(SPIKE_OUTSIDE,) * 4, late=late, times=(10e-6, 25e-6, 4e-6))
+    run = run_bench(tmp_path, "lateref", "edges.spice", values, f"spikes {late} after the start", settings=LATEREF_START)
+    run.check("peak_out_ua", 1e6 * max(gain * IREF + spike for gain, spike in zip(gains, late)))
+
+
+@pytest.mark.parametrize("position", range(5), ids=["xr", "x1", "x2", "x3", "x4"])
+def test_lateref_drain_over_vdd(tmp_path, position):
+    levels = (1.0, 0.95, 1.05, 0.9, 1.0)
+    pumps = with_worst(5, 1.1, 0.5, position)
+    # pump the drains long before the reference starts, where only a measure over the whole run sees it
+    values = edge_values(levels=levels, pumps=pumps, times=(2e-6, 3e-6, 0.5e-6))
+    run = run_bench(tmp_path, "lateref", "edges.spice", values, f"pump largest at drain {position}", settings=LATEREF_START)
+    peak = max(level + pump for level, pump in zip(levels, pumps))
+    run.check("x_over_vdd_mv", 1e3 * (peak - VDD))
+
+
+def test_lateref_drain_below_vdd(tmp_path):
+    levels = (0.3,) * 5
+    pumps = (0.2, 0.5, 0.9, 0.4, 0.1)
+    values = edge_values(levels=levels, pumps=pumps, times=(2e-6, 3e-6, 23e-6))
+    run = run_bench(tmp_path, "lateref", "edges.spice", values, "every drain below VDD", settings=LATEREF_START)
+    run.check("x_over_vdd_mv", 1e3 * (0.3 + 0.9 - VDD))
+
+
+@pytest.mark.parametrize(
+    "taus, loss",
+    [
+        pytest.param(LATEREF_TAUS, 10e-6, id="slowest_third"),
+        pytest.param(LATEREF_TAUS[::-1], 10e-6, id="slowest_second"),
+        pytest.param((400e-9, 200e-9, 250e-9, 300e-9), 4e-6, id="loss_4us"),
+    ],
+)
+def test_refloss_time(tmp_path, taus, loss):
+    values = edge_values(taus, times=(2e-6, 3e-6, 4e-6))
+    label = f"taus {taus}, loss {loss:g}"
+    run = run_bench(tmp_path, "refloss", "edges.spice", values, label, settings={"loss": loss})
+
+    # count from the restart, by which every output has decayed to nothing
+    check_last_sample(run, "time_us", start_time(max(taus)))
+
+
+@pytest.mark.parametrize(
+    "late",
+    [(25e-6, 15e-6, 12e-6, 11e-6), (11e-6, 12e-6, 15e-6, 25e-6)],
+    ids=["largest_first", "largest_last"],
+)
+def test_refloss_peak(tmp_path, late):
+    # count a spike while the outputs carry nothing else, and leave out the larger one before the stop
+    values = edge_values(early=(2 * SPIKE_OUTSIDE,) * 4, late=late, times=(11e-6, 17e-6, 4e-6))
+    run = run_bench(tmp_path, "refloss", "edges.spice", values, f"spikes {late} while the reference is off")
+    run.check("peak_out_ua", 1e6 * max(late))
+
+
+@pytest.mark.parametrize(
+    "pumps",
+    [(0.2, 0.9, 0.5, 0.4, 0.1), (0.1, 0.4, 0.5, 0.9, 0.2)],
+    ids=["largest_x1", "largest_x3"],
+)
+def test_refloss_drain_over_vdd(tmp_path, pumps):
+    levels = (1.2,) * 5
+    values = edge_values(levels=levels, pumps=pumps, times=(2e-6, 3e-6, 17e-6))
+    run = run_bench(tmp_path, "refloss", "edges.spice", values, f"pumps {pumps} while the reference is off")
+    run.check("x_over_vdd_mv", 1e3 * (1.2 + 0.9 - VDD))
+
+
+@pytest.mark.parametrize(
+    "early, late, ramp",
+    [
+        pytest.param((9e-6, 2e-6, 1e-6, 3e-6), (4e-6, 1e-6, 2e-6, 1e-6), 10e-6, id="early_largest_out1"),
+        pytest.param((1e-6, 2e-6, 1e-6, 4e-6), (3e-6, 2e-6, 1e-6, 9e-6), 20e-6, id="late_largest_out4"),
+    ],
+)
+def test_ramp_peak(tmp_path, early, late, ramp):
+    gains = (1.001, 0.999, 1.002, 1.0)
+    # hold IN at 0.1 V, so that the reference is whole by 5 us on either ramp
+    values = edge_values(gains=gains, early=early, late=late, times=(5e-6, 25e-6, 2e-6), pin_v=0.1)
+    label = f"spikes during and after a {ramp:g} ramp"
+    run = run_bench(tmp_path, "ramp", "edges.spice", values, label, settings={"ramp": ramp})
+    run.check("peak_out_ua", 1e6 * max(gain * IREF + max(one, other) for gain, one, other in zip(gains, early, late)))
+
+
+@pytest.mark.parametrize("deck, name", [("glitch", "recovery_us"), ("lateref", "time_us"), ("refloss", "time_us")])
+def test_edges_enable_stuck_low(tmp_path, deck, name):
+    values = edge_values(times=(2e-6, 3e-6, 4e-6))
+    run = run_bench(tmp_path, deck, "edges.spice", values, "EN never rises", fixture="fixture_en_low.spice")
+    run.check_missing(name)
+
+
+@pytest.mark.parametrize("deck", ["lateref", "refloss"])
+def test_edges_reference_drain_missing(tmp_path, deck):
+    values = mirror_values((1.0,) * 4, (1e9,) * 4)
+    run = run_bench(tmp_path, deck, "mirror.spice", values, "core without XR")
+    run.check_missing("x_over_vdd_mv")
+
+
 # Length-of-diffusion stress
 
 LAYOUT_SCRIPT = TESTS.parent / "layout" / "fanout_array.tcl"
@@ -625,8 +860,10 @@ HEADROOM_FIGURES = (
         ("loop", ("booster_pm_deg", "input_pm_deg", "rail_pm_deg")),
         ("supply", ("iq_ua", "ipd_na")),
         ("stuck", ("error_pct",)),
-        ("ramp", ("error_pct",)),
-        ("glitch", ("vs_min_mv", "vs_over_vdd_mv", "error_pct")),
+        ("ramp", ("error_pct", "peak_out_ua")),
+        ("glitch", ("vs_min_mv", "vs_over_vdd_mv", "error_pct", "peak_out_ua", "recovery_us")),
+        ("lateref", ("x_over_vdd_mv", "peak_out_ua", "time_us")),
+        ("refloss", ("x_over_vdd_mv", "peak_out_ua", "time_us")),
     ],
 )
 def test_garbled_macro(tmp_path, deck, names):

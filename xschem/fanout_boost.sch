@@ -18,7 +18,7 @@ C {opin.sym} 0 -360 0 0 {name=p5 lab=B}
 C {ipin.sym} 0 -330 0 0 {name=p6 lab=VBN}
 C {ipin.sym} 0 -300 0 0 {name=p7 lab=VBC}
 C {ipin.sym} 0 -270 0 0 {name=p8 lab=VBP}
-C {ipin.sym} 0 -240 0 0 {name=p9 lab=VGN}
+C {ipin.sym} 0 -240 0 0 {name=p9 lab=XK}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -360 0 0 {name=MI L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -390 0 1 {name=l1 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 140 -360 0 0 {name=l2 sig_type=std_logic lab=X}
@@ -47,9 +47,9 @@ C {lab_pin.sym} 540 -410 0 1 {name=l20 sig_type=std_logic lab=B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -240 0 0 {name=CC W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 720 -270 0 1 {name=l21 sig_type=std_logic lab=B}
 C {lab_pin.sym} 720 -210 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -440 0 0 {name=MK L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -440 0 0 {name=MK L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 -410 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 900 -440 0 0 {name=l24 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 900 -440 0 0 {name=l24 sig_type=std_logic lab=XK}
 C {lab_pin.sym} 940 -470 0 1 {name=l25 sig_type=std_logic lab=X}
-C {lab_pin.sym} 940 -440 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {drain clamp: X stays below VGN + VT while the mirror gate rises} 860 -500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 940 -440 0 1 {name=l26 sig_type=std_logic lab=VSS}
+T {drain clamp: holds X at VSS in power-down and while the aid shares, so the mirror gate's channel charge lifts no drain} 860 -500 0 0 0.2 0.2 {}

@@ -28,7 +28,7 @@ B 5 97.5 -82.5 102.5 -77.5 {name=B dir=out}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VBN dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=VBC dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=VBP dir=in}
-B 5 -102.5 57.5 -97.5 62.5 {name=VGN dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=XK dir=in}
 T {@symname} -60 70 0 0 0.3 0.3 {}
 T {@name} 60 -120 0 0 0.2 0.2 {}
 T {VDD} -75 -86 0 0 0.15 0.15 {}
@@ -39,4 +39,4 @@ T {B} 60 -86 0 0 0.15 0.15 {}
 T {VBN} -75 -6 0 0 0.15 0.15 {}
 T {VBC} -75 14 0 0 0.15 0.15 {}
 T {VBP} -75 34 0 0 0.15 0.15 {}
-T {VGN} -75 54 0 0 0.15 0.15 {}
+T {XK} -75 54 0 0 0.15 0.15 {}

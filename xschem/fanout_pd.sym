@@ -25,6 +25,7 @@ L 4 80 40 100 40 {}
 L 4 80 60 100 60 {}
 L 4 80 80 100 80 {}
 L 4 80 100 100 100 {}
+L 4 80 120 100 120 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=VDD dir=inout}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=VSS dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=EN dir=in}
@@ -39,6 +40,7 @@ B 5 97.5 37.5 102.5 42.5 {name=VBN dir=inout}
 B 5 97.5 57.5 102.5 62.5 {name=VBC dir=inout}
 B 5 97.5 77.5 102.5 82.5 {name=VBP dir=inout}
 B 5 97.5 97.5 102.5 102.5 {name=RG dir=inout}
+B 5 97.5 117.5 102.5 122.5 {name=XK dir=out}
 T {@symname} -60 110 0 0 0.3 0.3 {}
 T {@name} 60 -120 0 0 0.2 0.2 {}
 T {VDD} -75 -86 0 0 0.15 0.15 {}
@@ -55,3 +57,4 @@ T {VBN} 75 34 0 1 0.15 0.15 {}
 T {VBC} 75 54 0 1 0.15 0.15 {}
 T {VBP} 75 74 0 1 0.15 0.15 {}
 T {RG} 75 94 0 1 0.15 0.15 {}
+T {XK} 75 114 0 1 0.15 0.15 {}

@@ -5,6 +5,12 @@
 Bset VDD IN I = 10u*tanh((V(VDD) - V(IN))/50m)
 .ends
 
+* reference switched on from ref_start to ref_stop, with 10 ns edges
+.subckt bench_reference_timed VDD IN ref_start=0 ref_stop=1
+Vwindow WINDOW 0 pwl({ref_start} 0 {ref_start+10n} 1 {ref_stop} 1 {ref_stop+10n} 0)
+Bset VDD IN I = 10u*V(WINDOW)*tanh((V(VDD) - V(IN))/50m)
+.ends
+
 * next stage
 .subckt bench_load VDD OUT
 Rload VDD OUT 20k
