@@ -6,6 +6,8 @@ Bias fan-out with EN high before the reference starts, 2 pF and a PMOS diode on 
 .csparam tstep={tstep}
 .param ref_start=5u
 .csparam ref_start={ref_start}
+.param fine_lead=10u
+.csparam fine_lead={fine_lead}
 
 * supply, and a reference held off until ref_start
 Vsupply vdd 0 {vdd}
@@ -34,8 +36,21 @@ Vm4 load4 out4 0
 
 .control
 * run 10.5 us past the reference start
+* The macro rests in power-down until the reference starts, so only the last fine_lead of a longer wait
+* runs at tstep. Until then nostepsizelimit lets ngspice take up to a fiftieth of the run in one step, and
+* resuming without it restores the limit.
 let stop = ref_start + 10.5u
+let fine_from = ref_start - fine_lead
+if fine_from > 0
+  set nostepsizelimit
+  stop when time > $&fine_from
+end
 tran $&tstep $&stop
+if fine_from > 0
+  delete all
+  unset nostepsizelimit
+  resume
+end
 
 * take the mirror drains against VDD
 let over_r = vecmax(v(xdut.xcore.xr) - v(vdd))

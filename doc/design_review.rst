@@ -247,3 +247,33 @@ The resized macro of the accuracy change was reviewed from its netlists and simu
      - high
      - The reference-absent hold acts while running as well: after the timer the macro enters the power-down state, and the returning reference runs the ordinary wake-up sequence.
      - rows refloss_drain, refloss_peak and refloss_time (10 us loss) at every corner; ``make edges`` sweeps losses of 0.5 us to 100 us
+
+Review of the edge repair
+-------------------------
+
+The repaired power-down cell and the new testbenches were reviewed by a reviewer who had no part in the change, from the cell netlists and with 24 cases of its own at the five corners: supply ramps that stop at 1.3 V to 1.5 V and then hold or continue, dips of VDD to 1.2 V and 1.45 V for 2 us and 20 us, EN pulses during the wake-up, references lost for 1 us to 5 us, EN falling while the macro was held for a missing reference, slow EN ramps and a reference held at 0.5 uA. No case latched the cell in a state that never wakes or gave a partial wake-up, and no path from VDD to VGN was found. Not run in that review: a reference that returns during a wake-up, a slowly decaying reference, EN rising while VDD rests below the trip, a 100 us EN ramp, and the supply current with EN low in the held states. The figures in the failing cases are the reviewer's, from the cell as it was reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A reference lost for 3 us while running came back before the reference-absent timer had ended, because the sense read the loss only 1.3 to 1.9 us after it. The macro never powered down, VGN had sagged to 0.51 V, and the outputs were within 1 % only 2.44 us after the return at ss_hot (2.05 us at ss_cold).
+     - high
+     - The sense is less sensitive (MR1 W=3), so it reads a loss 0.4 to 1.5 us after it, and the timer is short (0.15 to 0.5 us). The timer is held reset for about 0.5 us after each release, while VGN still rises, which the long timer had covered. Losses of 1 us to 2.5 us now recover within 1.9 us of the return.
+     - row refloss_time (10 us loss); ``make edges`` sweeps losses of 0.5 us to 100 us
+   * - E2
+     - A supply ramp that stopped at 1.50 V at ss_cold, just above the supply-valid trip of that time (1.49 V), woke the macro with XR 96 mV above VDD. At that low supply the tie conducts weakly and IN sits up to 0.3 V above VGN for about 1 us.
+     - low
+     - The sense of the supply-valid detector is now W=4, so the trip is 1.53 V at ss_cold and the case holds at 1.50 V, 1.55 V and 1.58 V. Open at the hot corners: the trip there is 1.03 V (ss_hot) and 0.80 V (ff_hot), and a ramp that stops just above it wakes the macro with a mirror drain up to 339 mV (ss_hot, 1.06 V) and 579 mV (ff_hot, 0.83 V) above VDD, below 1.45 V in absolute terms. The drains carry no p+ diffusion, so no junction is forward biased.
+     - runs of ``build/exp`` style held ramps, not a row
+   * - E3
+     - The pull-down that holds IN low while the macro waits for a reference drew 1.2 uA to 6.6 uA, not the 0.1 uA that the cell's notes gave, which left a 10 uA reference only 3.4 uA of margin at ff_cold.
+     - low
+     - The pull-down is now a copy of the supply-valid chain's current, 0.1 uA to 0.8 uA.
+     - rows lateref_time and lateref_peak

@@ -12,8 +12,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "runs/crossings.toml"
 RECORD = ROOT / "runs" / "crossings.md"
 BUILD = "build/crossings"
-BENCHES = ("transfer", "rout", "headroom", "loop", "wakeup", "supply", "stuck", "stress")
-PARALLEL = 3
+BENCHES = (
+    "transfer", "rout", "headroom", "loop", "wakeup", "supply", "stuck", "stress",
+    "glitch", "ramp", "lateref", "refloss", "supplyvalid",
+)
+PARALLEL = 6
 COMMAND = f"signoff sim {CONFIG} BENCH --corner CORNER -j 1 --out {BUILD}/BENCH/CORNER"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
@@ -63,9 +66,14 @@ def run(bench, corner):
     (ROOT / folder).mkdir(parents=True, exist_ok=True)
     (ROOT / folder / "sim.log").write_text(result.stdout + result.stderr)
 
-    # take the figures from the ngspice log and each row's verdict from signoff
-    log = ROOT / folder / "spec" / bench / corner / "run.log"
-    figures = read_figures(log.read_text()) if log.exists() else {}
+    # take the figures from the ngspice logs, one for each point a row sets, and each row's verdict from signoff
+    runs = ROOT / folder / "spec" / bench
+    logs = [runs / corner / "run.log"] + sorted(runs.glob(f"{corner}_*/run.log"))
+    figures = {}
+    for log in logs:
+        if log.exists():
+            for name, values in read_figures(log.read_text()).items():
+                figures.setdefault(name, []).extend(values)
     rows = read_rows(result.stdout)
     summary = next((line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}: ")), "")
 
@@ -139,7 +147,7 @@ def write_record(corners, results, specs):
         "The locked corners pair slow devices with the low supply and fast devices with the high one.",
         "The corners below cross them: fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes,",
         "and resistors and capacitors against the devices. These runs are outside CI and gate nothing.",
-        "Every bench ran once at each corner, three at a time, from the project's root with",
+        f"Every bench ran once at each corner and at each point that its rows set, {PARALLEL} at a time, from the project's root with",
         "",
         "```",
         "python3 scripts/crossings.py",
@@ -203,7 +211,7 @@ def main():
     jobs = [(bench, corner["name"]) for bench in BENCHES for corner in corners]
     print(f"crossings: {len(jobs)} runs, {len(BENCHES)} benches at {len(corners)} corners, {PARALLEL} at once", flush=True)
 
-    # run every bench at every corner, three at a time
+    # run every bench at every corner, a few at a time
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         futures = {pool.submit(run, bench, corner): (bench, corner) for bench, corner in jobs}

@@ -91,12 +91,12 @@ C {lab_pin.sym} 520 -810 0 0 {name=l44 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 560 -810 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 560 -780 0 1 {name=l46 sig_type=std_logic lab=VSS}
 T {cuts the chain with EN low} 500 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -810 0 0 {name=MU3 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -810 0 0 {name=MU3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 -840 0 1 {name=l47 sig_type=std_logic lab=UW}
 C {lab_pin.sym} 800 -810 0 0 {name=l48 sig_type=std_logic lab=UM}
 C {lab_pin.sym} 840 -810 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -780 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {W=5 against the load: trip 1.45 V at ss -40 C} 780 -760 0 0 0.2 0.2 {}
+T {W=4 against the load: trip 1.53 V at ss -40 C} 780 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -940 0 0 {name=MU4 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 840 -970 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 -940 0 0 {name=l52 sig_type=std_logic lab=ENF}
@@ -138,12 +138,12 @@ C {lab_pin.sym} 1960 -810 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1960 -780 0 1 {name=l78 sig_type=std_logic lab=VSS}
 T {UV high: undervoltage} 1900 -760 0 0 0.2 0.2 {}
 T {reference present} 0 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 -510 0 0 {name=MR1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -510 0 0 {name=MR1 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -540 0 1 {name=l79 sig_type=std_logic lab=RQ}
 C {lab_pin.sym} 240 -510 0 0 {name=l80 sig_type=std_logic lab=TIE}
 C {lab_pin.sym} 280 -510 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -480 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {twice the mirror density: on above about 10 % of IN} 220 -460 0 0 0.2 0.2 {}
+T {W=3: reads absent within 0.4 to 1.5 us of a loss} 220 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -640 0 0 {name=MR2 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -670 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 -640 0 0 {name=l84 sig_type=std_logic lab=ENF}
@@ -166,332 +166,362 @@ C {lab_pin.sym} 840 -540 0 1 {name=l95 sig_type=std_logic lab=RQB}
 C {lab_pin.sym} 800 -510 0 0 {name=l96 sig_type=std_logic lab=RQ}
 C {lab_pin.sym} 840 -510 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -480 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -770 0 0 {name=MR5 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -800 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1080 -770 0 0 {name=l100 sig_type=std_logic lab=RQB}
-C {lab_pin.sym} 1120 -770 0 1 {name=l101 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -740 0 1 {name=l102 sig_type=std_logic lab=RY}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -640 0 0 {name=MR6 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -670 0 1 {name=l103 sig_type=std_logic lab=RY}
-C {lab_pin.sym} 1080 -640 0 0 {name=l104 sig_type=std_logic lab=RQB}
-C {lab_pin.sym} 1120 -640 0 1 {name=l105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -610 0 1 {name=l106 sig_type=std_logic lab=RZ}
-T {two L=8 PMOS charge CZ} 1060 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -640 0 0 {name=MR5 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -670 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 -640 0 0 {name=l100 sig_type=std_logic lab=RQB}
+C {lab_pin.sym} 1120 -640 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -610 0 1 {name=l102 sig_type=std_logic lab=RZ}
+T {L=8 PMOS charges CZ} 1060 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -510 0 0 {name=MR7 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -540 0 1 {name=l107 sig_type=std_logic lab=RZ}
-C {lab_pin.sym} 1080 -510 0 0 {name=l108 sig_type=std_logic lab=RQB}
-C {lab_pin.sym} 1120 -510 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 -480 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -540 0 1 {name=l103 sig_type=std_logic lab=RZ}
+C {lab_pin.sym} 1080 -510 0 0 {name=l104 sig_type=std_logic lab=RQB}
+C {lab_pin.sym} 1120 -510 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -480 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {resets the timer at once} 1060 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -580 0 0 {name=CZ W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1380 -610 0 1 {name=l111 sig_type=std_logic lab=RZ}
-C {lab_pin.sym} 1380 -550 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {absent for 1 to 3 us before the hold} 1340 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -580 0 0 {name=CZ W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1380 -610 0 1 {name=l107 sig_type=std_logic lab=RZ}
+C {lab_pin.sym} 1380 -550 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {absent for 0.15 to 0.5 us before the hold} 1340 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 -640 0 0 {name=MPZ L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 -670 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1640 -640 0 0 {name=l114 sig_type=std_logic lab=RZ}
-C {lab_pin.sym} 1680 -640 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1680 -610 0 1 {name=l116 sig_type=std_logic lab=RZB}
+C {lab_pin.sym} 1680 -670 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1640 -640 0 0 {name=l110 sig_type=std_logic lab=RZ}
+C {lab_pin.sym} 1680 -640 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 -610 0 1 {name=l112 sig_type=std_logic lab=RZB}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 -510 0 0 {name=MNZ L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 -540 0 1 {name=l117 sig_type=std_logic lab=RZB}
-C {lab_pin.sym} 1640 -510 0 0 {name=l118 sig_type=std_logic lab=RZ}
-C {lab_pin.sym} 1680 -510 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 -480 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -540 0 1 {name=l113 sig_type=std_logic lab=RZB}
+C {lab_pin.sym} 1640 -510 0 0 {name=l114 sig_type=std_logic lab=RZ}
+C {lab_pin.sym} 1680 -510 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -480 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 -640 0 0 {name=MPA L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 -670 0 1 {name=l121 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1920 -640 0 0 {name=l122 sig_type=std_logic lab=RZB}
-C {lab_pin.sym} 1960 -640 0 1 {name=l123 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1960 -610 0 1 {name=l124 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 1960 -670 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1920 -640 0 0 {name=l118 sig_type=std_logic lab=RZB}
+C {lab_pin.sym} 1960 -640 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1960 -610 0 1 {name=l120 sig_type=std_logic lab=RA}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 -510 0 0 {name=MNA L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 -540 0 1 {name=l125 sig_type=std_logic lab=RA}
-C {lab_pin.sym} 1920 -510 0 0 {name=l126 sig_type=std_logic lab=RZB}
-C {lab_pin.sym} 1960 -510 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1960 -480 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 -540 0 1 {name=l121 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 1920 -510 0 0 {name=l122 sig_type=std_logic lab=RZB}
+C {lab_pin.sym} 1960 -510 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 -480 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {RA high: reference absent} 1900 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 -640 0 0 {name=MH1 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 -670 0 1 {name=l129 sig_type=std_logic lab=TIE}
-C {lab_pin.sym} 2200 -640 0 0 {name=l130 sig_type=std_logic lab=ENI}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -770 0 0 {name=MH1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -800 0 1 {name=l125 sig_type=std_logic lab=TIE}
+C {lab_pin.sym} 2200 -770 0 0 {name=l126 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 2240 -770 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 -740 0 1 {name=l128 sig_type=std_logic lab=HM}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -640 0 0 {name=MH2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -670 0 1 {name=l129 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 2200 -640 0 0 {name=l130 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2240 -640 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2240 -610 0 1 {name=l132 sig_type=std_logic lab=HM}
-T {pulls IN down with about 0.1 uA} 2180 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 -510 0 0 {name=MH2 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 -540 0 1 {name=l133 sig_type=std_logic lab=HM}
-C {lab_pin.sym} 2200 -510 0 0 {name=l134 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2240 -610 0 1 {name=l132 sig_type=std_logic lab=HN}
+T {only while held with EN high} 2180 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -510 0 0 {name=MH3 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -540 0 1 {name=l133 sig_type=std_logic lab=HN}
+C {lab_pin.sym} 2200 -510 0 0 {name=l134 sig_type=std_logic lab=UM}
 C {lab_pin.sym} 2240 -510 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2240 -480 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {only while held with EN high} 2180 -460 0 0 0.2 0.2 {}
-T {The timer outlasts every wake-up, during which the mirror gate is still below its final value and MR1 may read absent.} 220 -430 0 0 0.2 0.2 {}
+T {a copy of the supply-valid chain, 0.1 to 0.8 uA} 2180 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -770 0 0 {name=MPG L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -800 0 1 {name=l137 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2480 -770 0 0 {name=l138 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 2520 -770 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2520 -740 0 1 {name=l140 sig_type=std_logic lab=WK}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -640 0 0 {name=MNG1 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -670 0 1 {name=l141 sig_type=std_logic lab=WK}
+C {lab_pin.sym} 2480 -640 0 0 {name=l142 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 2520 -640 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 -610 0 1 {name=l144 sig_type=std_logic lab=WM}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -510 0 0 {name=MNG2 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -540 0 1 {name=l145 sig_type=std_logic lab=WM}
+C {lab_pin.sym} 2480 -510 0 0 {name=l146 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 2520 -510 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 -480 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {WK falls over about 0.5 us after release} 2460 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 -580 0 0 {name=CW W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2780 -610 0 1 {name=l149 sig_type=std_logic lab=WK}
+C {lab_pin.sym} 2780 -550 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 -640 0 0 {name=MR8 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3080 -670 0 1 {name=l151 sig_type=std_logic lab=RZ}
+C {lab_pin.sym} 3040 -640 0 0 {name=l152 sig_type=std_logic lab=WK}
+C {lab_pin.sym} 3080 -640 0 1 {name=l153 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3080 -610 0 1 {name=l154 sig_type=std_logic lab=RB}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 -510 0 0 {name=MR9 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3080 -540 0 1 {name=l155 sig_type=std_logic lab=RB}
+C {lab_pin.sym} 3040 -510 0 0 {name=l156 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 3080 -510 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3080 -480 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {timer held reset while VGN still rises} 3020 -460 0 0 0.2 0.2 {}
+T {For about 0.5 us after release the timer is held reset, because the mirror gate is still below its final value and MR1 may read absent. A loss of more than 1 to 2 us ends in the power-down state, so the return runs the ordinary wake-up.} 220 -430 0 0 0.2 0.2 {}
 T {minimum power-down and run request} 0 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -470 0 0 {name=MD1 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 -500 0 1 {name=l137 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 -470 0 0 {name=l138 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 280 -470 0 1 {name=l139 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 -440 0 1 {name=l140 sig_type=std_logic lab=HY}
+C {lab_pin.sym} 280 -500 0 1 {name=l159 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 -470 0 0 {name=l160 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 280 -470 0 1 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 -440 0 1 {name=l162 sig_type=std_logic lab=HY}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -340 0 0 {name=MD2 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 -370 0 1 {name=l141 sig_type=std_logic lab=HY}
-C {lab_pin.sym} 240 -340 0 0 {name=l142 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 280 -340 0 1 {name=l143 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 -310 0 1 {name=l144 sig_type=std_logic lab=H}
+C {lab_pin.sym} 280 -370 0 1 {name=l163 sig_type=std_logic lab=HY}
+C {lab_pin.sym} 240 -340 0 0 {name=l164 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 280 -340 0 1 {name=l165 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 -310 0 1 {name=l166 sig_type=std_logic lab=H}
 T {two L=8 PMOS charge CD} 220 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -210 0 0 {name=MD3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 -240 0 1 {name=l145 sig_type=std_logic lab=H}
-C {lab_pin.sym} 240 -210 0 0 {name=l146 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 280 -210 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 -180 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -240 0 1 {name=l167 sig_type=std_logic lab=H}
+C {lab_pin.sym} 240 -210 0 0 {name=l168 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 280 -210 0 1 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -180 0 1 {name=l170 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -280 0 0 {name=CD W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 540 -310 0 1 {name=l149 sig_type=std_logic lab=H}
-C {lab_pin.sym} 540 -250 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 -310 0 1 {name=l171 sig_type=std_logic lab=H}
+C {lab_pin.sym} 540 -250 0 1 {name=l172 sig_type=std_logic lab=VSS}
 T {H rises 80 to 200 ns after ENS falls} 500 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -470 0 0 {name=MD4 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 -500 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 -470 0 0 {name=l152 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 840 -470 0 1 {name=l153 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 840 -440 0 1 {name=l154 sig_type=std_logic lab=HX}
+C {lab_pin.sym} 840 -500 0 1 {name=l173 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 -470 0 0 {name=l174 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 840 -470 0 1 {name=l175 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 -440 0 1 {name=l176 sig_type=std_logic lab=HX}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -340 0 0 {name=MD5 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 -370 0 1 {name=l155 sig_type=std_logic lab=HX}
-C {lab_pin.sym} 800 -340 0 0 {name=l156 sig_type=std_logic lab=H}
-C {lab_pin.sym} 840 -340 0 1 {name=l157 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 840 -310 0 1 {name=l158 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 840 -370 0 1 {name=l177 sig_type=std_logic lab=HX}
+C {lab_pin.sym} 800 -340 0 0 {name=l178 sig_type=std_logic lab=H}
+C {lab_pin.sym} 840 -340 0 1 {name=l179 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 -310 0 1 {name=l180 sig_type=std_logic lab=HB}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -210 0 0 {name=MD6 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 -240 0 1 {name=l159 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 800 -210 0 0 {name=l160 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 840 -210 0 1 {name=l161 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 -180 0 1 {name=l162 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 -240 0 1 {name=l181 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 800 -210 0 0 {name=l182 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 840 -210 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 -180 0 1 {name=l184 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -210 0 0 {name=MD7 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -240 0 1 {name=l163 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 1080 -210 0 0 {name=l164 sig_type=std_logic lab=H}
-C {lab_pin.sym} 1120 -210 0 1 {name=l165 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 -180 0 1 {name=l166 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -240 0 1 {name=l185 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 1080 -210 0 0 {name=l186 sig_type=std_logic lab=H}
+C {lab_pin.sym} 1120 -210 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -180 0 1 {name=l188 sig_type=std_logic lab=VSS}
 T {HB high: power-down younger than CA needs} 1060 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 -470 0 0 {name=MO1 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 -500 0 1 {name=l167 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1360 -470 0 0 {name=l168 sig_type=std_logic lab=ENX}
-C {lab_pin.sym} 1400 -470 0 1 {name=l169 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 -440 0 1 {name=l170 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1400 -500 0 1 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 -470 0 0 {name=l190 sig_type=std_logic lab=ENX}
+C {lab_pin.sym} 1400 -470 0 1 {name=l191 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 -440 0 1 {name=l192 sig_type=std_logic lab=NA}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 -340 0 0 {name=MO2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 -370 0 1 {name=l171 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1360 -340 0 0 {name=l172 sig_type=std_logic lab=UV}
-C {lab_pin.sym} 1400 -340 0 1 {name=l173 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 -310 0 1 {name=l174 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1400 -370 0 1 {name=l193 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1360 -340 0 0 {name=l194 sig_type=std_logic lab=UV}
+C {lab_pin.sym} 1400 -340 0 1 {name=l195 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 -310 0 1 {name=l196 sig_type=std_logic lab=NB}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 -210 0 0 {name=MO3 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 -240 0 1 {name=l175 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1360 -210 0 0 {name=l176 sig_type=std_logic lab=RA}
-C {lab_pin.sym} 1400 -210 0 1 {name=l177 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 -180 0 1 {name=l178 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 1400 -240 0 1 {name=l197 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1360 -210 0 0 {name=l198 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 1400 -210 0 1 {name=l199 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 -180 0 1 {name=l200 sig_type=std_logic lab=NC}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 -80 0 0 {name=MO4 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 -110 0 1 {name=l179 sig_type=std_logic lab=NC}
-C {lab_pin.sym} 1360 -80 0 0 {name=l180 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 1400 -80 0 1 {name=l181 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 -50 0 1 {name=l182 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1400 -110 0 1 {name=l201 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 1360 -80 0 0 {name=l202 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 1400 -80 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 -50 0 1 {name=l204 sig_type=std_logic lab=RUN}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 -340 0 0 {name=MO5 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 -370 0 1 {name=l183 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 1640 -340 0 0 {name=l184 sig_type=std_logic lab=ENX}
-C {lab_pin.sym} 1680 -340 0 1 {name=l185 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 -310 0 1 {name=l186 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -370 0 1 {name=l205 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1640 -340 0 0 {name=l206 sig_type=std_logic lab=ENX}
+C {lab_pin.sym} 1680 -340 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -310 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 -210 0 0 {name=MO6 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 -240 0 1 {name=l187 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 1640 -210 0 0 {name=l188 sig_type=std_logic lab=UV}
-C {lab_pin.sym} 1680 -210 0 1 {name=l189 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 -180 0 1 {name=l190 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -240 0 1 {name=l209 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1640 -210 0 0 {name=l210 sig_type=std_logic lab=UV}
+C {lab_pin.sym} 1680 -210 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -180 0 1 {name=l212 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 -340 0 0 {name=MO7 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 -370 0 1 {name=l191 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 1920 -340 0 0 {name=l192 sig_type=std_logic lab=RA}
-C {lab_pin.sym} 1960 -340 0 1 {name=l193 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1960 -310 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 -370 0 1 {name=l213 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1920 -340 0 0 {name=l214 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 1960 -340 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 -310 0 1 {name=l216 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 -210 0 0 {name=MO8 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 -240 0 1 {name=l195 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 1920 -210 0 0 {name=l196 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 1960 -210 0 1 {name=l197 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1960 -180 0 1 {name=l198 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 -240 0 1 {name=l217 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1920 -210 0 0 {name=l218 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 1960 -210 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 -180 0 1 {name=l220 sig_type=std_logic lab=VSS}
 T {RUN: EN high, supply valid, reference present} 1900 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 -340 0 0 {name=MPP L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 -370 0 1 {name=l199 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2200 -340 0 0 {name=l200 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 2240 -340 0 1 {name=l201 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2240 -310 0 1 {name=l202 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2240 -370 0 1 {name=l221 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2200 -340 0 0 {name=l222 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 2240 -340 0 1 {name=l223 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2240 -310 0 1 {name=l224 sig_type=std_logic lab=PD}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 -210 0 0 {name=MNP L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 -240 0 1 {name=l203 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 2200 -210 0 0 {name=l204 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 2240 -210 0 1 {name=l205 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2240 -180 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 -240 0 1 {name=l225 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2200 -210 0 0 {name=l226 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 2240 -210 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 -180 0 1 {name=l228 sig_type=std_logic lab=VSS}
 T {PD high: power-down requested} 2180 -160 0 0 0.2 0.2 {}
 T {clamp timing} 0 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 80 0 0 {name=MPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 50 0 1 {name=l207 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 80 0 0 {name=l208 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 280 80 0 1 {name=l209 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 110 0 1 {name=l210 sig_type=std_logic lab=ENR}
+C {lab_pin.sym} 280 50 0 1 {name=l229 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 80 0 0 {name=l230 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 280 80 0 1 {name=l231 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 110 0 1 {name=l232 sig_type=std_logic lab=ENR}
 T {L=0.15: a request reaches the clamps in ns} 220 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 210 0 0 {name=MNB L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 180 0 1 {name=l211 sig_type=std_logic lab=ENR}
-C {lab_pin.sym} 240 210 0 0 {name=l212 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 280 210 0 1 {name=l213 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 240 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 180 0 1 {name=l233 sig_type=std_logic lab=ENR}
+C {lab_pin.sym} 240 210 0 0 {name=l234 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 280 210 0 1 {name=l235 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 240 0 1 {name=l236 sig_type=std_logic lab=VSS}
 T {L=4 with CB: release 40 to 80 ns after RUN} 220 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 140 0 0 {name=CB W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 540 110 0 1 {name=l215 sig_type=std_logic lab=ENR}
-C {lab_pin.sym} 540 170 0 1 {name=l216 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 110 0 1 {name=l237 sig_type=std_logic lab=ENR}
+C {lab_pin.sym} 540 170 0 1 {name=l238 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 820 80 0 0 {name=MPS L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 50 0 1 {name=l217 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 80 0 0 {name=l218 sig_type=std_logic lab=ENR}
-C {lab_pin.sym} 840 80 0 1 {name=l219 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 840 110 0 1 {name=l220 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 840 50 0 1 {name=l239 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 80 0 0 {name=l240 sig_type=std_logic lab=ENR}
+C {lab_pin.sym} 840 80 0 1 {name=l241 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 110 0 1 {name=l242 sig_type=std_logic lab=ENS}
 C {sky130_fd_pr/nfet_01v8.sym} 820 210 0 0 {name=MNS L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 180 0 1 {name=l221 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 800 210 0 0 {name=l222 sig_type=std_logic lab=ENR}
-C {lab_pin.sym} 840 210 0 1 {name=l223 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 240 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 180 0 1 {name=l243 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 800 210 0 0 {name=l244 sig_type=std_logic lab=ENR}
+C {lab_pin.sym} 840 210 0 1 {name=l245 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 240 0 1 {name=l246 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 80 0 0 {name=MPN L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 50 0 1 {name=l225 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1080 80 0 0 {name=l226 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 1120 80 0 1 {name=l227 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 110 0 1 {name=l228 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1120 50 0 1 {name=l247 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 80 0 0 {name=l248 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 1120 80 0 1 {name=l249 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 110 0 1 {name=l250 sig_type=std_logic lab=ENB}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 210 0 0 {name=MNN L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 180 0 1 {name=l229 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1080 210 0 0 {name=l230 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 1120 210 0 1 {name=l231 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 240 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 180 0 1 {name=l251 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1080 210 0 0 {name=l252 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 1120 210 0 1 {name=l253 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 240 0 1 {name=l254 sig_type=std_logic lab=VSS}
 T {ENS and ENB square ENR up} 1060 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 80 0 0 {name=MPV L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 50 0 1 {name=l233 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1360 80 0 0 {name=l234 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 1400 80 0 1 {name=l235 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 110 0 1 {name=l236 sig_type=std_logic lab=ENV}
+C {lab_pin.sym} 1400 50 0 1 {name=l255 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 80 0 0 {name=l256 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 1400 80 0 1 {name=l257 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 110 0 1 {name=l258 sig_type=std_logic lab=ENV}
 T {ENV rises over 20 ns, after ENB} 1340 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 210 0 0 {name=MNV L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 180 0 1 {name=l237 sig_type=std_logic lab=ENV}
-C {lab_pin.sym} 1360 210 0 0 {name=l238 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 1400 210 0 1 {name=l239 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 240 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 180 0 1 {name=l259 sig_type=std_logic lab=ENV}
+C {lab_pin.sym} 1360 210 0 0 {name=l260 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 1400 210 0 1 {name=l261 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 240 0 1 {name=l262 sig_type=std_logic lab=VSS}
 T {and falls at once with ENS} 1340 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 80 0 0 {name=MPK L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 50 0 1 {name=l241 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1640 80 0 0 {name=l242 sig_type=std_logic lab=ENV}
-C {lab_pin.sym} 1680 80 0 1 {name=l243 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1680 110 0 1 {name=l244 sig_type=std_logic lab=ENK}
+C {lab_pin.sym} 1680 50 0 1 {name=l263 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1640 80 0 0 {name=l264 sig_type=std_logic lab=ENV}
+C {lab_pin.sym} 1680 80 0 1 {name=l265 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 110 0 1 {name=l266 sig_type=std_logic lab=ENK}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 210 0 0 {name=MNK L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 180 0 1 {name=l245 sig_type=std_logic lab=ENK}
-C {lab_pin.sym} 1640 210 0 0 {name=l246 sig_type=std_logic lab=ENV}
-C {lab_pin.sym} 1680 210 0 1 {name=l247 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 240 0 1 {name=l248 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 180 0 1 {name=l267 sig_type=std_logic lab=ENK}
+C {lab_pin.sym} 1640 210 0 0 {name=l268 sig_type=std_logic lab=ENV}
+C {lab_pin.sym} 1680 210 0 1 {name=l269 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 240 0 1 {name=l270 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 80 0 0 {name=MPX L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 50 0 1 {name=l249 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1920 80 0 0 {name=l250 sig_type=std_logic lab=ENK}
-C {lab_pin.sym} 1960 80 0 1 {name=l251 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1960 110 0 1 {name=l252 sig_type=std_logic lab=XK}
+C {lab_pin.sym} 1960 50 0 1 {name=l271 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1920 80 0 0 {name=l272 sig_type=std_logic lab=ENK}
+C {lab_pin.sym} 1960 80 0 1 {name=l273 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1960 110 0 1 {name=l274 sig_type=std_logic lab=XK}
 T {XK rises after ENV} 1900 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 210 0 0 {name=MNX1 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 180 0 1 {name=l253 sig_type=std_logic lab=XK}
-C {lab_pin.sym} 1920 210 0 0 {name=l254 sig_type=std_logic lab=ENK}
-C {lab_pin.sym} 1960 210 0 1 {name=l255 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1960 240 0 1 {name=l256 sig_type=std_logic lab=XM}
+C {lab_pin.sym} 1960 180 0 1 {name=l275 sig_type=std_logic lab=XK}
+C {lab_pin.sym} 1920 210 0 0 {name=l276 sig_type=std_logic lab=ENK}
+C {lab_pin.sym} 1960 210 0 1 {name=l277 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 240 0 1 {name=l278 sig_type=std_logic lab=XM}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 340 0 0 {name=MNX2 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 310 0 1 {name=l257 sig_type=std_logic lab=XM}
-C {lab_pin.sym} 1920 340 0 0 {name=l258 sig_type=std_logic lab=ENK}
-C {lab_pin.sym} 1960 340 0 1 {name=l259 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1960 370 0 1 {name=l260 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 310 0 1 {name=l279 sig_type=std_logic lab=XM}
+C {lab_pin.sym} 1920 340 0 0 {name=l280 sig_type=std_logic lab=ENK}
+C {lab_pin.sym} 1960 340 0 1 {name=l281 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 370 0 1 {name=l282 sig_type=std_logic lab=VSS}
 T {two L=8 NMOS discharge CX} 1900 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 140 0 0 {name=CX W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2220 110 0 1 {name=l261 sig_type=std_logic lab=XK}
-C {lab_pin.sym} 2220 170 0 1 {name=l262 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 110 0 1 {name=l283 sig_type=std_logic lab=XK}
+C {lab_pin.sym} 2220 170 0 1 {name=l284 sig_type=std_logic lab=VSS}
 T {XK falls over about 100 ns after release} 2180 190 0 0 0.2 0.2 {}
 T {On entry the cascode gates are clamped first (ENB), then VGN (ENV), then the mirror drains (XK), so no output draws the mirror gate charge.} 220 420 0 0 0.2 0.2 {}
 T {On release the tie closes first, the clamps let go after IN has drained, and the drains stay clamped while the aid shares, so VGN pumps no drain above VDD.} 220 450 0 0 0.2 0.2 {}
 T {diode tie and clamps} 0 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 560 0 0 {name=MTP L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 530 0 1 {name=l263 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 240 560 0 0 {name=l264 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 280 560 0 1 {name=l265 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 590 0 1 {name=l266 sig_type=std_logic lab=TIE}
+C {lab_pin.sym} 280 530 0 1 {name=l285 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 240 560 0 0 {name=l286 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 280 560 0 1 {name=l287 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 590 0 1 {name=l288 sig_type=std_logic lab=TIE}
 T {W=16: the tie RC stays far above the input loop} 220 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 690 0 0 {name=MTN L=0.5 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 660 0 1 {name=l267 sig_type=std_logic lab=TIE}
-C {lab_pin.sym} 240 690 0 0 {name=l268 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 280 690 0 1 {name=l269 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 720 0 1 {name=l270 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 280 660 0 1 {name=l289 sig_type=std_logic lab=TIE}
+C {lab_pin.sym} 240 690 0 0 {name=l290 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 280 690 0 1 {name=l291 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 720 0 1 {name=l292 sig_type=std_logic lab=VGN}
 T {L=0.5 for leakage at ff 105 C} 220 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 560 0 0 {name=KP L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 530 0 1 {name=l271 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 560 0 0 {name=l272 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 560 560 0 1 {name=l273 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 560 590 0 1 {name=l274 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 560 530 0 1 {name=l293 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 560 0 0 {name=l294 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 560 560 0 1 {name=l295 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 560 590 0 1 {name=l296 sig_type=std_logic lab=VBP}
 T {PMOS clamps, L=0.5 for leakage} 500 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 560 0 0 {name=KR L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 530 0 1 {name=l275 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 560 0 0 {name=l276 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 840 560 0 1 {name=l277 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 840 590 0 1 {name=l278 sig_type=std_logic lab=GR}
+C {lab_pin.sym} 840 530 0 1 {name=l297 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 560 0 0 {name=l298 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 840 560 0 1 {name=l299 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 590 0 1 {name=l300 sig_type=std_logic lab=GR}
 T {GR high: the input closes as a cascoded diode} 780 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 690 0 0 {name=KV L=0.5 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 660 0 1 {name=l279 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 520 690 0 0 {name=l280 sig_type=std_logic lab=ENV}
-C {lab_pin.sym} 560 690 0 1 {name=l281 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 560 720 0 1 {name=l282 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 660 0 1 {name=l301 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 520 690 0 0 {name=l302 sig_type=std_logic lab=ENV}
+C {lab_pin.sym} 560 690 0 1 {name=l303 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 720 0 1 {name=l304 sig_type=std_logic lab=VSS}
 T {ten times the tie, on the delayed ENV} 500 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 690 0 0 {name=KG L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 660 0 1 {name=l283 sig_type=std_logic lab=RG}
-C {lab_pin.sym} 800 690 0 0 {name=l284 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 840 690 0 1 {name=l285 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 720 0 1 {name=l286 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 660 0 1 {name=l305 sig_type=std_logic lab=RG}
+C {lab_pin.sym} 800 690 0 0 {name=l306 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 840 690 0 1 {name=l307 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 720 0 1 {name=l308 sig_type=std_logic lab=VSS}
 T {RG low: the shunt holds VS at VDD} 780 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 690 0 0 {name=K1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 660 0 1 {name=l287 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 1080 690 0 0 {name=l288 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1120 690 0 1 {name=l289 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 720 0 1 {name=l290 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 660 0 1 {name=l309 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 1080 690 0 0 {name=l310 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1120 690 0 1 {name=l311 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 720 0 1 {name=l312 sig_type=std_logic lab=VSS}
 T {W=2: cascode gates off within 2 ns} 1060 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 690 0 0 {name=K2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 660 0 1 {name=l291 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 1360 690 0 0 {name=l292 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1400 690 0 1 {name=l293 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 720 0 1 {name=l294 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 660 0 1 {name=l313 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 1360 690 0 0 {name=l314 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1400 690 0 1 {name=l315 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 720 0 1 {name=l316 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 690 0 0 {name=K3 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 660 0 1 {name=l295 sig_type=std_logic lab=G3}
-C {lab_pin.sym} 1640 690 0 0 {name=l296 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1680 690 0 1 {name=l297 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 720 0 1 {name=l298 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 660 0 1 {name=l317 sig_type=std_logic lab=G3}
+C {lab_pin.sym} 1640 690 0 0 {name=l318 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1680 690 0 1 {name=l319 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 720 0 1 {name=l320 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 690 0 0 {name=K4 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 660 0 1 {name=l299 sig_type=std_logic lab=G4}
-C {lab_pin.sym} 1920 690 0 0 {name=l300 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1960 690 0 1 {name=l301 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1960 720 0 1 {name=l302 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 660 0 1 {name=l321 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 1920 690 0 0 {name=l322 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1960 690 0 1 {name=l323 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 720 0 1 {name=l324 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 690 0 0 {name=KN L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 660 0 1 {name=l303 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2200 690 0 0 {name=l304 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 2240 690 0 1 {name=l305 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2240 720 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 660 0 1 {name=l325 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2200 690 0 0 {name=l326 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2240 690 0 1 {name=l327 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 720 0 1 {name=l328 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 690 0 0 {name=KC L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 660 0 1 {name=l307 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 2480 690 0 0 {name=l308 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 2520 690 0 1 {name=l309 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2520 720 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 660 0 1 {name=l329 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 2480 690 0 0 {name=l330 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2520 690 0 1 {name=l331 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 720 0 1 {name=l332 sig_type=std_logic lab=VSS}
 T {NMOS clamps, L=0.5 for leakage} 2460 740 0 0 0.2 0.2 {}
 T {VGN charge aid} 0 800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 920 0 0 {name=MAP1 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 890 0 1 {name=l311 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 920 0 0 {name=l312 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 280 920 0 1 {name=l313 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 950 0 1 {name=l314 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 280 890 0 1 {name=l333 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 920 0 0 {name=l334 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 280 920 0 1 {name=l335 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 950 0 1 {name=l336 sig_type=std_logic lab=AM}
 T {standard VT: no leakage into VGN at ff 105 C} 220 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 920 0 0 {name=MAP2 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 560 890 0 1 {name=l315 sig_type=std_logic lab=AM}
-C {lab_pin.sym} 520 920 0 0 {name=l316 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 560 920 0 1 {name=l317 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 560 950 0 1 {name=l318 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 560 890 0 1 {name=l337 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 520 920 0 0 {name=l338 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 560 920 0 1 {name=l339 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 560 950 0 1 {name=l340 sig_type=std_logic lab=CA}
 T {lvt W=8: CA precharges within 20 ns at ss -40 C} 500 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1050 0 0 {name=MAN1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 1020 0 1 {name=l319 sig_type=std_logic lab=CA}
-C {lab_pin.sym} 240 1050 0 0 {name=l320 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 280 1050 0 1 {name=l321 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 1080 0 1 {name=l322 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 280 1020 0 1 {name=l341 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 240 1050 0 0 {name=l342 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 280 1050 0 1 {name=l343 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 1080 0 1 {name=l344 sig_type=std_logic lab=AN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 1050 0 0 {name=MAN2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 560 1020 0 1 {name=l323 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 520 1050 0 0 {name=l324 sig_type=std_logic lab=ENS}
-C {lab_pin.sym} 560 1050 0 1 {name=l325 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 560 1080 0 1 {name=l326 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 560 1020 0 1 {name=l345 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 520 1050 0 0 {name=l346 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 560 1050 0 1 {name=l347 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 1080 0 1 {name=l348 sig_type=std_logic lab=VGN}
 T {lvt: fully on with VGN at 0.77 V at ss -40 C} 500 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 980 0 0 {name=CA W=64 L=64 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 820 950 0 1 {name=l327 sig_type=std_logic lab=CA}
-C {lab_pin.sym} 820 1010 0 1 {name=l328 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 950 0 1 {name=l349 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 820 1010 0 1 {name=l350 sig_type=std_logic lab=VSS}
 T {8.2 pF: lands 30 mV or more below the final VGN} 780 1030 0 0 0.2 0.2 {}
 T {Precharge in power-down, share at release. The two pairs open on different edges, so VDD never reaches VGN. CA stays on VGN while running.} 220 1130 0 0 0.2 0.2 {}
