@@ -10,7 +10,7 @@ CONFIG := signoff/fanout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := python3
 
-.PHONY: all setup sim test signoff check doc datasheet crossings mismatch cascode sizes clean
+.PHONY: all setup sim test signoff check doc datasheet crossings mismatch edges cascode sizes clean
 
 all: $(NETLISTS) $(LAYOUTS)
 
@@ -66,12 +66,15 @@ signoff: all
 
 check: all test signoff
 
-# records outside CI: crossing corners, mismatch samples, cascode and mirror candidates
+# records outside CI: crossing corners, mismatch samples, edges of operation, cascode and mirror candidates
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
 mismatch: all
 	$(PYTHON) scripts/mismatch.py
+
+edges: all
+	$(PYTHON) scripts/edges.py
 
 cascode: all
 	signoff sim runs/crossings.toml cascode --corner ff_cold,ss_hot -j 2 --out build/crossings/cascode

@@ -32,9 +32,11 @@ Vm4 load4 out4 0
 .options method=gear
 
 .control
-* run 20 us past the end of the ramp, with a step that follows the ramp
+* run 20 us past the end of the ramp, with a step that follows the ramp up to twice tstep
+* A coarser step moved the peak of a 100 us ramp by 4 % when it was halved.
 let stop = ramp + 20u
-let step = tstep*(1 + ramp/20u)
+let stretch = 1 + ramp/20u
+let step = tstep*0.5*(stretch + 2 - abs(stretch - 2))
 tran $&step $&stop
 
 * settled values over the last 2 us

@@ -2,7 +2,7 @@ Bias fan-out with the reference lost while running, 2 pF and a PMOS diode on eac
 .include ../spice/fanout.spice
 .include fixture.spice
 .param vdd=1.8
-.param tstep=2n
+.param tstep=1n
 .csparam tstep={tstep}
 .param loss=10u
 .csparam loss={loss}

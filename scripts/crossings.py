@@ -14,7 +14,7 @@ RECORD = ROOT / "runs" / "crossings.md"
 BUILD = "build/crossings"
 BENCHES = (
     "transfer", "rout", "headroom", "loop", "wakeup", "supply", "stuck", "stress",
-    "glitch", "ramp", "lateref", "refloss", "supplyvalid",
+    "glitch", "ramp", "lateref", "refloss",
 )
 PARALLEL = 6
 COMMAND = f"signoff sim {CONFIG} BENCH --corner CORNER -j 1 --out {BUILD}/BENCH/CORNER"

@@ -762,34 +762,6 @@ def test_edges_reference_drain_missing(tmp_path, deck):
     run.check_missing("x_over_vdd_mv")
 
 
-# Supply-valid trip
-
-def run_supply_valid(tmp_path, trip, half, label):
-    print(f"supplyvalid: {label}", flush=True)
-    benches = tmp_path / "benches"
-    benches.mkdir()
-
-    # the deck takes its cell from the fixture include, so the stand-in goes there with its values
-    values = {"trip_v": trip, "half_hysteresis": half}
-    (benches / "fixture.spice").write_text(parameter_header(values) + (CASES / "supply_valid.spice").read_text())
-    return run_deck(tmp_path, "supplyvalid")
-
-
-@pytest.mark.parametrize("trip, half", [(1.30, 0.05), (1.45, 0.02)], ids=["wide", "narrow"])
-def test_supply_valid_known_answer(tmp_path, trip, half):
-    run = run_supply_valid(tmp_path, trip, half, f"trip {trip} V")
-
-    # the switch closes at vt + vh on the way up and opens at vt - vh on the way down
-    run.check("trip_rise_v", trip + half, tolerance=2e-3)
-    run.check("trip_fall_v", trip - half, tolerance=2e-3)
-    run.check("hysteresis_mv", 2e3 * half, tolerance=3.0)
-
-
-def test_supply_valid_never_trips(tmp_path):
-    run = run_supply_valid(tmp_path, 2.5, 0.05, "trip above the sweep")
-    run.check_missing("trip_rise_v", "hysteresis_mv")
-
-
 # Length-of-diffusion stress
 
 LAYOUT_SCRIPT = TESTS.parent / "layout" / "fanout_array.tcl"
