@@ -280,9 +280,11 @@ Wake-up and power-down
 
    EN, VS and the output currents through power-down and wake-up, 2 pF and a PMOS diode on each output (extracted array, ``signoff sim signoff/fanout.toml wakeup``).
 
-With EN low the tie between IN and VGN opens, so IN is released and your reference source settles at its compliance and draws no current. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on and VS is held at VDD. The charge aid's capacitor is held at VDD. Outputs held anywhere in their range see only leakage, and the macro draws 0.40 nA at ff_hot.
+The macro runs only while EN is high and a reference flows into IN. When either ends, the power-down cell enters the power-down state, and it releases the clamps 80 ns to 160 ns after both hold again, so every wake-up starts from a fully precharged charge aid.
 
-When EN rises, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go and the charge aid shares its 8.2 pF with the 24 pF of mirror gate, which puts VGN 89 mV to 125 mV below its final value at the five corners (row wakeup_aid_margin, at least 20 mV). The reference current charges the rest, and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.81 us (ff_hot) and peaks at no more than 17.7 uA on the way. The hot corners are the slowest, because the aid lands furthest below the final VGN there and the reference charges the last 100 mV through the input loop's time constant.
+With EN low the tie between IN and VGN opens, so IN is released and your reference source settles at its compliance and draws no current. The cascode gates are clamped first, VGN about 20 ns later and the mirror drains after that, so no output draws the mirror gate's charge at the power-down edge. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on and VS is held at VDD. The charge aid's capacitor is held at VDD. Outputs held anywhere in their range see only leakage.
+
+When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go and the charge aid shares its 8.2 pF with the 24 pF of mirror gate, which puts VGN 53 mV to 108 mV below its final value at the five corners (row wakeup_aid_margin, at least 20 mV). The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest, and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.64 us (ss_cold) and peaks at no more than 19.1 uA on the way (ff_cold).
 
 .. figure:: datasheet_loop.png
 
@@ -291,19 +293,19 @@ When EN rises, the tie closes while the VGN clamp still holds, so the charge sto
 Integration
 -----------
 
-The figures in this section that name no row come from one-off simulations of an earlier state of the circuit, with 192 um2 mirror devices and no charge aid or drain clamps, made while the wake-up repair was reviewed (the design review's section on that repair). No make target repeats them, and they were not run again for the present circuit.
+Every figure in this section comes from a testbench of the sign-off run (schematic cells with the extracted array) or from ``make edges`` (``runs/edges.md``), as named.
 
 Reference source
-   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. Start the reference before EN rises, or within 20 us after it. With EN high and no reference for 1 ms at ff_hot, the mirror drains were pumped to 2.13 V when the reference started.
+   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. You can start the reference before or after EN. While no reference flows, the macro stays in its power-down state and a pull-down of 0.1 uA to 0.8 uA holds IN low. A reference that starts after EN wakes the macro within 1.75 us (row lateref_time), and one that stops for 10 us while running within 1.76 us of its return (row refloss_time), with no output above 19.1 uA and no mirror drain above VDD. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns.
 
 Outputs
-   Keep every output between 0.6 V and VDD - 0.3 V. An output that is left open or shorted to VSS does not disturb the others (row stuck_outputs, 0.0045 % at ff_hot). The booster loops were checked with 2 pF and a PMOS diode on each output. Other loads were not simulated.
+   Keep every output between 0.6 V and VDD - 0.3 V. An output that is left open or shorted to VSS does not disturb the others (row stuck_outputs). The booster loops were checked with 2 pF and a PMOS diode on each output. Other loads were not simulated.
 
 Enable
-   EN is a static CMOS input, high at 0.7 VDD or more. A low pulse shorter than about 2 ns is ignored, and a longer one powers the macro down and wakes it again, with a spike of about 1 ns (up to 72 uA) into every output at the power-down edge. After a 5 ns pulse the outputs took up to 6.6 us to settle within 1 %.
+   EN is a static CMOS input, high at 0.7 VDD or more. It passes a filter that is slow on both edges. A low pulse of 5 ns or less is ignored at every corner: after a 5 ns low pulse no output moves by more than 0.3 uA (row glitch_peak). The filter's length depends on the corner, so a 10 ns pulse already passes at ff_cold and a 20 ns pulse is still removed at ss_hot (``runs/edges.md``). A longer low pulse powers the macro down for at least 80 ns and wakes it again: after a 100 ns pulse every output is within 1 % 1.74 us after the pulse, and no output exceeds 19.2 uA (rows glitch_recovery_time and glitch_peak).
 
 Power-up
-   Hold EN low until VDD is within 1.62 V to 1.98 V if the outputs must not overshoot at power-up. With EN tied high, a supply ramp of 1 us gave peaks of 68 uA at ss_cold, because the clamps act only on EN. After a 10 us ramp with EN tied high the outputs settle within 0.0035 % (row supply_ramp).
+   You can tie EN high. While the supply is too low for your reference source to lift IN against the macro's pull-down, near 1.1 V at ss_cold, the reference-absent hold keeps the macro powered down, and it then runs its ordinary wake-up. A supply ramp of 1 us, 10 us or 100 us with EN tied high puts no more than RAMPPEAK uA into any output (row ramp_peak), and after a 10 us ramp the outputs settle within 0.004 % (row supply_ramp).
 
 Behavioural model
 -----------------

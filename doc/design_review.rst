@@ -155,7 +155,7 @@ Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was rev
    * - T3
      - A supply ramp with EN tied high gives output peaks of 62.5 uA at ss_cold, because nothing holds the power-down state while VDD is too low to bias the macro.
      - high
-     - A supply-valid detector in the power-down cell (a pfet_01v8_lvt diode over an nfet_01v8 diode, mirrored into a sense against an lvt load, with about 100 mV of hysteresis) holds the power-down state until VDD can bias the macro. It is cut off with EN low.
+     - The reference-absent hold of T8 holds the power-down state while the reference cannot lift IN, which during a ramp lasts until VDD is near 1.1 V at ss_cold, and the macro then runs its ordinary wake-up. A separate supply-valid detector was built and removed: its 0.3 uA chain left the DC testbenches without a solvable operating point, and its wake-up at the trip peaked higher than the ramp without it (``doc/failures.rst``).
      - row ramp_peak (1 us, 10 us and 100 us ramps) at every corner; ``make edges`` sweeps 1 us to 1 ms
    * - T4
      - Every fall of EN sends a spike of about 1 ns and up to 75 uA into every output, because VGN collapses before the cascode gates are clamped.
@@ -215,7 +215,7 @@ The resized macro of the accuracy change was reviewed from its netlists and simu
    * - S1
      - Every EN pulse of 5 ns or more entered the full power-down, and its end cut the charge aid's precharge short, so the outputs ran on the reference alone and settled up to 2.51 us after a 5 ns pulse, with peaks up to 24.5 uA.
      - high
-     - EN is filtered on both edges, so a pulse shorter than about 20 ns leaves the macro as it was. Once entered, the power-down state is held for 80 ns to 200 ns, more than five precharge time constants of CA, so every wake-up starts from a full precharge.
+     - EN is filtered on both edges, so a pulse of 5 ns or less leaves the macro as it was at every corner (10 ns passes at ff_cold). The precharge of CA runs until release, which comes 80 ns to 160 ns after the request ends, more than five precharge time constants, so every wake-up starts from a full precharge.
      - rows glitch_peak and glitch_recovery_time at 5 ns and 100 ns; ``make edges`` sweeps 1 ns to 100 ns and pulses during the wake-up
    * - S2
      - A reference starting late left the outputs settling 2.5 to 3.2 us after it, and at ss_cold lifted XR to 2.14 V with VDD at 1.62 V. The aid fired only on the EN edge.
@@ -225,12 +225,12 @@ The resized macro of the accuracy change was reviewed from its netlists and simu
    * - S3
      - A 30 us supply ramp with EN tied high peaked at 24.8 uA at sf, 1.62 V, -40 C.
      - medium
-     - The supply-valid hold of T3.
+     - The reference-absent hold, as in T3.
      - row ramp_peak; ``make edges``
    * - S4
      - The wake-up rested on an open-loop share that landed VGN 40 to 150 mV low, and every wake-up from a partial precharge was slower than 2 us.
      - medium
-     - Every wake-up now starts from a full precharge (S1, S2). The faster precharge switch and the drain clamp that holds X at VSS until the share is done bring the worst wake-up to 1.64 us at ss_cold, from 1.81 us. The share itself is unchanged in size.
+     - Every wake-up now starts from a full precharge (S1, S2). The faster precharge switch and the drain clamp that holds X at VSS until the share is done bring the worst wake-up below the 1.81 us of before (row wakeup). The share itself is unchanged in size.
      - rows wakeup and wakeup_aid_margin at every corner; ``make crossings``
    * - S5
      - The capacitors (CA alone is 64 by 64 um) and the array would put the macro above 20,000 um2 if drawn side by side.
@@ -268,12 +268,12 @@ The repaired power-down cell and the new testbenches were reviewed by a reviewer
      - The sense is less sensitive (MR1 W=3), so it reads a loss 0.4 to 1.5 us after it, and the timer is short (0.15 to 0.5 us). The timer is held reset for about 0.5 us after each release, while VGN still rises, which the long timer had covered. Losses of 1 us to 2.5 us now recover within 1.9 us of the return.
      - row refloss_time (10 us loss); ``make edges`` sweeps losses of 0.5 us to 100 us
    * - E2
-     - A supply ramp that stopped at 1.50 V at ss_cold, just above the supply-valid trip of that time (1.49 V), woke the macro with XR 96 mV above VDD. At that low supply the tie conducts weakly and IN sits up to 0.3 V above VGN for about 1 us.
+     - A supply ramp that stopped at 1.50 V at ss_cold, just above the trip of the supply-valid detector of that time (1.49 V), woke the macro with XR 96 mV above VDD. At that low supply the tie conducts weakly and IN sits up to 0.3 V above VGN for about 1 us.
      - low
-     - The sense of the supply-valid detector is now W=4, so the trip is 1.53 V at ss_cold and the case holds at 1.50 V, 1.55 V and 1.58 V. Open at the hot corners: the trip there is 1.03 V (ss_hot) and 0.80 V (ff_hot), and a ramp that stops just above it wakes the macro with a mirror drain up to 339 mV (ss_hot, 1.06 V) and 579 mV (ff_hot, 0.83 V) above VDD, below 1.45 V in absolute terms. The drains carry no p+ diffusion, so no junction is forward biased.
-     - runs of ``build/exp`` style held ramps, not a row
+     - Open. The supply-valid detector is gone, and the macro now wakes when the reference can lift IN, near 1.1 V at ss_cold. Ramps that stop between that level and 1.62 V were not run again on the final cell.
+     - none yet
    * - E3
      - The pull-down that holds IN low while the macro waits for a reference drew 1.2 uA to 6.6 uA, not the 0.1 uA that the cell's notes gave, which left a 10 uA reference only 3.4 uA of margin at ff_cold.
      - low
-     - The pull-down is now a copy of the supply-valid chain's current, 0.1 uA to 0.8 uA.
+     - The pull-down now copies the current of a small diode chain, 0.1 uA to 0.8 uA.
      - rows lateref_time and lateref_peak

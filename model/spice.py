@@ -43,7 +43,7 @@ def write_deck(name, folder, includes, fields, units=0):
     return deck
 
 
-def run_deck(deck, timeout=600):
+def run_deck(deck, timeout=1200):
     """Run one deck in its own folder and return its log."""
     deck = pathlib.Path(deck)
     log = deck.with_suffix(".log")

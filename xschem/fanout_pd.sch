@@ -318,17 +318,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 140 0 0 {name=CX W=8 L=8 MF=1 model=cap_m
 C {lab_pin.sym} 2220 110 0 1 {name=l205 sig_type=std_logic lab=XK}
 C {lab_pin.sym} 2220 170 0 1 {name=l206 sig_type=std_logic lab=VSS}
 T {XK falls over about 100 ns after release} 2180 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 80 0 0 {name=MPE2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 80 0 0 {name=MPE2 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 50 0 1 {name=l207 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2480 80 0 0 {name=l208 sig_type=std_logic lab=ENR}
 C {lab_pin.sym} 2520 80 0 1 {name=l209 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2520 110 0 1 {name=l210 sig_type=std_logic lab=ENSE}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 210 0 0 {name=MNE2 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 210 0 0 {name=MNE2 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 180 0 1 {name=l211 sig_type=std_logic lab=ENSE}
 C {lab_pin.sym} 2480 210 0 0 {name=l212 sig_type=std_logic lab=ENR}
 C {lab_pin.sym} 2520 210 0 1 {name=l213 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 240 0 1 {name=l214 sig_type=std_logic lab=VSS}
-T {high threshold: ENSE rises before ENS} 2460 260 0 0 0.2 0.2 {}
+T {high threshold: ENSE rises before ENS; L=1 PMOS for leakage at ff 105 C} 2460 260 0 0 0.2 0.2 {}
 T {On entry the cascode gates are clamped first (ENB), then VGN (ENV), then the mirror drains (XK), so no output draws the mirror gate charge.} 220 420 0 0 0.2 0.2 {}
 T {On release the tie closes first, the clamps let go after IN has drained, and the drains stay clamped while the aid shares, so VGN pumps no drain above VDD.} 220 450 0 0 0.2 0.2 {}
 T {diode tie and clamps} 0 440 0 0 0.3 0.3 {}

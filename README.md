@@ -9,8 +9,8 @@ lugbiasfanout is a hard macro that copies one 10 uA reference current into four 
       └── tie switch ── VGN ─┴────────── gates of MR, M1…M4 ──────┘
                          │
                          └──► bias generator ──► VBP, VBN, VBC, VXT ──► rail follower ──► VS ──► five boosters
- EN ──► power-down switches: open the tie, clamp VGN, G1…G4, VBN, VBC, RG to VSS and GR, VBP to VDD,
-        precharge the charge aid CA to VDD, and share it into VGN at wake-up
+ EN ──► filter ──► power-down switches, held also while no reference flows into IN: open the tie, clamp G1…G4,
+        then VGN, then X1…X4 to VSS and GR, VBP to VDD, precharge the charge aid CA to VDD, share it into VGN at wake-up
 ```
 
 The mirror devices (W=40, L=20, 800 um2 each, sized so that every output stays within 1 % of IN at three sigma), their cascodes and the reference column (`fanout_array`) are drawn in Magic and extracted. The boosters, the bias generator and the power-down switches are still schematics with estimated wire loads.
@@ -18,6 +18,25 @@ The mirror devices (W=40, L=20, 800 um2 each, sized so that every output stays w
 The macro has no logic. EN drives the power-down switches through transistor-level inverters inside `fanout_pd`, so there is no logic testbench, no Liberty view and no OpenROAD flow. A behavioural model in Python (`model/`) stands beside the transistors, fitted again at every corner from block testbenches of the same netlists.
 
 The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions, electrical characteristics over the corners, the main curves and how to integrate the macro.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V | |
+| VSS | ground | 0 V | |
+| IN | current input | 10 uA into the pin, which sits at VGS of the mirror (0.69 V to 0.77 V) | reference from a PMOS current source on VDD |
+| EN | static input | CMOS levels of VDD, high at 0.7 VDD or more | high: on. Low: powered down, with IN released |
+| OUT1 to OUT4 | current sinks | 0.6 V to VDD - 0.3 V | 10 uA each |
+
+## Known issues
+
+These cases of the design review (`doc/design_review.rst`) are open.
+
+| Id | Issue | Severity |
+|---|---|---|
+| S5 | The capacitors (CA alone is 64 by 64 um, CZ 16 by 16 um) and the array would put the macro above 20,000 um2 if drawn side by side. They are to lie over the devices of their own cells when the remaining cells are drawn. | medium |
+| E2 | A supply that stops between the level where the macro wakes (near 1.1 V at ss_cold) and 1.62 V was not run on the final power-down cell. On an earlier version of it, a supply held at 1.50 V at ss_cold woke the macro with XR 96 mV above VDD. | low |
 
 ## Results
 
@@ -104,31 +123,34 @@ The five mirror drain nets carry the same junctions, wire lengths and via counts
 
 XR is about 0.7 fF lower because both of its drain tracks run in the reference column, while every other X net shares its column with another X net.
 
-## Pins
-
-| Pin | Direction | Range | Function |
-|---|---|---|---|
-| VDD | supply | 1.62 V to 1.98 V | |
-| VSS | ground | 0 V | |
-| IN | current input | 10 uA into the pin, which sits at VGS of the mirror (0.69 V to 0.77 V) | reference from a PMOS current source on VDD |
-| EN | static input | CMOS levels of VDD, high at 0.7 VDD or more | high: on. Low: powered down, with IN released |
-| OUT1 to OUT4 | current sinks | 0.6 V to VDD - 0.3 V | 10 uA each |
-
 ## Power-down and wake-up
 
-EN enters two inverters, so the macro sees a full-rail enable for any CMOS level at EN. The tie between IN and VGN follows EN at once. Every clamp follows a delayed copy of EN that switches the clamps on within a few nanoseconds of EN falling and lets them go about 50 ns after EN rises.
+EN enters two inverters and a filter that is slow on both edges, so the macro sees a full-rail, filtered enable for any CMOS level at EN. A low pulse of 5 ns or less changes nothing at any corner. The filter's length depends on the corner: a 10 ns pulse already passes at ff_cold, and a 20 ns pulse is still removed at ss_hot (`runs/edges.md`). The macro runs only while EN is high and a reference flows into IN. When either ends, the power-down cell enters the power-down state, and it releases the clamps 80 ns to 160 ns after both hold again, so the charge aid is always fully precharged and every wake-up starts from the same state.
 
-With EN low the tie opens, so IN is released and your reference source settles at its compliance near VDD and draws no current. VGN, G1 to G4, VBN, VBC and RG are clamped to VSS and GR and VBP to VDD. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on, and the shunt holds VS at VDD. Outputs held anywhere in their range see only leakage.
+With EN low the tie opens, so IN is released and your reference source settles at its compliance near VDD and draws no current. G1 to G4, VBN, VBC and RG are clamped to VSS at once, VGN about 20 ns later, and the mirror drains X1 to X4 after that, so no output draws the mirror gate's charge on the way down. GR and VBP are held at VDD. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on, and the shunt holds VS at VDD. Outputs held anywhere in their range see only leakage.
 
-When EN rises, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. When the clamps let go, the charge aid shares an 8.2 pF capacitor, precharged to VDD in power-down, with the 24 pF of mirror gate on VGN. That puts VGN 35 mV to 160 mV below its final value within nanoseconds, and the reference current charges the rest. Because the reference cascode is already on, the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.81 us at the worst corner (1.85 us at the crossing corners) with 2 pF and a PMOS diode on it, and peaks at no more than 17.7 uA on the way.
+When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. When the clamps let go, the charge aid shares an 8.2 pF capacitor, precharged to VDD in power-down, with the 24 pF of mirror gate on VGN, which puts VGN 53 mV to 108 mV below its final value within nanoseconds. The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest of VGN, the bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.64 us at the worst corner (ss_cold) with 2 pF and a PMOS diode on it, and peaks at no more than 19.1 uA on the way.
 
-While VGN rises, a drain clamp in each booster holds its mirror drain below VGN plus a PMOS threshold. Without it the channel charge of the 800 um2 mirror gate pumped the floating drains up to 3.3 V at ss_hot.
+The reference-absent detector senses IN and enters the power-down state 0.55 us to 2.0 us after the reference stops. While the macro is held with EN high, a pull-down of 0.1 uA to 0.8 uA keeps IN low, and a returning reference lifts it within tens of nanoseconds.
+
+Every event that a chip lives through runs the same sequence. The figures below are the worst over the five corners, from the testbenches of the sign-off run (schematic cells with the extracted array), except where `make edges` is named (`runs/edges.md`).
+
+| Event | What the macro does | Worst peak at any output | Worst time to 1 % |
+|---|---|---|---|
+| EN rises, reference present | wakes up | 19.1 uA (row wakeup_peak) | 1.64 us from the edge (row wakeup) |
+| Supply ramp of 1 us to 100 us with EN tied high | held until the reference can lift IN, then wakes up | 18.2 uA (row ramp_peak) | |
+| EN low for 5 ns while running | nothing | 10.3 uA (row glitch_peak) | 0.007 us after the pulse (row glitch_recovery_time) |
+| EN low for 100 ns while running | powers down, then wakes up | 19.2 uA (row glitch_peak) | 1.74 us after the pulse (row glitch_recovery_time) |
+| EN high before the reference starts | held until the reference flows, then wakes up | 19.1 uA (row lateref_peak) | 1.75 us from the reference (row lateref_time) |
+| Reference stopped for 10 us while running | powers down 0.55 us to 2.0 us after the stop, wakes up on its return | 19.1 uA (row refloss_peak) | 1.76 us from the return (row refloss_time) |
+
+No mirror drain rises above VDD in any of these events (rows lateref_drain and refloss_drain). `make edges` sweeps supply ramps from 1 us to 1 ms, EN pulses from 1 ns to 100 ns, pulses during a wake-up, references from 0 to 1 ms late and losses from 0.5 us to 100 us.
 
 Keep these in mind when you integrate the macro:
 
-- Hold EN low until VDD is within 1.62 V to 1.98 V if the outputs must not overshoot at power-up. With EN tied high, a supply ramp of 1 us gave peaks of 68 uA at ss_cold, because the clamps act only on EN.
-- Start the reference before EN rises, or within 20 us after it. With EN high and no reference for 1 ms at ff_hot, the mirror drains of an earlier state of the circuit were pumped to 2.13 V when the reference started. That case has not been run since the drain clamps were added.
-- EN is a static pin. A low pulse shorter than about 2 ns is ignored, and a longer one powers the macro down and wakes it again, with a spike of about 1 ns (up to 72 uA) into every output at the power-down edge. After a 5 ns pulse the outputs of an earlier state of the circuit took up to 6.6 us to settle within 1 %. These figures, like the ramp figure above, come from one-off decks of the earlier review and were not rerun for the larger mirror.
+- You can tie EN high. The outputs stay off while the supply is too low for your reference to reach IN, near 1.1 V at ss_cold.
+- You can start the reference before or after EN. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns.
+- A glitch on EN longer than the filter costs a full wake-up, about 2 us without output current.
 
 ## Getting started
 
@@ -141,7 +163,7 @@ make check    # netlist, run the tests and run signoff on every configuration
 
 `make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`), and it took 3 min 20 s on a clean clone with eight cores and an empty HOME. It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
 
-More targets make the records outside CI: `make crossings`, `make mismatch` (200 samples at tt and 100 at each other locked corner), `make sizes` (the mirror device candidates), `make cascode` (the cascode candidates at the top of the output range) and `make datasheet` (the datasheet's plots and `runs/datasheet.md`, after `make signoff`). `make doc` redraws the layout picture from the built GDS.
+More targets make the records outside CI: `make edges` (supply ramps, EN pulses, late and lost references at the five corners, and the time-step check of every transient testbench, `runs/edges.md`), `make crossings`, `make mismatch` (200 samples at tt and 100 at each other locked corner), `make sizes` (the mirror device candidates), `make cascode` (the cascode candidates at the top of the output range) and `make datasheet` (the datasheet's plots and `runs/datasheet.md`, after `make signoff`). `make doc` redraws the layout picture from the built GDS.
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. While you design, `signoff sim signoff/fanout.toml BENCH --corner CORNER` runs one bench at one corner.
 
