@@ -161,15 +161,15 @@ Least, typical and greatest values over the five corners, from ``signoff run sig
      - at least 300 MOhm
      - extracted array, rout bench at 10 Hz
    * - Wake-up to 1 % of the final current
-     - 1.34 us
-     - 1.34 us
-     - 1.81 us (ff_hot)
+     - 1.29 us
+     - 1.29 us
+     - 1.67 us (ss_cold)
      - at most 2 us
      - extracted array, wakeup bench
    * - Peak output current during wake-up
-     - 14.1 uA
-     - 15.7 uA
-     - 17.7 uA (ff_cold)
+     - 15.3 uA
+     - 17.0 uA
+     - 19.1 uA (ff_cold)
      - at most 20 uA
      - extracted array, wakeup bench
    * - Phase margin, booster loops
@@ -192,14 +192,14 @@ Least, typical and greatest values over the five corners, from ``signoff run sig
      - extracted array, loop bench
    * - Overhead supply current at VDD
      -
-     - 35.0 uA
+     - 36.8 uA
      -
      - at most 60 uA at tt
      - extracted array, supply bench
    * - Powered-down current, VDD and IN, outputs at 0.9 V
      -
      -
-     - 0.40 nA (ff_hot)
+     - 1.6 nA (ff_hot)
      - at most 200 nA at ff_hot
      - extracted array, supply bench
    * - Model against transistors at 0.9 V
@@ -284,7 +284,7 @@ The macro runs only while EN is high and a reference flows into IN. When either 
 
 With EN low the tie between IN and VGN opens, so IN is released and your reference source settles at its compliance and draws no current. The cascode gates are clamped first, VGN about 20 ns later and the mirror drains after that, so no output draws the mirror gate's charge at the power-down edge. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on and VS is held at VDD. The charge aid's capacitor is held at VDD. Outputs held anywhere in their range see only leakage.
 
-When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go and the charge aid shares its 8.2 pF with the 24 pF of mirror gate, which puts VGN 53 mV to 108 mV below its final value at the five corners (row wakeup_aid_margin, at least 20 mV). The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest, and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.64 us (ss_cold) and peaks at no more than 19.1 uA on the way (ff_cold).
+When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go and the charge aid shares its 8.2 pF with the 24 pF of mirror gate, which puts VGN 55 mV to 117 mV below its final value at the five corners (row wakeup_aid_margin, at least 20 mV). The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest, and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.67 us (ss_cold) and peaks at no more than 19.1 uA on the way (ff_cold).
 
 .. figure:: datasheet_loop.png
 
@@ -293,19 +293,19 @@ When the macro wakes, the tie closes while the VGN clamp still holds, so the cha
 Integration
 -----------
 
-Every figure in this section comes from a testbench of the sign-off run (schematic cells with the extracted array) or from ``make edges`` (``runs/edges.md``), as named.
+Every figure in this section comes from a testbench of the sign-off run (schematic cells with the extracted array), as named.
 
 Reference source
-   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. You can start the reference before or after EN. While no reference flows, the macro stays in its power-down state and a pull-down of 0.1 uA to 0.8 uA holds IN low. A reference that starts after EN wakes the macro within 1.75 us (row lateref_time), and one that stops for 10 us while running within 1.76 us of its return (row refloss_time), with no output above 19.1 uA and no mirror drain above VDD. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns.
+   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. You can start the reference before or after EN. While no reference flows, the macro stays in its power-down state and a pull-down of 0.1 uA to 0.8 uA holds IN low. A reference that starts after EN wakes the macro within 1.76 us (row lateref_time), and one that stops for 10 us while running within 1.77 us of its return (row refloss_time), with no output above 19.1 uA and no mirror drain above VDD. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns.
 
 Outputs
    Keep every output between 0.6 V and VDD - 0.3 V. An output that is left open or shorted to VSS does not disturb the others (row stuck_outputs). The booster loops were checked with 2 pF and a PMOS diode on each output. Other loads were not simulated.
 
 Enable
-   EN is a static CMOS input, high at 0.7 VDD or more. It passes a filter that is slow on both edges. A low pulse of 5 ns or less is ignored at every corner: after a 5 ns low pulse no output moves by more than 0.3 uA (row glitch_peak). The filter's length depends on the corner, so a 10 ns pulse already passes at ff_cold and a 20 ns pulse is still removed at ss_hot (``runs/edges.md``). A longer low pulse powers the macro down for at least 80 ns and wakes it again: after a 100 ns pulse every output is within 1 % 1.74 us after the pulse, and no output exceeds 19.2 uA (rows glitch_recovery_time and glitch_peak).
+   EN is a static CMOS input, high at 0.7 VDD or more. It passes a filter that is slow on both edges. A low pulse of 5 ns or less is ignored at every corner: after a 5 ns low pulse no output moves by more than 0.3 uA (row glitch_peak). The filter's length depends on the corner, and a 10 ns pulse can already power the macro down at the fast corners. A longer low pulse powers the macro down, and the clamps let go 80 ns to 160 ns after EN returns: after a 100 ns pulse every output is within 1 % 1.67 us after the pulse, and no output exceeds 19.1 uA (rows glitch_recovery_time and glitch_peak).
 
 Power-up
-   You can tie EN high. While the supply is too low for your reference source to lift IN against the macro's pull-down, near 1.1 V at ss_cold, the reference-absent hold keeps the macro powered down, and it then runs its ordinary wake-up. A supply ramp of 1 us, 10 us or 100 us with EN tied high puts no more than RAMPPEAK uA into any output (row ramp_peak), and after a 10 us ramp the outputs settle within 0.004 % (row supply_ramp).
+   You can tie EN high. While the supply is too low for your reference source to lift IN against the macro's pull-down, near 1.1 V at ss_cold, the reference-absent hold keeps the macro powered down, and it then runs its ordinary wake-up. A supply ramp of 1 us, 10 us or 100 us with EN tied high puts no more than 19.3 uA into any output (row ramp_peak), and after a 10 us ramp the outputs settle within 0.004 % (row supply_ramp).
 
 Behavioural model
 -----------------

@@ -131,7 +131,7 @@ Checked and held in that review, on the circuit of that time (192 um2 mirror dev
 Review of the signed-off macro
 ------------------------------
 
-Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was reviewed again from its netlists, layout script, GDS, model and datasheet, with every bench rerun at the crossing corners, 200 mismatch samples at tt, a slow supply ramp, a late reference and the loops at both ends of the output range. The findings are what the macro would still get wrong in silicon or in a chip although every row passed. All eleven are fixed.
+Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was reviewed again from its netlists, layout script, GDS, model and datasheet, with every bench rerun at the crossing corners, 200 mismatch samples at tt, a slow supply ramp, a late reference and the loops at both ends of the output range. The findings are what the macro would still get wrong in silicon or in a chip although every row passed. T5 and T10 keep one open part each, the record of ``make edges`` on the final power-down cell.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was rev
    * - T5
      - The transient benches integrate with the trapezoidal rule, which rings, so settling figures taken at the last crossing of a 1 % band depend on the time step.
      - medium
-     - Every transient bench (wakeup, glitch, ramp, supply, lateref, refloss) integrates with gear, and each of its figures was run again with the time step halved at ss_cold and ff_hot.
-     - ``runs/edges.md``, time-step check
+     - Every transient bench (wakeup, glitch, ramp, supply, lateref, refloss) integrates with gear and takes its step as a parameter. ``make edges`` halves it at ss_cold and ff_hot. On an intermediate state of the power-down cell two figures moved by 2 % or more, the ramp peak of a 100 us ramp (3.9 %) and refloss's drain figure (9 %), so the ramp step is now capped at twice tstep and refloss runs at 1 ns, which moved them by 1.2 % and 0.5 % when halved again. Open: the whole check was not rerun on the final cell, so no record of it is kept.
+     - ``make edges`` (time-step check)
    * - T6
      - The model's two locked rows could not fail, because the model predicts from the macro's own input current, and its Rout and mismatch were compared with transistors only in records.
      - medium
@@ -190,8 +190,8 @@ Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was rev
    * - T10
      - Integration figures in the README and datasheet came from one-off decks, the datasheet advised trimming the reference, and its three-sigma figures carried no interval.
      - low
-     - The trim advice is gone, and every statistical figure carries its 95 % interval. Every integration figure in the README and the datasheet now comes from a testbench of the sign-off run or from ``runs/edges.md``.
-     - ``runs/mismatch.md``, ``runs/edges.md``
+     - The trim advice is gone, and every statistical figure carries its 95 % interval. Every integration figure in the README and the datasheet now comes from a testbench of the sign-off run. Open: the sweeps of ``make edges`` ran only on intermediate states of the power-down cell, so ``runs/edges.md`` is not kept yet.
+     - ``runs/mismatch.md``; ``make edges``
    * - T11
      - The layout script's vertical plan was fixed numbers, ports were bare labels, VSS was a label on the ring, and the cell had no boundary.
      - low
@@ -265,7 +265,7 @@ The repaired power-down cell and the new testbenches were reviewed by a reviewer
    * - E1
      - A reference lost for 3 us while running came back before the reference-absent timer had ended, because the sense read the loss only 1.3 to 1.9 us after it. The macro never powered down, VGN had sagged to 0.51 V, and the outputs were within 1 % only 2.44 us after the return at ss_hot (2.05 us at ss_cold).
      - high
-     - The sense is less sensitive (MR1 W=3), so it reads a loss 0.4 to 1.5 us after it, and the timer is short (0.15 to 0.5 us). The timer is held reset for about 0.5 us after each release, while VGN still rises, which the long timer had covered. Losses of 1 us to 2.5 us now recover within 1.9 us of the return.
+     - The sense is less sensitive (MR1 W=3), so it reads a loss 0.4 to 1.5 us after it, and the timer is short (0.15 to 0.5 us). The timer is held reset for about 0.5 us after each release, while VGN still rises, which the long timer had covered. Losses of 1 us to 2.5 us recovered within 1.9 us of the return on the cell of that time (one-off runs); the final cell is covered by the 10 us loss of row refloss_time.
      - row refloss_time (10 us loss); ``make edges`` sweeps losses of 0.5 us to 100 us
    * - E2
      - A supply ramp that stopped at 1.50 V at ss_cold, just above the trip of the supply-valid detector of that time (1.49 V), woke the macro with XR 96 mV above VDD. At that low supply the tie conducts weakly and IN sits up to 0.3 V above VGN for about 1 us.

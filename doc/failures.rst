@@ -84,7 +84,7 @@ In the first drawn array the channels ran along the columns and every finger of 
 Overshoot during a slow supply ramp with EN tied high
 -----------------------------------------------------
 
-With EN tied high, a 100 us supply ramp sent 21.5 uA into every output at ss_cold, and a 30 us ramp 19.3 uA (ramp bench with gear integration, on the circuit before this repair). The peak came near VDD = 1.2 V. Below that level the rail follower cannot make VS, booster R pulls GR low and the reference cascode is off, so the reference charges VGN above its final value with nothing to sink it. When VDD is high enough for the boosters, they lift every cascode gate at once onto that gate voltage. The repaired cell holds the power-down state while no reference flows into IN. During a ramp the reference source on the same rail cannot lift IN against the pull-down until VDD is near 1.1 V at ss_cold, so the macro stays held through the range where it cannot bias itself and then runs its ordinary wake-up. Ramps of 30 us and 100 us now peak at 10 uA to 13 uA at the five corners.
+With EN tied high, a 100 us supply ramp sent 21.5 uA into every output at ss_cold, and a 30 us ramp 19.3 uA (ramp bench with gear integration, on the circuit before this repair). The peak came near VDD = 1.2 V. Below that level the rail follower cannot make VS, booster R pulls GR low and the reference cascode is off, so the reference charges VGN above its final value with nothing to sink it. When VDD is high enough for the boosters, they lift every cascode gate at once onto that gate voltage. The repaired cell holds the power-down state while no reference flows into IN. During a ramp the reference source on the same rail cannot lift IN against the pull-down until VDD is near 1.1 V at ss_cold, so the macro stays held through the range where it cannot bias itself and then runs its ordinary wake-up. With the final cell a 100 us ramp peaks at 10.1 uA at most, and a 1 us ramp at 19.3 uA (ff_cold), where the macro wakes as from an EN edge (row ramp_peak).
 
 A supply-valid detector was built first, a pfet_01v8_lvt diode over an nfet_01v8 diode mirrored into a sense against an lvt load, with about 120 mV of hysteresis, and it tripped at 1.53 V at ss_cold and 0.80 V at ff_hot. It failed in two ways. Its wake-up at the trip started from the charge aid at a low supply and peaked at 19.3 uA at ff_cold, more than the ramp without it. And its chain, at 0.3 uA, is starved by the simulator's gmin and source stepping, so every DC testbench lost its direct operating point: the solver fell back on a transient operating point that stopped short of the wake-up, or converged on a state with every output off (100 % error in the transfer bench at ff_cold). The detector was removed, and its diode chain is kept only as the bias of the IN pull-down. A minimum power-down time, built as a loop through RUN, had the same fault: it gave the DC solver a metastable state with RUN at mid-rail. The precharge of CA now runs until release instead, so the release delay (80 ns to 160 ns) sets the shortest precharge.
 
@@ -105,7 +105,7 @@ With EN high and no reference, VBP floated, the booster loads pulled the cascode
 
 The detector failed twice on the way. The first one had a sense of W/L=1 and a 0.6 us timer, and it read the rising VGN of every wake-up as a missing reference, so it restarted the wake-up until the run ended (8.5 us at tt). The second one cured that with a sense of W=4 and a timer of 1 us to 3 us, but a sense that sensitive read a loss only after VGN had sagged for 0.5 us to 1.9 us. A reference lost for 3 us then returned before the timer ended, so the macro never powered down, and the bare reference recovered the sagged gate only 2.44 us after its return at ss_hot. The sense is now W=3 and the timer (MR5 into CZ) takes 0.15 us to 0.5 us. The timer is held reset for about 0.5 us after each release (WK), while VGN still rises, which is what the long timer had covered. A loss of 1 us to 3 us now ends with every output within 1 % 1.9 us after the return at worst (ss_cold, a loss of 1.5 us, where the timer ends just after the return). The pull-down was first two series NMOS devices with their gates at VDD, which drew 1.2 uA to 6.6 uA from the reference while held and left a 10 uA reference only 3.4 uA of margin at ff_cold. It now copies the current of a small diode chain, 0.1 uA to 0.8 uA.
 
-Rows lateref_drain, lateref_peak, lateref_time, refloss_drain, refloss_peak and refloss_time judge a late start and a 10 us loss at every corner, and ``make edges`` sweeps the loss from 0.5 us to 100 us.
+Rows lateref_drain, lateref_peak, lateref_time, refloss_drain, refloss_peak and refloss_time judge a late start and a 10 us loss at every corner, and ``make edges`` sweeps the loss from 0.5 us to 100 us. The figures of losses of 1 us to 2.5 us above come from one-off runs of this check on an intermediate state of the cell.
 
 Mirror drains above VDD at every wake-up
 ----------------------------------------

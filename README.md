@@ -19,6 +19,25 @@ The macro has no logic. EN drives the power-down switches through transistor-lev
 
 The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions, electrical characteristics over the corners, the main curves and how to integrate the macro.
 
+## Key parameters
+
+Least, typical (tt) and greatest values over the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold, from `signoff run signoff/fanout.toml` with the array extracted and the other cells as schematics. The accuracy figure is the mean less and plus three sigma of 30 fixed-seed samples of each output against IN.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 105 | C |
+| Reference current into IN | | 10 | | uA |
+| Output current, each of OUT1 to OUT4 | | IN | | |
+| Output voltage range | 0.6 | | VDD - 0.3 | V |
+| Worst output error without mismatch, 0.6 V to VDD - 0.3 V | | 0.0008 | 0.0044 | % |
+| Each output against IN, three sigma | -0.82 | | 0.77 | % |
+| Output impedance, least over the output range | 1639 | 5105 | | MOhm |
+| Wake-up from EN to 1 % of the final current, 2 pF per output | 1.29 | 1.29 | 1.67 | us |
+| Peak output current during wake-up | 15.3 | 17.0 | 19.1 | uA |
+| Overhead supply current | | 36.8 | | uA |
+| Powered-down current, outputs at 0.9 V | | | 1.6 | nA |
+
 ## Pins
 
 | Pin | Direction | Range | Function |
@@ -36,6 +55,8 @@ These cases of the design review (`doc/design_review.rst`) are open.
 | Id | Issue | Severity |
 |---|---|---|
 | S5 | The capacitors (CA alone is 64 by 64 um, CZ 16 by 16 um) and the array would put the macro above 20,000 um2 if drawn side by side. They are to lie over the devices of their own cells when the remaining cells are drawn. | medium |
+| T5 | Every transient testbench integrates with gear and takes its step as a parameter, but the check that each figure moves by less than 2 % with the step halved (`make edges`) has not been recorded on the final power-down cell. | medium |
+| T10 | The sweeps of `make edges` (ramps from 1 us to 1 ms, EN pulses, late and lost references) ran only on intermediate states of the power-down cell, so `runs/edges.md` is not kept yet. Every integration figure in this README comes from a testbench of the sign-off run. | low |
 | E2 | A supply that stops between the level where the macro wakes (near 1.1 V at ss_cold) and 1.62 V was not run on the final power-down cell. On an earlier version of it, a supply held at 1.50 V at ss_cold woke the macro with XR 96 mV above VDD. | low |
 
 ## Results
@@ -50,12 +71,12 @@ Every figure below comes from one whole run, `signoff run signoff/fanout.toml` (
 | Output-to-output mismatch sigma | at most 1.0 % | 0.22 % | tt | extracted array |
 | Output-to-output mismatch sigma, stretch | at most 0.5 % | 0.22 % | tt | extracted array |
 | Output impedance, 0.6 V to VDD - 0.3 V | at least 300 MOhm | 1639 MOhm | ss_hot | extracted array |
-| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.81 us | ff_hot | extracted array |
+| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.67 us | ss_cold | extracted array |
 | Phase margin of every booster loop, 2 pF per output | at least 55 deg | 80.8 deg | ff_cold | extracted array |
 | Phase margin of the rail follower | at least 55 deg | 69.6 deg | ff_cold | extracted array |
 | Phase margin of the input loop | at least 55 deg | 84.1 deg | ff_cold | extracted array |
-| Overhead supply current | at most 60 uA | 35.0 uA | tt | extracted array |
-| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 0.40 nA | ff_hot | extracted array |
+| Overhead supply current | at most 60 uA | 36.8 uA | tt | extracted array |
+| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 1.6 nA | ff_hot | extracted array |
 | Model against transistors at 0.9 V | at most 0.5 % | 0.000045 % | ss_hot | model against extracted array |
 | Model's worst output error | at most 1 % | 0.0045 % | ff_hot | model, fitted from extracted array |
 
@@ -73,21 +94,30 @@ The project adds its own rows to the same run, all met at the five corners on th
 | Mirror device drain above its VDSAT, outputs at 0.6 V | at least 60 mV | 102 mV | ff_cold |
 | Cascode drain above its VDSAT, outputs at 0.6 V | at least 50 mV | 125 mV | ss_hot |
 | Every booster and bias generator device above its VDSAT | at least 50 mV | 116 mV | ff_cold |
-| Peak output current during wake-up | at most 20 uA | 17.7 uA | ff_cold |
-| Mirror gate below its final value while the charge aid shares | at least 20 mV | 89 mV | ff_cold |
-| Lowest VS from power-down through wake-up | at least -100 mV | 774 mV | ff_hot |
-| Highest VS above VDD from power-down through wake-up | at most 100 mV | 63 mV | ff_hot |
+| Peak output current during wake-up | at most 20 uA | 19.1 uA | ff_cold |
+| Mirror gate below its final value while the charge aid shares | at least 20 mV | 55 mV | ff_cold |
+| Lowest VS from power-down through wake-up | at least -100 mV | 788 mV | ff_hot |
+| Highest VS above VDD from power-down through wake-up | at most 100 mV | 10.9 mV | ss_hot |
 | Outputs 3 and 4 with output 1 open and output 2 shorted | at most 1 % | 0.0045 % | ff_hot |
-| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0035 % | ff_hot |
+| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0036 % | ff_hot |
+| Highest output current during a 1 us, 10 us or 100 us supply ramp with EN tied high | at most 20 uA | 19.3 uA | ff_cold, 1 us |
 | Worst output error with EN high at 0.7 VDD | at most 1 % | 0.0045 % | ff_hot |
-| Wake-up with EN high at 0.7 VDD | at most 2 us | 1.81 us | ff_hot |
+| Wake-up with EN high at 0.7 VDD | at most 2 us | 1.67 us | ss_cold |
 | Input loop phase margin with EN high at 0.7 VDD | at least 55 deg | 84.1 deg | ff_cold |
-| Lowest VS around a 5 ns low pulse on EN | at least -100 mV | 567 mV | ff_hot |
-| Highest VS above VDD around a 5 ns low pulse on EN | at most 100 mV | 8.9 mV | tt |
-| Output error 10 us after a 5 ns low pulse on EN | at most 1 % | 0.0028 % | ff_hot |
-| Model's error against the macro's at 0.6 V, 0.9 V and VDD - 0.3 V | at most 5 ppm of IN | 1.15 ppm | ss_hot |
+| Lowest VS around a 5 ns or 100 ns low pulse on EN | at least -100 mV | 577 mV | ff_hot, 100 ns |
+| Highest VS above VDD around a 5 ns or 100 ns low pulse on EN | at most 100 mV | 23.9 mV | ss_cold, 100 ns |
+| Output error 10 us after a 5 ns or 100 ns low pulse on EN | at most 1 % | 0.0034 % | ff_hot, 5 ns |
+| Highest output current from the fall of EN through the wake-up after the pulse | at most 20 uA | 19.1 uA | ff_cold, 100 ns |
+| End of the pulse to every output within 1 % | at most 2 us | 1.67 us | ss_cold, 100 ns |
+| Highest mirror drain less VDD, EN high before the reference starts | at most 0 mV | -866 mV | ss_cold |
+| Highest output current once a late reference starts | at most 20 uA | 19.1 uA | ff_cold |
+| Start of a late reference to every output within 1 % | at most 2 us | 1.76 us | ss_cold |
+| Highest mirror drain less VDD, reference stopped for 10 us while running | at most 0 mV | -221 mV | ff_hot |
+| Highest output current after the reference stops and returns | at most 20 uA | 19.1 uA | ff_cold |
+| Return of the reference to every output within 1 % | at most 2 us | 1.77 us | ss_cold |
+| Model's error against the macro's at 0.6 V, 0.9 V and VDD - 0.3 V | at most 5 ppm of IN | 1.18 ppm | ss_hot |
 | Model's Rout against the macro's at 0.6 V and VDD - 0.3 V | within 15 % | 4.4 % | ss_hot |
-| Model's sigma over the sigma of 30 macro samples, worst output | 0.7512 to 1.4657 | 1.353 | ss_cold |
+| Model's sigma over the sigma of 30 macro samples, worst output | 0.7512 to 1.4657 | 0.774 | ff_cold |
 
 The model rows can fail: a copy of the model without its gain-error term misses the 5 ppm row by 33 ppm at ss_hot, and one without its Rout term by 9 to 16 ppm at every corner (tests/test_model.py). The sigma row's band holds 95 % of the worst of four outputs' ratios when the model is right. For a single output the band would be 0.7964 to 1.3443, which output 4 at ss_cold (1.353) would just miss, because its 30 samples happen to spread narrowly. The model takes its threshold matching constant from 64 mirror units in the model bench (3.26 mV um at tt).
 
@@ -101,7 +131,7 @@ Three planted faults are patches that signoff applies to a copy of the project. 
 | reference_length | MR drawn and netlisted at L=18 in place of 20 | model_accuracy, 9.85 % to 9.90 % |
 | cascode_strap_open | one cascode's gate strap left out of the layout | LVS |
 
-Outside CI, `make crossings` runs the shortest bench of each block, and the stress bench, at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices), and every row is met there (`runs/crossings.md`). The slowest wake-up is 1.85 us at ff, 1.62 V, 105 C, and the closest the charge aid comes to its limit is 34.6 mV at ff, 1.98 V, -40 C with the capacitors high.
+Outside CI, `make crossings` runs the shortest bench of each block, and the stress bench, at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices), and every row was met there (`runs/crossings.md`). That record was made on the power-down cell before its edge repair and was not run again for the repaired cell, whose new edge testbenches (glitch, ramp, lateref, refloss) `scripts/crossings.py` now includes.
 
 ## Layout
 
@@ -125,26 +155,26 @@ XR is about 0.7 fF lower because both of its drain tracks run in the reference c
 
 ## Power-down and wake-up
 
-EN enters two inverters and a filter that is slow on both edges, so the macro sees a full-rail, filtered enable for any CMOS level at EN. A low pulse of 5 ns or less changes nothing at any corner. The filter's length depends on the corner: a 10 ns pulse already passes at ff_cold, and a 20 ns pulse is still removed at ss_hot (`runs/edges.md`). The macro runs only while EN is high and a reference flows into IN. When either ends, the power-down cell enters the power-down state, and it releases the clamps 80 ns to 160 ns after both hold again, so the charge aid is always fully precharged and every wake-up starts from the same state.
+EN enters two inverters and a filter that is slow on both edges, so the macro sees a full-rail, filtered enable for any CMOS level at EN. A low pulse of 5 ns or less changes nothing at any corner. The filter's length depends on the corner, and a 10 ns pulse can already power the macro down at the fast corners. The macro runs only while EN is high and a reference flows into IN. When either ends, the power-down cell enters the power-down state, and it releases the clamps 80 ns to 160 ns after both hold again, so the charge aid is always fully precharged and every wake-up starts from the same state.
 
 With EN low the tie opens, so IN is released and your reference source settles at its compliance near VDD and draws no current. G1 to G4, VBN, VBC and RG are clamped to VSS at once, VGN about 20 ns later, and the mirror drains X1 to X4 after that, so no output draws the mirror gate's charge on the way down. GR and VBP are held at VDD. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on, and the shunt holds VS at VDD. Outputs held anywhere in their range see only leakage.
 
-When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. When the clamps let go, the charge aid shares an 8.2 pF capacitor, precharged to VDD in power-down, with the 24 pF of mirror gate on VGN, which puts VGN 53 mV to 108 mV below its final value within nanoseconds. The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest of VGN, the bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.64 us at the worst corner (ss_cold) with 2 pF and a PMOS diode on it, and peaks at no more than 19.1 uA on the way.
+When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. When the clamps let go, the charge aid shares an 8.2 pF capacitor, precharged to VDD in power-down, with the 24 pF of mirror gate on VGN, which puts VGN 55 mV to 117 mV below its final value within nanoseconds. The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest of VGN, the bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.67 us at the worst corner (ss_cold) with 2 pF and a PMOS diode on it, and peaks at no more than 19.1 uA on the way.
 
 The reference-absent detector senses IN and enters the power-down state 0.55 us to 2.0 us after the reference stops. While the macro is held with EN high, a pull-down of 0.1 uA to 0.8 uA keeps IN low, and a returning reference lifts it within tens of nanoseconds.
 
-Every event that a chip lives through runs the same sequence. The figures below are the worst over the five corners, from the testbenches of the sign-off run (schematic cells with the extracted array), except where `make edges` is named (`runs/edges.md`).
+Every event that a chip lives through runs the same sequence. The figures below are the worst over the five corners, from the testbenches of the sign-off run (schematic cells with the extracted array).
 
 | Event | What the macro does | Worst peak at any output | Worst time to 1 % |
 |---|---|---|---|
-| EN rises, reference present | wakes up | 19.1 uA (row wakeup_peak) | 1.64 us from the edge (row wakeup) |
-| Supply ramp of 1 us to 100 us with EN tied high | held until the reference can lift IN, then wakes up | 18.2 uA (row ramp_peak) | |
-| EN low for 5 ns while running | nothing | 10.3 uA (row glitch_peak) | 0.007 us after the pulse (row glitch_recovery_time) |
-| EN low for 100 ns while running | powers down, then wakes up | 19.2 uA (row glitch_peak) | 1.74 us after the pulse (row glitch_recovery_time) |
-| EN high before the reference starts | held until the reference flows, then wakes up | 19.1 uA (row lateref_peak) | 1.75 us from the reference (row lateref_time) |
-| Reference stopped for 10 us while running | powers down 0.55 us to 2.0 us after the stop, wakes up on its return | 19.1 uA (row refloss_peak) | 1.76 us from the return (row refloss_time) |
+| EN rises, reference present | wakes up | 19.1 uA (row wakeup_peak) | 1.67 us from the edge (row wakeup) |
+| Supply ramp of 1 us to 100 us with EN tied high | held until the reference can lift IN, then wakes up | 19.3 uA (row ramp_peak) | |
+| EN low for 5 ns while running | nothing | 10.3 uA (row glitch_peak) | 0.01 us after the pulse (row glitch_recovery_time) |
+| EN low for 100 ns while running | powers down, then wakes up | 19.1 uA (row glitch_peak) | 1.67 us after the pulse (row glitch_recovery_time) |
+| EN high before the reference starts | held until the reference flows, then wakes up | 19.1 uA (row lateref_peak) | 1.76 us from the reference (row lateref_time) |
+| Reference stopped for 10 us while running | powers down 0.55 us to 2.0 us after the stop, wakes up on its return | 19.1 uA (row refloss_peak) | 1.77 us from the return (row refloss_time) |
 
-No mirror drain rises above VDD in any of these events (rows lateref_drain and refloss_drain). `make edges` sweeps supply ramps from 1 us to 1 ms, EN pulses from 1 ns to 100 ns, pulses during a wake-up, references from 0 to 1 ms late and losses from 0.5 us to 100 us.
+No mirror drain rises above VDD in any of these events (rows lateref_drain and refloss_drain). `make edges` sweeps supply ramps from 1 us to 1 ms, EN pulses from 1 ns to 100 ns, pulses during a wake-up, references from 0 to 1 ms late and losses from 0.5 us to 100 us, and writes `runs/edges.md`; it has not been run on the final power-down cell.
 
 Keep these in mind when you integrate the macro:
 
@@ -161,7 +191,7 @@ make sim      # netlist the cells and run the macro at the typical corner
 make check    # netlist, run the tests and run signoff on every configuration
 ```
 
-`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`), and it took 3 min 20 s on a clean clone with eight cores and an empty HOME. It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
+`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`). It took 22 min 49 s on a clean clone with eight cores and an empty HOME, while another simulation job shared the machine for most of that time, which is more than the 15 minutes that CI aims at. It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
 
 More targets make the records outside CI: `make edges` (supply ramps, EN pulses, late and lost references at the five corners, and the time-step check of every transient testbench, `runs/edges.md`), `make crossings`, `make mismatch` (200 samples at tt and 100 at each other locked corner), `make sizes` (the mirror device candidates), `make cascode` (the cascode candidates at the top of the output range) and `make datasheet` (the datasheet's plots and `runs/datasheet.md`, after `make signoff`). `make doc` redraws the layout picture from the built GDS.
 
