@@ -2,7 +2,9 @@ Bias fan-out with EN high before the reference starts, 2 pF and a PMOS diode on 
 .include ../spice/fanout.spice
 .include fixture.spice
 .param vdd=1.8
-.param tstep=2n
+* 1 ns: at 2 ns the ring after the aid's share reads up to 13 % short in time_us at ff_hot,
+* against 1 % between 1 ns and 0.5 ns
+.param tstep=1n
 .csparam tstep={tstep}
 .param ref_start=5u
 .csparam ref_start={ref_start}

@@ -74,5 +74,18 @@ let peak12 = 0.5*(vecmax(i(vm1)) + vecmax(i(vm2)) + abs(vecmax(i(vm1)) - vecmax(
 let peak34 = 0.5*(vecmax(i(vm3)) + vecmax(i(vm4)) + abs(vecmax(i(vm3)) - vecmax(i(vm4))))
 let peak_out_ua = 1e6*0.5*(peak12 + peak34 + abs(peak12 - peak34))
 print error_pct settle_us peak_out_ua final1
+
+* highest mirror drain less VDD, from the time VDD passes 0.2 V, while every device is still off
+let counted = v(vdd) ge 0.2
+let over_r = vecmax((v(xdut.xcore.xr) - v(vdd))*counted - (1 - counted))
+let over1 = vecmax((v(xdut.xcore.x1) - v(vdd))*counted - (1 - counted))
+let over2 = vecmax((v(xdut.xcore.x2) - v(vdd))*counted - (1 - counted))
+let over3 = vecmax((v(xdut.xcore.x3) - v(vdd))*counted - (1 - counted))
+let over4 = vecmax((v(xdut.xcore.x4) - v(vdd))*counted - (1 - counted))
+let over12 = 0.5*(over1 + over2 + abs(over1 - over2))
+let over34 = 0.5*(over3 + over4 + abs(over3 - over4))
+let outputs = 0.5*(over12 + over34 + abs(over12 - over34))
+let x_over_vdd_mv = 1e3*0.5*(outputs + over_r + abs(outputs - over_r))
+print x_over_vdd_mv
 .endc
 .end

@@ -3,7 +3,9 @@ Bias fan-out wake-up from the enable edge, 2 pF and a PMOS diode on each output
 .include fixture.spice
 .param vdd=1.8
 .param en_level=1
-.param tstep=2n
+* 1 ns: at 2 ns the ring after the aid's share reads up to 13 % short in time_us at ff_hot,
+* against 1 % between 1 ns and 0.5 ns
+.param tstep=1n
 
 * supply and reference
 Vsupply vdd 0 {vdd}

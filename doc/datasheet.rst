@@ -127,25 +127,25 @@ Least, typical and greatest values over the five corners, from ``signoff run sig
    * - Worst output error, no mismatch
      - 0.0008 %
      - 0.0008 %
-     - 0.0045 % (ff_hot)
+     - 0.0055 % (ff_hot)
      - at most 1 %
      - extracted array, transfer bench
    * - Output error at 0.9 V, no mismatch
-     - 0.0002 %
-     - 0.0002 %
-     - 0.0040 % (ff_hot)
+     - 0.0001 %
+     - 0.0001 %
+     - 0.0050 % (ff_hot)
      - at most 1 %
      - extracted array, transfer bench
    * - Output-to-output mismatch sigma, OUT1 against OUT2 at 0.9 V
      -
-     - 0.22 %
+     - 0.23 %
      -
      - at most 1 %
      - extracted array, match bench, 30 samples at tt
    * - Error of one output against IN, mean less and plus three sigma
-     - -0.82 % (OUT3, ff_cold)
-     - -0.66 % to 0.61 %
-     - 0.77 % (OUT1, ff_cold)
+     - -0.77 % (OUT3, ff_cold)
+     - -0.63 % to 0.63 %
+     - 0.80 % (OUT1, ff_cold)
      - within 1 %
      - extracted array, match bench, 30 samples at each corner
    * - Three-sigma error of one output against IN, worst output
@@ -161,21 +161,21 @@ Least, typical and greatest values over the five corners, from ``signoff run sig
      - at least 300 MOhm
      - extracted array, rout bench at 10 Hz
    * - Wake-up to 1 % of the final current
-     - 1.29 us
-     - 1.29 us
-     - 1.67 us (ss_cold)
+     - 1.21 us (ff_hot)
+     - 1.30 us
+     - 1.68 us (ss_cold)
      - at most 2 us
      - extracted array, wakeup bench
    * - Peak output current during wake-up
-     - 15.3 uA
+     - 15.4 uA
      - 17.0 uA
      - 19.1 uA (ff_cold)
      - at most 20 uA
      - extracted array, wakeup bench
    * - Phase margin, booster loops
-     - 80.8 deg (ff_cold)
-     - 83.6 deg
-     - 85.8 deg
+     - 80.7 deg (ff_cold)
+     - 83.5 deg
+     - 85.7 deg
      - at least 55 deg
      - extracted array, loop bench
    * - Phase margin, rail follower
@@ -199,7 +199,7 @@ Least, typical and greatest values over the five corners, from ``signoff run sig
    * - Powered-down current, VDD and IN, outputs at 0.9 V
      -
      -
-     - 1.6 nA (ff_hot)
+     - 2.2 nA (ff_hot)
      - at most 200 nA at ff_hot
      - extracted array, supply bench
    * - Model against transistors at 0.9 V
@@ -209,9 +209,9 @@ Least, typical and greatest values over the five corners, from ``signoff run sig
      - at most 0.5 %
      - model bench
    * - Model's worst output error
-     - 0.0009 %
-     - 0.0009 %
-     - 0.0045 % (ff_hot)
+     - 0.0008 %
+     - 0.0008 %
+     - 0.0055 % (ff_hot)
      - at most 1 %
      - model bench
 
@@ -224,7 +224,7 @@ Output current and output resistance
 
    Output current and output error against output voltage at the five corners (extracted array, ``signoff sim signoff/fanout.toml transfer``).
 
-The outputs follow IN to within 0.005 % at every corner when there is no mismatch. The error grows slowly with output voltage, because the output resistance is finite, and is largest at ff_hot, where the power-down switches and the reference cascode's drain junction leak about 0.4 nA from IN that the mirror never sees.
+The outputs follow IN to within 0.006 % at every corner when there is no mismatch. The error grows slowly with output voltage, because the output resistance is finite, and is largest at ff_hot, where the power-down switches and the reference cascode's drain junction leak about 0.5 nA from IN that the mirror never sees.
 
 .. figure:: datasheet_rout.png
 
@@ -241,7 +241,7 @@ Mismatch, not the circuit's systematic error, sets the accuracy of the outputs. 
 
    Each output's error against IN at 0.9 V, tt (filled: model, 20000 samples; outline: extracted array, match bench, 30 samples).
 
-The rows accuracy_out1 to accuracy_out4 of the sign-off run judge each output's mean less and plus three sigma over 30 samples at every corner. The worst is -0.82 % (OUT3 at ff_cold). ``make mismatch`` runs more samples on the extracted array, 200 at tt and 100 at each other corner (``runs/mismatch.md``):
+The rows accuracy_out1 to accuracy_out4 of the sign-off run judge each output's mean less and plus three sigma over 30 samples at every corner. The worst is 0.80 % (OUT1 at ff_cold). ``make mismatch`` runs more samples on the extracted array, 200 at tt and 100 at each other corner (``runs/mismatch.md``, recorded before the boosters' gate clamps and the longer blank of the power-down cell were added; neither carries current in operation, and the clamps move an output by under 0.001 %):
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +284,9 @@ The macro runs only while EN is high and a reference flows into IN. When either 
 
 With EN low the tie between IN and VGN opens, so IN is released and your reference source settles at its compliance and draws no current. The cascode gates are clamped first, VGN about 20 ns later and the mirror drains after that, so no output draws the mirror gate's charge at the power-down edge. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on and VS is held at VDD. The charge aid's capacitor is held at VDD. Outputs held anywhere in their range see only leakage.
 
-When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go and the charge aid shares its 8.2 pF with the 24 pF of mirror gate, which puts VGN 55 mV to 117 mV below its final value at the five corners (row wakeup_aid_margin, at least 20 mV). The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest, and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.67 us (ss_cold) and peaks at no more than 19.1 uA on the way (ff_cold).
+When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go and the charge aid shares its 8.2 pF with the 24 pF of mirror gate, which puts VGN 55 mV to 117 mV below its final value at the five corners (row wakeup_aid_margin, at least 20 mV). The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest, and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.68 us (ss_cold) and peaks at no more than 19.1 uA on the way (ff_cold). For 0.44 us (ff_cold) to 1.6 us (ss_hot) after release the reference-absent timer is held reset, while VGN rises from the share to its final value.
+
+Each booster has a gate clamp, an lvt NMOS from its mirror drain to VGC, which is the mirror gate passed through a switch while the macro runs and floats in power-down. No mirror drain can then rise more than an lvt threshold above the mirror gate, which matters when the macro wakes on a rising supply before the bias generator works. In operation the clamps are off: their leakage moves an output by under 0.001 % at ff_hot.
 
 .. figure:: datasheet_loop.png
 
@@ -293,19 +295,19 @@ When the macro wakes, the tie closes while the VGN clamp still holds, so the cha
 Integration
 -----------
 
-Every figure in this section comes from a testbench of the sign-off run (schematic cells with the extracted array), as named.
+Every figure in this section comes from a testbench of the sign-off run (schematic cells with the extracted array), as named, or from the sweeps of ``make edges`` (``runs/edges.md``) on the same netlists.
 
 Reference source
-   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. You can start the reference before or after EN. While no reference flows, the macro stays in its power-down state and a pull-down of 0.1 uA to 0.8 uA holds IN low. A reference that starts after EN wakes the macro within 1.76 us (row lateref_time), and one that stops for 10 us while running within 1.77 us of its return (row refloss_time), with no output above 19.1 uA and no mirror drain above VDD. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns.
+   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. You can start the reference before or after EN. While no reference flows, the macro stays in its power-down state and a pull-down of 0.1 uA to 0.8 uA holds IN low. A reference that starts after EN wakes the macro within 1.77 us (row lateref_time), and one that stops for 10 us while running within 1.77 us of its return (row refloss_time), with no output above 19.1 uA and no mirror drain above VDD. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns. Over references 0 to 1 ms late and losses of 0.5 us to 100 us every output is within 1 % 1.78 us or less after the reference starts or returns (``runs/edges.md``).
 
 Outputs
    Keep every output between 0.6 V and VDD - 0.3 V. An output that is left open or shorted to VSS does not disturb the others (row stuck_outputs). The booster loops were checked with 2 pF and a PMOS diode on each output. Other loads were not simulated.
 
 Enable
-   EN is a static CMOS input, high at 0.7 VDD or more. It passes a filter that is slow on both edges. A low pulse of 5 ns or less is ignored at every corner: after a 5 ns low pulse no output moves by more than 0.3 uA (row glitch_peak). The filter's length depends on the corner, and a 10 ns pulse can already power the macro down at the fast corners. A longer low pulse powers the macro down, and the clamps let go 80 ns to 160 ns after EN returns: after a 100 ns pulse every output is within 1 % 1.67 us after the pulse, and no output exceeds 19.1 uA (rows glitch_recovery_time and glitch_peak).
+   EN is a static CMOS input, high at 0.7 VDD or more. It passes a filter that is slow on both edges. A low pulse of 5 ns or less is ignored at every corner: after a 5 ns low pulse no output moves by more than 0.3 uA (row glitch_peak). The filter's length depends on the corner: pulses of up to 5 ns at ff_cold, 7 ns at ff_hot, 10 ns at tt, 15 ns at ss_cold and 20 ns at ss_hot are ignored, and a 7 ns pulse already powers the macro down at ff_cold (``runs/edges.md``). A longer low pulse powers the macro down, and the clamps let go 80 ns to 160 ns after EN returns: after a 100 ns pulse every output is within 1 % 1.67 us after the pulse, and no output exceeds 19.1 uA (rows glitch_recovery_time and glitch_peak). Over pulses of 1 ns to 100 ns, and 100 ns pulses during a wake-up, no output exceeds 19.2 uA and every output is within 1 % 1.68 us or less after the pulse (``runs/edges.md``).
 
 Power-up
-   You can tie EN high. While the supply is too low for your reference source to lift IN against the macro's pull-down, near 1.1 V at ss_cold, the reference-absent hold keeps the macro powered down, and it then runs its ordinary wake-up. A supply ramp of 1 us, 10 us or 100 us with EN tied high puts no more than 19.3 uA into any output (row ramp_peak), and after a 10 us ramp the outputs settle within 0.004 % (row supply_ramp).
+   You can tie EN high. While the supply is too low for your reference source to lift IN against the macro's pull-down, near 1.1 V to 1.3 V at ss_cold, the reference-absent hold keeps the macro powered down, and it then runs its ordinary wake-up. A supply ramp of 1 us, 10 us or 100 us with EN tied high puts no more than 19.2 uA into any output (row ramp_peak) and keeps every mirror drain at least 50 mV below VDD (row ramp_drain, least at ss_cold on a 100 us ramp), and after a 10 us ramp the outputs settle within 0.005 % (row supply_ramp). Ramps of 1 us to 1 ms keep the same bounds (``runs/edges.md``).
 
 Behavioural model
 -----------------

@@ -155,8 +155,8 @@ Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was rev
    * - T3
      - A supply ramp with EN tied high gives output peaks of 62.5 uA at ss_cold, because nothing holds the power-down state while VDD is too low to bias the macro.
      - high
-     - The reference-absent hold of T8 holds the power-down state while the reference cannot lift IN, which during a ramp lasts until VDD is near 1.1 V at ss_cold, and the macro then runs its ordinary wake-up. A separate supply-valid detector was built and removed: its 0.3 uA chain left the DC testbenches without a solvable operating point, and its wake-up at the trip peaked higher than the ramp without it (``doc/failures.rst``).
-     - row ramp_peak (1 us, 10 us and 100 us ramps) at every corner; ``make edges`` sweeps 1 us to 1 ms
+     - The reference-absent hold of T8 holds the power-down state while the reference cannot lift IN, which during a ramp lasts until VDD is near 1.1 V to 1.3 V at ss_cold, and the macro then runs its ordinary wake-up. A separate supply-valid detector was built and removed: its 0.3 uA chain left the DC testbenches without a solvable operating point, and its wake-up at the trip peaked higher than the ramp without it (``doc/failures.rst``). The boosters still have no bias when the macro wakes that low, so the mirror drains float; each booster's gate clamp MC (E2) keeps them below VDD.
+     - rows ramp_peak and ramp_drain (1 us, 10 us and 100 us ramps) at every corner; ``make edges`` sweeps 1 us to 1 ms
    * - T4
      - Every fall of EN sends a spike of about 1 ns and up to 75 uA into every output, because VGN collapses before the cascode gates are clamped.
      - high
@@ -165,7 +165,7 @@ Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was rev
    * - T5
      - The transient benches integrate with the trapezoidal rule, which rings, so settling figures taken at the last crossing of a 1 % band depend on the time step.
      - medium
-     - Every transient bench (wakeup, glitch, ramp, supply, lateref, refloss) integrates with gear and takes its step as a parameter. ``make edges`` halves it at ss_cold and ff_hot. On an intermediate state of the power-down cell two figures moved by 2 % or more, the ramp peak of a 100 us ramp (3.9 %) and refloss's drain figure (9 %), so the ramp step is now capped at twice tstep and refloss runs at 1 ns, which moved them by 1.2 % and 0.5 % when halved again. Open: the whole check was not rerun on the final cell, so no record of it is kept.
+     - Every transient bench (wakeup, glitch, ramp, supply, lateref, refloss) integrates with gear and takes its step as a parameter. ``make edges`` halves it at ss_cold and ff_hot and keeps the result in ``runs/edges.md``. On an intermediate state of the power-down cell two figures moved by 2 % or more, the ramp peak of a 100 us ramp (3.9 %) and refloss's drain figure (9 %), so the ramp step is now capped at twice tstep and refloss runs at 1 ns. On the cell before the last repair the wake-up and lateref times at ff_hot moved by 13 % to 14 % from 2 ns to 1 ns, because a ring's trough grazes the 1 % band, so both benches now run at 1 ns (1 % from 1 ns to 0.5 ns). Open, low: three figures still move by 2 % or more, and ``runs/edges.md`` lists them. wakeup's peak_in_v at ss_cold with EN at 0.7 VDD reads 0.78 V, 0.86 V and 0.97 V at 1 ns, 0.5 ns and 0.25 ns, because its window opens at 1.05 us while IN is still falling from its released level in that slower wake-up, so it samples a slope; no row uses it. The ramp's x_over_vdd_mv on a 1 us ramp moves by 2.3 % to 2.6 % (about 5 mV, at 200 mV below the limit) at ss_cold and ff_hot.
      - ``make edges`` (time-step check)
    * - T6
      - The model's two locked rows could not fail, because the model predicts from the macro's own input current, and its Rout and mismatch were compared with transistors only in records.
@@ -190,7 +190,7 @@ Once both configurations ended in ``SIGNOFF PASS``, the signed-off macro was rev
    * - T10
      - Integration figures in the README and datasheet came from one-off decks, the datasheet advised trimming the reference, and its three-sigma figures carried no interval.
      - low
-     - The trim advice is gone, and every statistical figure carries its 95 % interval. Every integration figure in the README and the datasheet now comes from a testbench of the sign-off run. Open: the sweeps of ``make edges`` ran only on intermediate states of the power-down cell, so ``runs/edges.md`` is not kept yet.
+     - The trim advice is gone, and every statistical figure carries its 95 % interval. Every integration figure in the README and the datasheet comes from a testbench of the sign-off run or from ``runs/edges.md``, which ``make edges`` writes from its sweeps of the final cell.
      - ``runs/mismatch.md``; ``make edges``
    * - T11
      - The layout script's vertical plan was fixed numbers, ports were bare labels, VSS was a label on the ring, and the cell had no boundary.
@@ -268,12 +268,34 @@ The repaired power-down cell and the new testbenches were reviewed by a reviewer
      - The sense is less sensitive (MR1 W=3), so it reads a loss 0.4 to 1.5 us after it, and the timer is short (0.15 to 0.5 us). The timer is held reset for about 0.5 us after each release, while VGN still rises, which the long timer had covered. Losses of 1 us to 2.5 us recovered within 1.9 us of the return on the cell of that time (one-off runs); the final cell is covered by the 10 us loss of row refloss_time.
      - row refloss_time (10 us loss); ``make edges`` sweeps losses of 0.5 us to 100 us
    * - E2
-     - A supply ramp that stopped at 1.50 V at ss_cold, just above the trip of the supply-valid detector of that time (1.49 V), woke the macro with XR 96 mV above VDD. At that low supply the tie conducts weakly and IN sits up to 0.3 V above VGN for about 1 us.
-     - low
-     - Open. The supply-valid detector is gone, and the macro now wakes when the reference can lift IN, near 1.1 V at ss_cold. Ramps that stop between that level and 1.62 V were not run again on the final cell.
-     - none yet
+     - A supply ramp that stopped at 1.50 V at ss_cold, just above the trip of the supply-valid detector of that time (1.49 V), woke the macro with XR 96 mV above VDD. At that low supply the tie conducts weakly and IN sits up to 0.3 V above VGN for about 1 us. Run again on the cell without that detector (one-off ramp-and-hold runs), every 10 us ramp to 1.1 V to 1.6 V at ss_cold put XR 0.59 V to 0.77 V above VDD, and a ramp to 1.5 V put it 0.30 V to 0.47 V above VDD at tt, ss_hot and ff_cold: the macro wakes before the bias generator works, the drains float, and the rising mirror gates draw charge from them.
+     - high
+     - Each booster has a gate clamp, an lvt nfet from X to VGC, the mirror gate passed through an lvt switch while RUN is high. No drain rises more than a threshold above the gate, and the clamps carry nothing in power-down. Ramps over 10 us to 1.2 V, 1.35 V, 1.5 V and 1.62 V, then held, kept every drain at least 35 mV below VDD at ss_cold in one-off runs of the final cells.
+     - row ramp_drain (1 us, 10 us and 100 us ramps) at every corner; ``make edges`` sweeps 1 us to 1 ms
    * - E3
      - The pull-down that holds IN low while the macro waits for a reference drew 1.2 uA to 6.6 uA, not the 0.1 uA that the cell's notes gave, which left a 10 uA reference only 3.4 uA of margin at ff_cold.
      - low
      - The pull-down now copies the current of a small diode chain, 0.1 uA to 0.8 uA.
      - rows lateref_time and lateref_peak
+   * - E4
+     - Found by the sweeps of ``make edges`` after that review: a 10 ns EN pulse at ff_cold, which just passes the filter, left the outputs outside 1 % for 4.08 us. The timer was held reset after release for only 0.12 us at ff_cold, VGN landed below MR1's trip after the share, and release and power-down took turns every 0.3 us.
+     - high
+     - The blank after release is 0.44 us at ff_cold to 1.57 us at ss_hot (MNG1 to MNG4, CW of 16 by 32 um), and the 10 ns pulse recovers in 1.43 us. A lower trip of MR1 was rejected, because it let a 3 us loss go unseen at ss_hot (2.44 us to settle).
+     - ``make edges`` sweeps pulses of 1 ns to 100 ns, 7 ns and 15 ns among them, and losses of 2 us
+
+A second reviewer, who had no part in the gate clamps and the longer blank, ran 16 cases of its own on the final cells: second EN pulses around the end of the blank at ss_cold, ff_cold and ff_hot, references lost for 0.3 us to 1.5 us during the blank at ss_cold, ff_cold and ss_hot, supply ramps that stop at 1.3 V and 1.45 V at ss_cold, hold and go on, supply dips from 1.8 V to 1.2 V for 2 us at ss_cold and ff_cold, and the powered-down current and accuracy at ff_hot. Every case but one met its bounds: no drain rose above VDD, no output exceeded 19.33 uA, and no case latched. Not run in that review: ramps that stop at the other corners, dips at ss_hot, ff_hot and tt, double pulses at tt and ss_hot, losses at ff_hot and tt, and losses longer than 1.5 us at ss_hot. Its figures come from its own decks, built from the sign-off testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E5
+     - At ss_hot, a reference lost for 1.5 us from 0.3 us after a wake-up was within 1 % only 2.013 us after it returned. The blank after release lasts 1.57 us at ss_hot, so the timer ignores the loss, the macro runs without a reference, VGN sags to about 0.55 V, and the bare reference must lift it again. Shorter losses recovered within 1.96 us.
+     - medium
+     - Open. A blank that is short at ss_hot and still 0.33 us or more at ff_cold needs a less corner-dependent timing element than two channels in series, or a sense that reads the loss during the blank.
+     - none yet

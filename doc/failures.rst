@@ -111,3 +111,27 @@ Mirror drains above VDD at every wake-up
 ----------------------------------------
 
 The PMOS drain clamp MK held each mirror drain below VGN plus a PMOS threshold. At ss_cold that threshold is about 1.1 V, so the drains of X1 to X4 still reached 1.85 V with VDD at 1.62 V in an ordinary wake-up, and 30 mV above VDD at tt. The clamp is now an NMOS from X to VSS on the signal XK, which the power-down cell holds high in power-down and releases 80 ns to 100 ns after the other clamps, once the charge aid has shared and the mirror channels have formed. Two first versions failed. Released with the other clamps, XK let the share pump the drains to 3.8 V. Raised at once on entry, it held X at VSS while G1 to G4 were still high, and the cascodes drew 50 uA from every output. XK now rises after ENV on entry and falls slowly after release. Booster R's clamp is held off, because in power-down it would draw the reference through the reference cascode.
+
+An EN pulse at the filter's edge restarted the wake-up for 3 us
+---------------------------------------------------------------
+
+In the EN pulse sweep of ``make edges`` a 10 ns low pulse at ff_cold, which just passes the EN filter there, left the outputs outside 1 % for 4.08 us after it (schematic cells, extracted array). The pulse entered the power-down state for only a few tens of nanoseconds, and at the release the charge aid landed VGN at 0.61 V to 0.65 V, while MR1 reads a reference only above 0.66 V at ff_cold (its trip from a DC sweep of IN: 0.61 V at tt, 0.65 V at ss_cold, 0.56 V at ss_hot, 0.58 V at ff_hot). The timer was held reset after release for only 0.12 us at ff_cold and 0.25 us at ss_cold, not the 0.5 us that the cell's note gave, because MNG1 and MNG2 empty CW quickly at the fast corner. So the timer ran out while VGN was still crawling up to its trip, RA powered the macro down again, and the release and the power-down took turns every 0.3 us until VGN happened to cross the trip. The same race was near at a 100 ns pulse, where the timer reached 0.44 V of its 0.8 V trip.
+
+The blank is now four series devices of 8 um (MNG1 to MNG4) into a CW of 16 by 32 um: 0.33 us at ff_cold was enough in one-off runs, and the cell gives 0.44 us at ff_cold, 0.80 us to 0.96 us at tt, ff_hot and ss_cold, and 1.57 us at ss_hot. The 10 ns pulse then recovers in 1.43 us. A lower trip was tried first, MR1 at W=6 with MR2 at L=16, which moved the trip down by about 60 mV and also cured the pulse. It was dropped, because a sense that reads the loss later let a 3 us loss go unseen at ss_hot: the macro never powered down, VGN sagged to 0.50 V, and the outputs were within 1 % only 2.44 us after the reference returned (2.05 us at ss_cold). The sweeps of ``make edges`` now include pulses of 7 ns and 15 ns and a loss of 2 us, the lengths between which these two faults hid.
+
+Mirror drains pumped above VDD during a supply ramp
+---------------------------------------------------
+
+A 10 us supply ramp with EN tied high put XR 0.73 V above VDD at ss_cold (2.07 V with VDD at 1.35 V), X1 72 mV above it, and XR 0.30 V to 0.47 V above VDD at tt, ss_hot and ff_cold (ramp bench with the figure x_over_vdd_mv added, on the cell before this repair). The reference-absent hold releases the macro as soon as the reference lifts IN, near 1.26 V at ss_cold, where the bias generator does not yet make VBN and VBP. The boosters then have no bias, the reference cascode is off, and the mirror drains float. The mirror gates are 800 um2 each, and as the reference charges VGN their channels draw charge from the floating drains, which lifts them by more than the gate moves. Row ramp_peak could not see this, since the outputs stay below 20 uA.
+
+Each booster now has a gate clamp MC, an nfet_01v8_lvt of 2 by 1 um with its gate and drain on X and its source on VGC, so no drain rises more than an lvt threshold above the mirror gate. VGC is the mirror gate passed through MV in fanout_pd while RUN is high, and it floats in power-down. A first version tied MC straight to VGN: in power-down, with VGN clamped to VSS and GR held at VDD, it carried the whole reference from IN through the reference cascode and XR into VGN (10 uA at ff_hot), which the powered-down current row would have failed. A first MV of W=1 left VGC 0.18 V above VGN at ff_cold while the five clamps returned the channel charge, so X1 still rose 7 mV above VDD; MV is now an lvt device of W=4. In operation X sits about 0.5 V below VGN, MC is off, and its leakage moves an output by under 0.001 % at ff_hot. At W=0.42 a 100 us ramp at ss_cold still brought every drain to within 2.3 mV of VDD near 1.1 V, where the macro wakes; at W=2 the least margin there is 50 mV. The new project row ramp_drain judges the highest mirror drain less VDD during 1 us, 10 us and 100 us ramps, counted from the time VDD passes 0.2 V.
+
+Thirty macros' operating point at ff_cold
+-----------------------------------------
+
+The model bench's deck of 30 macros, each drawing its own mismatch, took 10 minutes at ff_cold and 1 to 2.5 minutes at the other corners, and it ran twice in CI (its rows, and the planted fault on the reference length). At ff_cold ngspice failed its direct solution, dynamic and true gmin stepping, and found the operating point only by source stepping, over 7,500 iterations in a five-macro copy. The bench now solves one macro without mismatch first, reads every node of it from an ASCII raw file, and starts all 30 macros there with .nodeset. The direct solution then converges in 9 iterations in the five-macro copy, the figures of the 30 macros are the same to 6 pA as with the gmin stepping that a start on a few nodes needed, and the bench takes 3.4 minutes at ff_cold, most of it in ngspice's expansion of the mismatch parameters.
+
+Time figures that depend on the step at ff_hot
+----------------------------------------------
+
+The step check of ``make edges`` found the wake-up time with EN at 0.7 VDD at ff_hot 1.21 us at a 2 ns step and 1.38 us at 1 ns, and lateref's time 1.31 us against 1.48 us. The waveforms agree to 0.01 % of the output: after the charge aid shares, the outputs ring once, and the trough at about 2.4 us reaches 0.98 % of the final current, so a step that shaves the trough moves the last crossing of the 1 % band by 0.17 us. At 0.5 ns the two figures are 1.395 us and 1.495 us, within 1 % of those at 1 ns, so the wakeup and lateref benches now run at 1 ns.

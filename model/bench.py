@@ -13,7 +13,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from fanout_model import OUTPUTS, FanoutModel, agreement, error_gap, rout_deviation, sigma_ratio  # noqa: E402
 from fit import FitError, fit_booster, fit_cascode, fit_mirror, fit_mismatch  # noqa: E402
-from spice import ROOT, BenchError, read_figures, read_series, read_table, run_deck, write_deck  # noqa: E402
+from spice import (  # noqa: E402
+    ROOT, BenchError, read_figures, read_node_voltages, read_series, read_table, run_deck, write_deck,
+)
 
 INPUT_CURRENT = 10e-6
 FIRST_DRAIN_GUESS = 0.25
@@ -25,6 +27,7 @@ LEVEL_SHIFTS_MV = (-200, -100, -50, 0, 50, 100, 150, 200, 250, 300, 400, 500)
 BOOSTER_CLEARANCE = 0.2
 SAMPLE_UNITS = 64
 MACRO_SAMPLES = 30
+NODESETS_A_LINE = 8
 BOOSTER_FREQUENCY = 1e-3
 MACRO_FREQUENCY = 1e-3
 MACRO_LEVEL = 0.9
@@ -203,11 +206,30 @@ def sample_errors(table, count):
     return currents[:, 1:] / currents[:, :1] - 1
 
 
+def nodesets(voltages, count):
+    """Start every unit's nodes at the nominal unit's voltages; nodes shared by all units are left out."""
+    settings = []
+    for node, voltage in voltages.items():
+        match = re.fullmatch(r"([a-z]\w*?)_1((?:\..+)?)", node)
+        if match:
+            settings += [f"v({match.group(1)}_{unit}{match.group(2)})={voltage:.6g}" for unit in range(1, count + 1)]
+    if not settings:
+        raise BenchError("macro samples: the nominal run gave no node of a unit")
+    return "\n".join(".nodeset " + " ".join(settings[index:index + NODESETS_A_LINE])
+                     for index in range(0, len(settings), NODESETS_A_LINE))
+
+
 def run_macro_samples(folder, includes, vdd):
+    folder = pathlib.Path(folder)
     vectors = [name for names in sample_vectors(MACRO_SAMPLES) for name in names]
-    fields = dict(vdd=vdd, level=MACRO_LEVEL, vectors=" ".join(vectors))
+    common = dict(vdd=vdd, level=MACRO_LEVEL, vectors=" ".join(vectors[:OUTPUTS + 1]))
+    nominal = dict(common, mismatch=0, nodesets="", table="macro_nominal.data", nodes="macro_nominal.raw")
+    run_deck(write_deck("macro_samples", folder, includes, nominal, units=1, label="macro_nominal"))
+    start = nodesets(read_node_voltages(folder / "macro_nominal.raw"), MACRO_SAMPLES)
+    fields = dict(common, mismatch=1, nodesets=start, vectors=" ".join(vectors), table="macro_samples.data",
+                  nodes="macro_samples.raw")
     run_deck(write_deck("macro_samples", folder, includes, fields, units=MACRO_SAMPLES))
-    return sample_errors(read_table(pathlib.Path(folder) / "macro_samples.data"), MACRO_SAMPLES)
+    return sample_errors(read_table(folder / "macro_samples.data"), MACRO_SAMPLES)
 
 
 # Model bench
@@ -233,7 +255,8 @@ def main():
     cells = netlist.read_text()
     array = subckt_devices(cells, "fanout_array")
     mirror_area = np.array([gate_area(array, "VGN", net) for net in DEVICE_NETS])
-    booster_area = gate_area(subckt_devices(cells, "fanout_boost"), "X")
+    # the input device alone: its source is the rail follower, and the gate clamp on X is no part of the pair
+    booster_area = gate_area(subckt_devices(cells, "fanout_boost"), "X", "VS")
     say(f"mirror gate areas {', '.join(f'{area:.0f}' for area in mirror_area)} um2, booster input {booster_area:.0f} um2")
 
     # array at a first drain level, then the booster, then the array at the booster's trip point

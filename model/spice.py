@@ -28,7 +28,7 @@ def expand_units(body, count):
     return head + "".join(copies) + tail
 
 
-def write_deck(name, folder, includes, fields, units=0):
+def write_deck(name, folder, includes, fields, units=0, label=None):
     """Fill in a block deck and place the header and netlists after its title line."""
     template = (DECKS / f"{name}.sp").read_text()
     title, body = template.split("\n", 1)
@@ -38,7 +38,7 @@ def write_deck(name, folder, includes, fields, units=0):
     except (KeyError, IndexError, ValueError) as error:
         raise BenchError(f"{name}: deck field {error} has no value") from None
     lines = [title] + [f".include {path}" for path in includes]
-    deck = pathlib.Path(folder) / f"model_{name}.sp"
+    deck = pathlib.Path(folder) / f"model_{label or name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body)
     return deck
 
@@ -132,3 +132,25 @@ def read_table(path, columns=None):
         if name.lower() not in table:
             raise BenchError(f"{path.name} lacks {name}")
     return table
+
+
+def read_node_voltages(path):
+    """Every node's voltage from an ASCII raw file of one operating point, by node name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    text = path.read_text()
+    if "Values:" not in text:
+        raise BenchError(f"{path.name} holds no values")
+    head, values = text.split("Values:", 1)
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head, re.MULTILINE)
+    numbers = values.split()[1:]
+    if len(numbers) != len(names):
+        raise BenchError(f"{path.name}: {len(numbers)} values under {len(names)} names")
+    voltages = {}
+    for name, number in zip(names, numbers):
+        # device models' inner nodes (#body and the like) can't be set from the deck
+        match = re.fullmatch(r"v\(([^#()]+)\)", name)
+        if match:
+            voltages[match.group(1)] = float(number)
+    return voltages

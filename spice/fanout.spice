@@ -6,15 +6,15 @@ Xarray VSS VGN DR OUT1 OUT2 OUT3 OUT4 XR X1 X2 X3 X4 GR G1 G2 G3 G4 fanout_array
 
 * boosters
 * Booster R's drain clamp is held off: CR keeps XR at IN, and in power-down the clamp would draw the reference.
-XboostR VDD VSS VS XR BR VBN VBC VBP VSS fanout_boost
-Xboost1 VDD VSS VS X1 B1 VBN VBC VBP XK fanout_boost
-Xboost2 VDD VSS VS X2 B2 VBN VBC VBP XK fanout_boost
-Xboost3 VDD VSS VS X3 B3 VBN VBC VBP XK fanout_boost
-Xboost4 VDD VSS VS X4 B4 VBN VBC VBP XK fanout_boost
+XboostR VDD VSS VS XR BR VBN VBC VBP VSS VGC fanout_boost
+Xboost1 VDD VSS VS X1 B1 VBN VBC VBP XK VGC fanout_boost
+Xboost2 VDD VSS VS X2 B2 VBN VBC VBP XK VGC fanout_boost
+Xboost3 VDD VSS VS X3 B3 VBN VBC VBP XK VGC fanout_boost
+Xboost4 VDD VSS VS X4 B4 VBN VBC VBP XK VGC fanout_boost
 
 * bias generator and power-down switches
 Xbias VDD VSS VGN VBP VBN VBC VXT VS RA RG fanout_bias
-Xpd VDD VSS EN TIE VGN GR G1 G2 G3 G4 VBN VBC VBP RG XK fanout_pd
+Xpd VDD VSS EN TIE VGN GR G1 G2 G3 G4 VBN VBC VBP RG XK VGC fanout_pd
 
 * estimated wire loads between cells, at 0.1 fF/um of metal
 * The wiring inside fanout_array comes from its extraction, so only the runs outside it stand here.

@@ -748,6 +748,35 @@ def test_ramp_peak(tmp_path, early, late, ramp):
     run.check("peak_out_ua", 1e6 * max(gain * IREF + max(one, other) for gain, one, other in zip(gains, early, late)))
 
 
+@pytest.mark.parametrize("position", range(5), ids=["xr", "x1", "x2", "x3", "x4"])
+def test_ramp_drain_over_vdd(tmp_path, position):
+    levels = (0.1,) * 5
+    pumps = with_worst(5, 1.95, 0.5, position)
+    # pump the drains 5 us after a 10 us ramp has ended, with VDD at its final value
+    values = edge_values(levels=levels, pumps=pumps, times=(2e-6, 3e-6, 15e-6), pin_v=0.1)
+    run = run_bench(tmp_path, "ramp", "edges.spice", values, f"pump largest at drain {position}", settings={"ramp": 10e-6})
+    run.check("x_over_vdd_mv", 1e3 * (0.1 + 1.95 - VDD))
+
+
+def test_ramp_drain_during_ramp(tmp_path):
+    levels = (0.1,) * 5
+    pumps = (0.2, 0.3, 1.0, 0.4, 0.1)
+    # halfway up a 10 us ramp VDD is half its final value, so the pump stands 0.2 V above it
+    values = edge_values(levels=levels, pumps=pumps, times=(2e-6, 3e-6, 5e-6), pin_v=0.1)
+    run = run_bench(tmp_path, "ramp", "edges.spice", values, "pump halfway up the ramp", settings={"ramp": 10e-6})
+    run.check("x_over_vdd_mv", 1e3 * (0.1 + 1.0 - VDD / 2))
+
+
+def test_ramp_drain_before_vdd_counts(tmp_path):
+    levels = (0.1,) * 5
+    pumps = (0.5, 0.0, 0.0, 0.0, 0.0)
+    # a pump while VDD is still below 0.2 V is left out, so the drains' level against the final VDD remains
+    values = edge_values(levels=levels, pumps=pumps, times=(2e-6, 3e-6, 0.5e-6), pin_v=0.1)
+    run = run_bench(tmp_path, "ramp", "edges.spice", values, "pump before VDD reaches 0.2 V", settings={"ramp": 10e-6})
+    # the first point counted lies within one step of 0.2 V: a 5 ns step on a 1.8 V, 10 us ramp is 0.9 mV
+    run.check("x_over_vdd_mv", 1e3 * (0.1 - 0.2), tolerance=2.0)
+
+
 @pytest.mark.parametrize("deck, name", [("glitch", "recovery_us"), ("lateref", "time_us"), ("refloss", "time_us")])
 def test_edges_enable_stuck_low(tmp_path, deck, name):
     values = edge_values(times=(2e-6, 3e-6, 4e-6))
@@ -755,7 +784,7 @@ def test_edges_enable_stuck_low(tmp_path, deck, name):
     run.check_missing(name)
 
 
-@pytest.mark.parametrize("deck", ["lateref", "refloss"])
+@pytest.mark.parametrize("deck", ["lateref", "refloss", "ramp"])
 def test_edges_reference_drain_missing(tmp_path, deck):
     values = mirror_values((1.0,) * 4, (1e9,) * 4)
     run = run_bench(tmp_path, deck, "mirror.spice", values, "core without XR")

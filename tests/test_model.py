@@ -15,10 +15,12 @@ MODEL = ROOT / "model"
 sys.path.insert(0, str(MODEL))
 
 import fanout_model  # noqa: E402
-from bench import read_macro, sample_errors, sample_vectors  # noqa: E402
+from bench import nodesets, read_macro, sample_errors, sample_vectors  # noqa: E402
 from fanout_model import agreement, error_gap, rout_deviation, sigma_ratio  # noqa: E402
 from fit import FitError, fit_booster, fit_cascode, fit_mirror, fit_mismatch  # noqa: E402
-from spice import BenchError, check_log, expand_units, read_figures, read_series, read_table  # noqa: E402
+from spice import (  # noqa: E402
+    BenchError, check_log, expand_units, read_figures, read_node_voltages, read_series, read_table,
+)
 
 # square-law devices with known terms
 BETA = 2e-4
@@ -590,6 +592,56 @@ def test_macro_samples_read():
     table["i(vm3_2)"] = np.array([0.0])
     with pytest.raises(BenchError):
         sample_errors(table, 3)
+
+
+RAW_OP = """Title: one macro
+Plotname: Operating Point
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(in_1)\tvoltage
+\t2\tv(m.xdut_1.xcore.xarray.x0.msky130_fd_pr__nfet_01v8#body)\tvoltage
+\t3\tv(xdut_1.xcore.x1)\tvoltage
+\t4\tv(xref_1.bias)\tvoltage
+\t5\ti(vm1_1)\tcurrent
+Values:
+ 0\t1.8
+\t0.73
+\t0.1
+\t0.25
+\t1.06
+\t1e-05
+"""
+
+
+def test_nominal_start_read(tmp_path):
+    print("node voltages of one macro, and every unit started at them", flush=True)
+    raw = tmp_path / "nominal.raw"
+    raw.write_text(RAW_OP)
+    voltages = read_node_voltages(raw)
+    # an inner node of a device model and a branch current are no nodes to set
+    assert voltages == {"vdd": 1.8, "in_1": 0.73, "xdut_1.xcore.x1": 0.25, "xref_1.bias": 1.06}
+    lines = nodesets(voltages, 3).splitlines()
+    settings = [word for line in lines for word in line.split()[1:]]
+    assert all(line.startswith(".nodeset ") for line in lines)
+    assert len(settings) == 9 and len(lines) == 2
+    assert "v(xdut_3.xcore.x1)=0.25" in settings and "v(in_2)=0.73" in settings and "v(xref_1.bias)=1.06" in settings
+    # the supply is shared by every unit and set by its source, so it is left out
+    assert not any(setting.startswith("v(vdd") for setting in settings)
+
+
+def test_nominal_start_refused(tmp_path):
+    print("a raw file with a missing value, and a run with no unit node, are refused", flush=True)
+    raw = tmp_path / "short.raw"
+    raw.write_text(RAW_OP.replace("\t1e-05\n", ""))
+    with pytest.raises(BenchError):
+        read_node_voltages(raw)
+    with pytest.raises(BenchError):
+        read_node_voltages(tmp_path / "absent.raw")
+    with pytest.raises(BenchError):
+        nodesets({"vdd": 1.8, "en": 1.8}, 30)
 
 
 # Bench logs that must fail

@@ -19,6 +19,7 @@ C {ipin.sym} 0 -330 0 0 {name=p6 lab=VBN}
 C {ipin.sym} 0 -300 0 0 {name=p7 lab=VBC}
 C {ipin.sym} 0 -270 0 0 {name=p8 lab=VBP}
 C {ipin.sym} 0 -240 0 0 {name=p9 lab=XK}
+C {ipin.sym} 0 -210 0 0 {name=p10 lab=VGC}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -360 0 0 {name=MI L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -390 0 1 {name=l1 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 140 -360 0 0 {name=l2 sig_type=std_logic lab=X}
@@ -53,3 +54,9 @@ C {lab_pin.sym} 900 -440 0 0 {name=l24 sig_type=std_logic lab=XK}
 C {lab_pin.sym} 940 -470 0 1 {name=l25 sig_type=std_logic lab=X}
 C {lab_pin.sym} 940 -440 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {drain clamp: holds X at VSS in power-down and while the aid shares, so the mirror gate's channel charge lifts no drain} 860 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -300 0 0 {name=MC L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 -330 0 1 {name=l27 sig_type=std_logic lab=X}
+C {lab_pin.sym} 900 -300 0 0 {name=l28 sig_type=std_logic lab=X}
+C {lab_pin.sym} 940 -300 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 -270 0 1 {name=l30 sig_type=std_logic lab=VGC}
+T {gate clamp: X can rise no more than an lvt threshold above VGC, the mirror gate while running, so the mirror gate's channel charge can't pump a floating drain above VDD while the boosters have no bias (a supply ramp with EN tied high); off in operation, where X sits 0.5 V below VGN, and its leak moves an output by under 0.001 %; W=2 keeps a drain 50 mV below VDD on a 100 us ramp at ss_cold, where W=0.42 left 2 mV} 860 -240 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -100 80 -100 {}
-L 4 80 -100 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -100 {}
+L 4 80 -100 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
@@ -20,6 +20,7 @@ L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
+L 4 -100 80 -80 80 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=VDD dir=inout}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=VSS dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=VS dir=inout}
@@ -29,7 +30,8 @@ B 5 -102.5 -2.5 -97.5 2.5 {name=VBN dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=VBC dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=VBP dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=XK dir=in}
-T {@symname} -60 70 0 0 0.3 0.3 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=VGC dir=in}
+T {@symname} -60 90 0 0 0.3 0.3 {}
 T {@name} 60 -120 0 0 0.2 0.2 {}
 T {VDD} -75 -86 0 0 0.15 0.15 {}
 T {VSS} -75 -66 0 0 0.15 0.15 {}
@@ -40,3 +42,4 @@ T {VBN} -75 -6 0 0 0.15 0.15 {}
 T {VBC} -75 14 0 0 0.15 0.15 {}
 T {VBP} -75 34 0 0 0.15 0.15 {}
 T {XK} -75 54 0 0 0.15 0.15 {}
+T {VGC} -75 74 0 0 0.15 0.15 {}

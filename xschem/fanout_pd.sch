@@ -20,6 +20,7 @@ C {iopin.sym} 0 -1370 0 0 {name=p12 lab=VBC}
 C {iopin.sym} 0 -1340 0 0 {name=p13 lab=VBP}
 C {iopin.sym} 0 -1310 0 0 {name=p14 lab=RG}
 C {opin.sym} 0 -1280 0 0 {name=p15 lab=XK}
+C {iopin.sym} 0 -1250 0 0 {name=p16 lab=VGC}
 T {enable input and filter} 0 -1420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -1300 0 0 {name=MPI L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -1330 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -173,7 +174,7 @@ C {lab_pin.sym} 2240 -540 0 1 {name=l101 sig_type=std_logic lab=HN}
 C {lab_pin.sym} 2200 -510 0 0 {name=l102 sig_type=std_logic lab=UM}
 C {lab_pin.sym} 2240 -510 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2240 -480 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {a copy of the supply-valid chain, 0.1 to 0.8 uA} 2180 -460 0 0 0.2 0.2 {}
+T {a copy of the MU chain's current, 0.1 to 0.8 uA} 2180 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -770 0 0 {name=MPG L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -800 0 1 {name=l105 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2480 -770 0 0 {name=l106 sig_type=std_logic lab=ENS}
@@ -188,9 +189,19 @@ C {sky130_fd_pr/nfet_01v8.sym} 2500 -510 0 0 {name=MNG2 L=8 W=0.42 nf=1 mult=1 m
 C {lab_pin.sym} 2520 -540 0 1 {name=l113 sig_type=std_logic lab=WM}
 C {lab_pin.sym} 2480 -510 0 0 {name=l114 sig_type=std_logic lab=ENS}
 C {lab_pin.sym} 2520 -510 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2520 -480 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {WK falls over about 0.5 us after release} 2460 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 -580 0 0 {name=CW W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2520 -480 0 1 {name=l116 sig_type=std_logic lab=WN2}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -380 0 0 {name=MNG3 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -410 0 1 {name=l281 sig_type=std_logic lab=WN2}
+C {lab_pin.sym} 2480 -380 0 0 {name=l282 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 2520 -380 0 1 {name=l283 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 -350 0 1 {name=l284 sig_type=std_logic lab=WN3}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -250 0 0 {name=MNG4 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -280 0 1 {name=l285 sig_type=std_logic lab=WN3}
+C {lab_pin.sym} 2480 -250 0 0 {name=l286 sig_type=std_logic lab=ENS}
+C {lab_pin.sym} 2520 -250 0 1 {name=l287 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 -220 0 1 {name=l288 sig_type=std_logic lab=VSS}
+T {MNG1 to MNG4 in series, 32 um long, discharge CW: WK falls over 0.44 us (ff_cold) to 1.6 us (ss_hot) after release, longer than VGN needs to pass MR1's trip after the aid shares} 2460 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 -580 0 0 {name=CW W=16 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2780 -610 0 1 {name=l117 sig_type=std_logic lab=WK}
 C {lab_pin.sym} 2780 -550 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 -640 0 0 {name=MR8 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -204,7 +215,7 @@ C {lab_pin.sym} 3040 -510 0 0 {name=l124 sig_type=std_logic lab=ENS}
 C {lab_pin.sym} 3080 -510 0 1 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3080 -480 0 1 {name=l126 sig_type=std_logic lab=VSS}
 T {timer held reset while VGN still rises} 3020 -460 0 0 0.2 0.2 {}
-T {For about 0.5 us after release the timer is held reset, because the mirror gate is still below its final value and MR1 may read absent. A loss of more than 1 to 2 us ends in the power-down state, so the return runs the ordinary wake-up.} 220 -430 0 0 0.2 0.2 {}
+T {For 0.44 to 1.6 us after release the timer is held reset, because the mirror gate is still below its final value and MR1 may read absent. A loss of more than 1 to 2 us ends in the power-down state, so the return runs the ordinary wake-up.} 220 -430 0 0 0.2 0.2 {}
 T {run request} 0 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 -470 0 0 {name=MO1 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 -500 0 1 {name=l127 sig_type=std_logic lab=VDD}
@@ -429,3 +440,10 @@ C {lab_pin.sym} 820 950 0 1 {name=l279 sig_type=std_logic lab=CA}
 C {lab_pin.sym} 820 1010 0 1 {name=l280 sig_type=std_logic lab=VSS}
 T {8.2 pF: lands 30 mV or more below the final VGN} 780 1030 0 0 0.2 0.2 {}
 T {Precharge in power-down until release, share at release. MAP1 opens on ENSE before MAN2 closes on ENS, and MAN1 opens on RUN before MAP2 closes, so VDD never reaches VGN. CA stays on VGN while running.} 220 1130 0 0 0.2 0.2 {}
+T {gate clamp rail} 0 1200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1320 0 0 {name=MV L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 1290 0 1 {name=l289 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 240 1320 0 0 {name=l290 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 280 1320 0 1 {name=l291 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 1350 0 1 {name=l292 sig_type=std_logic lab=VGN}
+T {VGC follows VGN while RUN is high and floats in power-down, so the boosters' gate clamps (X to VGC) cannot carry a reference into the clamped VGN; lvt W=4: at ff_cold the five clamps return several uA of channel charge while VDD is 1.3 V, and VGC then stays within 45 mV of VGN, also on fast supply dips} 220 1370 0 0 0.2 0.2 {}

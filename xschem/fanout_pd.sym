@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -100 80 -100 {}
-L 4 80 -100 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -100 {}
+L 4 80 -100 80 160 {}
+L 4 80 160 -80 160 {}
+L 4 -80 160 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
@@ -26,6 +26,7 @@ L 4 80 60 100 60 {}
 L 4 80 80 100 80 {}
 L 4 80 100 100 100 {}
 L 4 80 120 100 120 {}
+L 4 80 140 100 140 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=VDD dir=inout}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=VSS dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=EN dir=in}
@@ -41,6 +42,7 @@ B 5 97.5 57.5 102.5 62.5 {name=VBC dir=inout}
 B 5 97.5 77.5 102.5 82.5 {name=VBP dir=inout}
 B 5 97.5 97.5 102.5 102.5 {name=RG dir=inout}
 B 5 97.5 117.5 102.5 122.5 {name=XK dir=out}
+B 5 97.5 137.5 102.5 142.5 {name=VGC dir=inout}
 T {@symname} -60 110 0 0 0.3 0.3 {}
 T {@name} 60 -120 0 0 0.2 0.2 {}
 T {VDD} -75 -86 0 0 0.15 0.15 {}
@@ -58,3 +60,4 @@ T {VBC} 75 54 0 1 0.15 0.15 {}
 T {VBP} 75 74 0 1 0.15 0.15 {}
 T {RG} 75 94 0 1 0.15 0.15 {}
 T {XK} 75 114 0 1 0.15 0.15 {}
+T {VGC} 75 134 0 1 0.15 0.15 {}

@@ -11,20 +11,20 @@ Xbias vdd 0 vgn vbp vbn vbc vxt vs rail rail fanout_bias
 * a unity-gain source, so the booster's own gain sets the input to within its offset over that gain.
 Vbase base 0 dc {vx} ac 1
 Vlevel level 0 {cascode_gate}
-Xboost1 vdd 0 vs x1 b1 vbn vbc vbp 0 fanout_boost
+Xboost1 vdd 0 vs x1 b1 vbn vbc vbp 0 vgc fanout_boost
 Ex1 x1 base b1 level 1
-Xboost2 vdd 0 vs x2 b2 vbn vbc vbp 0 fanout_boost
+Xboost2 vdd 0 vs x2 b2 vbn vbc vbp 0 vgc fanout_boost
 Ex2 x2 base b2 level 1
-Xboost3 vdd 0 vs x3 b3 vbn vbc vbp 0 fanout_boost
+Xboost3 vdd 0 vs x3 b3 vbn vbc vbp 0 vgc fanout_boost
 Ex3 x3 base b3 level 1
-Xboost4 vdd 0 vs x4 b4 vbn vbc vbp 0 fanout_boost
+Xboost4 vdd 0 vs x4 b4 vbn vbc vbp 0 vgc fanout_boost
 Ex4 x4 base b4 level 1
-Xboost5 vdd 0 vs x5 b5 vbn vbc vbp 0 fanout_boost
+Xboost5 vdd 0 vs x5 b5 vbn vbc vbp 0 vgc fanout_boost
 Ex5 x5 base b5 level 1
 
 * power-down switches on the same nets, enable held high through the resistance of a driver
 Ren vdd en 2k
-Xpd vdd 0 en vgn vgn b5 b1 b2 b3 b4 vbn vbc vbp rail xk fanout_pd
+Xpd vdd 0 en vgn vgn b5 b1 b2 b3 b4 vbn vbc vbp rail xk vgc fanout_pd
 
 .control
 * Every analysis makes a plot of its own, so the results are kept in the const plot.

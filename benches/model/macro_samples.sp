@@ -2,8 +2,8 @@ Fan-out macros, each drawing its own mismatch, outputs at 0.9 V
 * Fields in braces are filled in by the model bench before the run, and the lines between the
 * unit markers are repeated once for each unit, numbered from 1.
 
-* draw every device's mismatch
-.param MC_MM_SWITCH=1
+* draw every device's mismatch, or none in the nominal run that gives the samples their start
+.param MC_MM_SWITCH={mismatch}
 
 * Solve with KLU: with SPARSE the thirty macros need gmin stepping and twice the time.
 .options klu
@@ -24,10 +24,16 @@ Vm3_{unit} held out3_{unit} 0
 Vm4_{unit} held out4_{unit} 0
 * unit end
 
+* every node's start, the nominal macro's operating point: at ff_cold the thirty macros otherwise
+* need source stepping and four times the whole bench's time
+{nodesets}
+
 .control
 op
 set wr_singlescale
 set wr_vecnames
-wrdata macro_samples.data {vectors}
+wrdata {table} {vectors}
+set filetype=ascii
+write {nodes}
 .endc
 .end

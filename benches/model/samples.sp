@@ -21,7 +21,7 @@ V2_{unit} d2_{unit} 0 {vx}
 V3_{unit} d3_{unit} 0 {vx}
 V4_{unit} d4_{unit} 0 {vx}
 Xarray_{unit} 0 gate r_{unit} d1_{unit} d2_{unit} d3_{unit} d4_{unit} r_{unit} d1_{unit} d2_{unit} d3_{unit} d4_{unit} 0 0 0 0 0 fanout_array
-Xboost_{unit} vdd 0 vs x_{unit} b_{unit} vbn vbc vbp 0 fanout_boost
+Xboost_{unit} vdd 0 vs x_{unit} b_{unit} vbn vbc vbp 0 gate fanout_boost
 Ex_{unit} x_{unit} base b_{unit} level 1
 * unit end
 

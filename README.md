@@ -30,13 +30,13 @@ Least, typical (tt) and greatest values over the five corners tt, ss_cold, ss_ho
 | Reference current into IN | | 10 | | uA |
 | Output current, each of OUT1 to OUT4 | | IN | | |
 | Output voltage range | 0.6 | | VDD - 0.3 | V |
-| Worst output error without mismatch, 0.6 V to VDD - 0.3 V | | 0.0008 | 0.0044 | % |
-| Each output against IN, three sigma | -0.82 | | 0.77 | % |
+| Worst output error without mismatch, 0.6 V to VDD - 0.3 V | | 0.0008 | 0.0055 | % |
+| Each output against IN, three sigma | -0.77 | | 0.80 | % |
 | Output impedance, least over the output range | 1639 | 5105 | | MOhm |
-| Wake-up from EN to 1 % of the final current, 2 pF per output | 1.29 | 1.29 | 1.67 | us |
-| Peak output current during wake-up | 15.3 | 17.0 | 19.1 | uA |
+| Wake-up from EN to 1 % of the final current, 2 pF per output | 1.21 | 1.30 | 1.68 | us |
+| Peak output current during wake-up | 15.4 | 17.0 | 19.1 | uA |
 | Overhead supply current | | 36.8 | | uA |
-| Powered-down current, outputs at 0.9 V | | | 1.6 | nA |
+| Powered-down current, outputs at 0.9 V | | 0.6 | 2.2 | nA |
 
 ## Pins
 
@@ -54,10 +54,9 @@ These cases of the design review (`doc/design_review.rst`) are open.
 
 | Id | Issue | Severity |
 |---|---|---|
-| S5 | The capacitors (CA alone is 64 by 64 um, CZ 16 by 16 um) and the array would put the macro above 20,000 um2 if drawn side by side. They are to lie over the devices of their own cells when the remaining cells are drawn. | medium |
-| T5 | Every transient testbench integrates with gear and takes its step as a parameter, but the check that each figure moves by less than 2 % with the step halved (`make edges`) has not been recorded on the final power-down cell. | medium |
-| T10 | The sweeps of `make edges` (ramps from 1 us to 1 ms, EN pulses, late and lost references) ran only on intermediate states of the power-down cell, so `runs/edges.md` is not kept yet. Every integration figure in this README comes from a testbench of the sign-off run. | low |
-| E2 | A supply that stops between the level where the macro wakes (near 1.1 V at ss_cold) and 1.62 V was not run on the final power-down cell. On an earlier version of it, a supply held at 1.50 V at ss_cold woke the macro with XR 96 mV above VDD. | low |
+| S5 | The capacitors (CA alone is 64 by 64 um, CZ 16 by 16 um, CW 16 by 32 um) and the array would put the macro above 20,000 um2 if drawn side by side. They are to lie over the devices of their own cells when the remaining cells are drawn. | medium |
+| E5 | At ss_hot a reference lost for 1.5 us from 0.3 us after a wake-up settles 2.013 us after its return, against 2 us, because the timer's blank after release lasts 1.57 us there and the loss goes unseen (a reviewer's own testbench). | medium |
+| T5 | Every transient testbench integrates with gear and takes its step as a parameter, and `make edges` records in `runs/edges.md` that each figure moves by less than 2 % when the step is halved, with three exceptions: wakeup's peak_in_v at ss_cold with EN at 0.7 VDD, whose window opens while IN still falls, so it samples a slope (no row uses it), and the ramp's x_over_vdd_mv on a 1 us ramp at ss_cold and ff_hot (2.3 % to 2.6 %, about 5 mV at 200 mV from the limit). | low |
 
 ## Results
 
@@ -65,30 +64,30 @@ Every figure below comes from one whole run, `signoff run signoff/fanout.toml` (
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Worst output error, 0.6 V to VDD - 0.3 V, typical | at most 1 % | 0.00083 % | tt | extracted array |
-| Worst output error, 0.6 V to VDD - 0.3 V | at most 1 % | 0.0045 % | ff_hot | extracted array |
-| Systematic output error at 0.9 V | at most 1 % | 0.0040 % | ff_hot | extracted array |
+| Worst output error, 0.6 V to VDD - 0.3 V, typical | at most 1 % | 0.00075 % | tt | extracted array |
+| Worst output error, 0.6 V to VDD - 0.3 V | at most 1 % | 0.0055 % | ff_hot | extracted array |
+| Systematic output error at 0.9 V | at most 1 % | 0.0050 % | ff_hot | extracted array |
 | Output-to-output mismatch sigma | at most 1.0 % | 0.22 % | tt | extracted array |
 | Output-to-output mismatch sigma, stretch | at most 0.5 % | 0.22 % | tt | extracted array |
 | Output impedance, 0.6 V to VDD - 0.3 V | at least 300 MOhm | 1639 MOhm | ss_hot | extracted array |
-| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.67 us | ss_cold | extracted array |
-| Phase margin of every booster loop, 2 pF per output | at least 55 deg | 80.8 deg | ff_cold | extracted array |
+| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.68 us | ss_cold | extracted array |
+| Phase margin of every booster loop, 2 pF per output | at least 55 deg | 80.7 deg | ff_cold | extracted array |
 | Phase margin of the rail follower | at least 55 deg | 69.6 deg | ff_cold | extracted array |
 | Phase margin of the input loop | at least 55 deg | 84.1 deg | ff_cold | extracted array |
 | Overhead supply current | at most 60 uA | 36.8 uA | tt | extracted array |
-| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 1.6 nA | ff_hot | extracted array |
+| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 2.2 nA | ff_hot | extracted array |
 | Model against transistors at 0.9 V | at most 0.5 % | 0.000045 % | ss_hot | model against extracted array |
-| Model's worst output error | at most 1 % | 0.0045 % | ff_hot | model, fitted from extracted array |
+| Model's worst output error | at most 1 % | 0.0055 % | ff_hot | model, fitted from extracted array |
 
-The systematic error is tiny, so mismatch sets the accuracy. Each output's error against IN, taken as the mean less and plus three sigma of 30 fixed-seed samples, is judged at every locked corner by the project rows accuracy_out1 to accuracy_out4 below. Outside CI, `make mismatch` runs 200 samples at tt and 100 at each other locked corner on the extracted array (`runs/mismatch.md`). The worst three-sigma error of one output against IN is 0.58 % at tt (95 % interval 0.51 % to 0.66 %) and 0.76 % at ff_cold (0.63 % to 0.92 %), and every sample at every corner has all four outputs within 1 % of IN (at ff_cold that share is 100 %, with a 95 % interval of 96.3 % to 100 %). The choice of the mirror's size and the runs behind it are in `runs/accuracy.md`.
+The systematic error is tiny, so mismatch sets the accuracy. Each output's error against IN, taken as the mean less and plus three sigma of 30 fixed-seed samples, is judged at every locked corner by the project rows accuracy_out1 to accuracy_out4 below. Outside CI, `make mismatch` runs 200 samples at tt and 100 at each other locked corner on the extracted array (`runs/mismatch.md`, recorded before the boosters' gate clamps and the longer blank of the power-down cell were added; neither carries current in operation). The worst three-sigma error of one output against IN is 0.58 % at tt (95 % interval 0.51 % to 0.66 %) and 0.76 % at ff_cold (0.63 % to 0.92 %), and every sample at every corner has all four outputs within 1 % of IN (at ff_cold that share is 100 %, with a 95 % interval of 96.3 % to 100 %). The choice of the mirror's size and the runs behind it are in `runs/accuracy.md`.
 
 The project adds its own rows to the same run, all met at the five corners on the same extracted array:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Output 1 against IN, mean less and plus three sigma of 30 samples | within 1 % | 0.77 % | ff_cold |
-| Output 2 against IN, mean less and plus three sigma of 30 samples | within 1 % | 0.68 % | ff_cold |
-| Output 3 against IN, mean less and plus three sigma of 30 samples | within 1 % | -0.82 % | ff_cold |
+| Output 1 against IN, mean less and plus three sigma of 30 samples | within 1 % | 0.80 % | ff_cold |
+| Output 2 against IN, mean less and plus three sigma of 30 samples | within 1 % | 0.69 % | ff_cold |
+| Output 3 against IN, mean less and plus three sigma of 30 samples | within 1 % | -0.77 % | ff_cold |
 | Output 4 against IN, mean less and plus three sigma of 30 samples | within 1 % | -0.65 % | ff_cold |
 | Worst output's shift of its ratio to MR from the drawn SA and SB | at most 0.05 % | 7.1e-8 % | ss_cold |
 | Mirror device drain above its VDSAT, outputs at 0.6 V | at least 60 mV | 102 mV | ff_cold |
@@ -96,30 +95,31 @@ The project adds its own rows to the same run, all met at the five corners on th
 | Every booster and bias generator device above its VDSAT | at least 50 mV | 116 mV | ff_cold |
 | Peak output current during wake-up | at most 20 uA | 19.1 uA | ff_cold |
 | Mirror gate below its final value while the charge aid shares | at least 20 mV | 55 mV | ff_cold |
-| Lowest VS from power-down through wake-up | at least -100 mV | 788 mV | ff_hot |
-| Highest VS above VDD from power-down through wake-up | at most 100 mV | 10.9 mV | ss_hot |
-| Outputs 3 and 4 with output 1 open and output 2 shorted | at most 1 % | 0.0045 % | ff_hot |
-| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0036 % | ff_hot |
-| Highest output current during a 1 us, 10 us or 100 us supply ramp with EN tied high | at most 20 uA | 19.3 uA | ff_cold, 1 us |
-| Worst output error with EN high at 0.7 VDD | at most 1 % | 0.0045 % | ff_hot |
-| Wake-up with EN high at 0.7 VDD | at most 2 us | 1.67 us | ss_cold |
+| Lowest VS from power-down through wake-up | at least -100 mV | 789 mV | ff_hot |
+| Highest VS above VDD from power-down through wake-up | at most 100 mV | 10.8 mV | ss_hot |
+| Outputs 3 and 4 with output 1 open and output 2 shorted | at most 1 % | 0.0068 % | ff_hot |
+| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0045 % | ff_hot |
+| Highest output current during a 1 us, 10 us or 100 us supply ramp with EN tied high | at most 20 uA | 19.2 uA | ff_cold, 1 us |
+| Highest mirror drain less VDD during a 1 us, 10 us or 100 us supply ramp with EN tied high, once VDD passes 0.2 V | at most 0 mV | -49.6 mV | ss_cold, 100 us |
+| Worst output error with EN high at 0.7 VDD | at most 1 % | 0.0055 % | ff_hot |
+| Wake-up with EN high at 0.7 VDD | at most 2 us | 1.68 us | ss_cold |
 | Input loop phase margin with EN high at 0.7 VDD | at least 55 deg | 84.1 deg | ff_cold |
-| Lowest VS around a 5 ns or 100 ns low pulse on EN | at least -100 mV | 577 mV | ff_hot, 100 ns |
-| Highest VS above VDD around a 5 ns or 100 ns low pulse on EN | at most 100 mV | 23.9 mV | ss_cold, 100 ns |
-| Output error 10 us after a 5 ns or 100 ns low pulse on EN | at most 1 % | 0.0034 % | ff_hot, 5 ns |
+| Lowest VS around a 5 ns or 100 ns low pulse on EN | at least -100 mV | 576 mV | ff_hot, 100 ns |
+| Highest VS above VDD around a 5 ns or 100 ns low pulse on EN | at most 100 mV | 23.8 mV | ss_cold, 100 ns |
+| Output error 10 us after a 5 ns or 100 ns low pulse on EN | at most 1 % | 0.0045 % | ff_hot, 5 ns |
 | Highest output current from the fall of EN through the wake-up after the pulse | at most 20 uA | 19.1 uA | ff_cold, 100 ns |
 | End of the pulse to every output within 1 % | at most 2 us | 1.67 us | ss_cold, 100 ns |
-| Highest mirror drain less VDD, EN high before the reference starts | at most 0 mV | -866 mV | ss_cold |
+| Highest mirror drain less VDD, EN high before the reference starts | at most 0 mV | -869 mV | ss_cold |
 | Highest output current once a late reference starts | at most 20 uA | 19.1 uA | ff_cold |
-| Start of a late reference to every output within 1 % | at most 2 us | 1.76 us | ss_cold |
-| Highest mirror drain less VDD, reference stopped for 10 us while running | at most 0 mV | -221 mV | ff_hot |
+| Start of a late reference to every output within 1 % | at most 2 us | 1.77 us | ss_cold |
+| Highest mirror drain less VDD, reference stopped for 10 us while running | at most 0 mV | -416 mV | ff_hot |
 | Highest output current after the reference stops and returns | at most 20 uA | 19.1 uA | ff_cold |
 | Return of the reference to every output within 1 % | at most 2 us | 1.77 us | ss_cold |
-| Model's error against the macro's at 0.6 V, 0.9 V and VDD - 0.3 V | at most 5 ppm of IN | 1.18 ppm | ss_hot |
+| Model's error against the macro's at 0.6 V, 0.9 V and VDD - 0.3 V | at most 5 ppm of IN | 1.15 ppm | ss_hot |
 | Model's Rout against the macro's at 0.6 V and VDD - 0.3 V | within 15 % | 4.4 % | ss_hot |
-| Model's sigma over the sigma of 30 macro samples, worst output | 0.7512 to 1.4657 | 0.774 | ff_cold |
+| Model's sigma over the sigma of 30 macro samples, worst output | 0.7512 to 1.4657 | 0.861 | ff_cold |
 
-The model rows can fail: a copy of the model without its gain-error term misses the 5 ppm row by 33 ppm at ss_hot, and one without its Rout term by 9 to 16 ppm at every corner (tests/test_model.py). The sigma row's band holds 95 % of the worst of four outputs' ratios when the model is right. For a single output the band would be 0.7964 to 1.3443, which output 4 at ss_cold (1.353) would just miss, because its 30 samples happen to spread narrowly. The model takes its threshold matching constant from 64 mirror units in the model bench (3.26 mV um at tt).
+The model rows can fail: a copy of the model without its gain-error term misses the 5 ppm row by 33 ppm at ss_hot, and one without its Rout term by 9 to 16 ppm at every corner (tests/test_model.py). The sigma row's band holds 95 % of the worst of four outputs' ratios when the model is right. For a single output the band would be 0.7964 to 1.3443. The ratio is the model's sigma over the sigma of one set of 30 samples, so it moves whenever the netlist gains or loses a device, because every device draws its own mismatch in turn: it was 1.33 to 1.35 at the five corners two repairs ago and is 0.86 to 0.88 now. The model takes its threshold matching constant from 64 mirror units in the model bench (3.26 mV um at tt).
 
 `build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.19 % at ff_hot). Items that are not built or not met would stand in `signoff/pending`, which CI prints, and it is empty: both configurations end in `SIGNOFF PASS`.
 
@@ -127,7 +127,7 @@ Three planted faults are patches that signoff applies to a copy of the project. 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| compensation_dropped | the booster's compensation capacitor deleted | pm_booster, 11.4 to 19.6 deg |
+| compensation_dropped | the booster's compensation capacitor deleted | pm_booster, 11.4 to 20.0 deg |
 | reference_length | MR drawn and netlisted at L=18 in place of 20 | model_accuracy, 9.85 % to 9.90 % |
 | cascode_strap_open | one cascode's gate strap left out of the layout | LVS |
 
@@ -155,30 +155,32 @@ XR is about 0.7 fF lower because both of its drain tracks run in the reference c
 
 ## Power-down and wake-up
 
-EN enters two inverters and a filter that is slow on both edges, so the macro sees a full-rail, filtered enable for any CMOS level at EN. A low pulse of 5 ns or less changes nothing at any corner. The filter's length depends on the corner, and a 10 ns pulse can already power the macro down at the fast corners. The macro runs only while EN is high and a reference flows into IN. When either ends, the power-down cell enters the power-down state, and it releases the clamps 80 ns to 160 ns after both hold again, so the charge aid is always fully precharged and every wake-up starts from the same state.
+EN enters two inverters and a filter that is slow on both edges, so the macro sees a full-rail, filtered enable for any CMOS level at EN. A low pulse of 5 ns or less changes nothing at any corner. The filter's length depends on the corner: low pulses of up to 5 ns at ff_cold, 7 ns at ff_hot, 10 ns at tt, 15 ns at ss_cold and 20 ns at ss_hot change nothing, and a pulse of 7 ns already powers the macro down at ff_cold (`runs/edges.md`). The macro runs only while EN is high and a reference flows into IN. When either ends, the power-down cell enters the power-down state, and it releases the clamps 80 ns to 160 ns after both hold again, so the charge aid is always fully precharged and every wake-up starts from the same state.
 
 With EN low the tie opens, so IN is released and your reference source settles at its compliance near VDD and draws no current. G1 to G4, VBN, VBC and RG are clamped to VSS at once, VGN about 20 ns later, and the mirror drains X1 to X4 after that, so no output draws the mirror gate's charge on the way down. GR and VBP are held at VDD. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on, and the shunt holds VS at VDD. Outputs held anywhere in their range see only leakage.
 
 When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. When the clamps let go, the charge aid shares an 8.2 pF capacitor, precharged to VDD in power-down, with the 24 pF of mirror gate on VGN, which puts VGN 55 mV to 117 mV below its final value within nanoseconds. The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest of VGN, the bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.67 us at the worst corner (ss_cold) with 2 pF and a PMOS diode on it, and peaks at no more than 19.1 uA on the way.
 
-The reference-absent detector senses IN and enters the power-down state 0.55 us to 2.0 us after the reference stops. While the macro is held with EN high, a pull-down of 0.1 uA to 0.8 uA keeps IN low, and a returning reference lifts it within tens of nanoseconds.
+The reference-absent detector senses IN and enters the power-down state 0.55 us to 2.0 us after the reference stops. For 0.44 us (ff_cold) to 1.6 us (ss_hot) after every release its timer is held reset, while VGN still rises from the share towards its final value. While the macro is held with EN high, a pull-down of 0.1 uA to 0.8 uA keeps IN low, and a returning reference lifts it within tens of nanoseconds.
+
+Each booster has a gate clamp from its mirror drain to VGC, the mirror gate passed through a switch while the macro runs, so no drain rises more than an lvt threshold above the mirror gate. That matters while the supply ramps with EN tied high: the macro wakes as soon as the reference lifts IN, near 1.1 V to 1.3 V at ss_cold, before the bias generator works, and without the clamps the rising mirror gates lifted the floating drains up to 0.73 V above VDD. In operation the clamps are off, and in power-down VGC floats, so they carry no reference.
 
 Every event that a chip lives through runs the same sequence. The figures below are the worst over the five corners, from the testbenches of the sign-off run (schematic cells with the extracted array).
 
 | Event | What the macro does | Worst peak at any output | Worst time to 1 % |
 |---|---|---|---|
-| EN rises, reference present | wakes up | 19.1 uA (row wakeup_peak) | 1.67 us from the edge (row wakeup) |
-| Supply ramp of 1 us to 100 us with EN tied high | held until the reference can lift IN, then wakes up | 19.3 uA (row ramp_peak) | |
-| EN low for 5 ns while running | nothing | 10.3 uA (row glitch_peak) | 0.01 us after the pulse (row glitch_recovery_time) |
+| EN rises, reference present | wakes up | 19.1 uA (row wakeup_peak) | 1.68 us from the edge (row wakeup) |
+| Supply ramp of 1 us to 100 us with EN tied high | held until the reference can lift IN, then wakes up | 19.2 uA (row ramp_peak) | |
+| EN low for 5 ns while running | nothing | 10.2 uA (row glitch_peak) | 0 us after the pulse (row glitch_recovery_time) |
 | EN low for 100 ns while running | powers down, then wakes up | 19.1 uA (row glitch_peak) | 1.67 us after the pulse (row glitch_recovery_time) |
-| EN high before the reference starts | held until the reference flows, then wakes up | 19.1 uA (row lateref_peak) | 1.76 us from the reference (row lateref_time) |
+| EN high before the reference starts | held until the reference flows, then wakes up | 19.1 uA (row lateref_peak) | 1.77 us from the reference (row lateref_time) |
 | Reference stopped for 10 us while running | powers down 0.55 us to 2.0 us after the stop, wakes up on its return | 19.1 uA (row refloss_peak) | 1.77 us from the return (row refloss_time) |
 
-No mirror drain rises above VDD in any of these events (rows lateref_drain and refloss_drain). `make edges` sweeps supply ramps from 1 us to 1 ms, EN pulses from 1 ns to 100 ns, pulses during a wake-up, references from 0 to 1 ms late and losses from 0.5 us to 100 us, and writes `runs/edges.md`; it has not been run on the final power-down cell.
+No mirror drain rises above VDD in any of these events (rows ramp_drain, lateref_drain and refloss_drain; the least margin is 50 mV, on a 100 us ramp at ss_cold). `make edges` sweeps supply ramps from 1 us to 1 ms, EN pulses from 1 ns to 100 ns, pulses during a wake-up, references from 0 to 1 ms late and losses from 0.5 us to 100 us at the five corners, and writes `runs/edges.md`. Over those sweeps no output exceeds 19.2 uA, every output is within 1 % of its final value 1.78 us or less after the event, and every mirror drain stays below VDD.
 
 Keep these in mind when you integrate the macro:
 
-- You can tie EN high. The outputs stay off while the supply is too low for your reference to reach IN, near 1.1 V at ss_cold.
+- You can tie EN high. The outputs stay off while the supply is too low for your reference to reach IN, near 1.1 V to 1.3 V at ss_cold.
 - You can start the reference before or after EN. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns.
 - A glitch on EN longer than the filter costs a full wake-up, about 2 us without output current.
 
@@ -191,7 +193,7 @@ make sim      # netlist the cells and run the macro at the typical corner
 make check    # netlist, run the tests and run signoff on every configuration
 ```
 
-`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`). It took 22 min 49 s on a clean clone with eight cores and an empty HOME, while another simulation job shared the machine for most of that time, which is more than the 15 minutes that CI aims at. It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
+`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`). In the last local run on eight cores, `signoff run signoff/fanout.toml` took 404 s for its rows and 369 s for its planted faults, most of both in the model bench's 30-macro deck. It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
 
 More targets make the records outside CI: `make edges` (supply ramps, EN pulses, late and lost references at the five corners, and the time-step check of every transient testbench, `runs/edges.md`), `make crossings`, `make mismatch` (200 samples at tt and 100 at each other locked corner), `make sizes` (the mirror device candidates), `make cascode` (the cascode candidates at the top of the output range) and `make datasheet` (the datasheet's plots and `runs/datasheet.md`, after `make signoff`). `make doc` redraws the layout picture from the built GDS.
 

@@ -8,42 +8,42 @@ Model rows come from `signoff sim signoff/fanout.toml model` at each corner, Rou
 
 | Corner | Gain error at 0.9 V (%) | Agreement (%) | Worst error (%) | Rout model 0.6 V (MOhm) | Rout bench 0.6 V (MOhm) | Rout model top (MOhm) | Rout bench top (MOhm) | Booster gain | Pair sigma (%) | 3 sigma of one output (%) | All four within 1% |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.0002 | 9.9e-06 | 0.0009 | 5213 | 5105 | 11179 | 10986 | 294 | 0.166 | 0.50 | 100.0 % |
-| ss_cold | 0.0003 | 2.9e-05 | 0.0012 | 3014 | 2996 | 5858 | 6026 | 167 | 0.198 | 0.59 | 100.0 % |
-| ss_hot | 0.0020 | 4.5e-05 | 0.0032 | 1606 | 1639 | 4824 | 5045 | 96 | 0.139 | 0.42 | 100.0 % |
-| ff_hot | 0.0040 | 1.6e-05 | 0.0045 | 4921 | 4811 | 12564 | 12416 | 330 | 0.143 | 0.43 | 100.0 % |
-| ff_cold | 0.0002 | 9.6e-06 | 0.0009 | 6523 | 6312 | 13410 | 12939 | 440 | 0.204 | 0.61 | 100.0 % |
+| tt | 0.0001 | 1.4e-05 | 0.0008 | 5213 | 5105 | 11177 | 10986 | 294 | 0.168 | 0.50 | 100.0 % |
+| ss_cold | 0.0002 | 2.9e-05 | 0.0011 | 3014 | 2996 | 5858 | 6027 | 167 | 0.200 | 0.60 | 100.0 % |
+| ss_hot | 0.0026 | 4.5e-05 | 0.0038 | 1606 | 1639 | 4824 | 5045 | 96 | 0.142 | 0.42 | 100.0 % |
+| ff_hot | 0.0050 | 2.7e-05 | 0.0055 | 4921 | 4810 | 12563 | 12411 | 330 | 0.146 | 0.43 | 100.0 % |
+| ff_cold | 0.0001 | 1.3e-05 | 0.0009 | 6523 | 6312 | 13407 | 12939 | 440 | 0.207 | 0.62 | 100.0 % |
 
 ## Model against the macro at each corner
 
 | Corner | A_VT (mV um) | gm/ID of MR (1/V) | Error gap (ppm) | Rout deviation (%) | Sigma ratio |
 |---|---|---|---|---|---|
-| tt | 3.262 | 9.55 | 0.238 | 2.11 | 1.339 |
-| ss_cold | 3.273 | 11.30 | 0.917 | 2.80 | 1.353 |
-| ss_hot | 3.256 | 8.20 | 1.15 | 4.38 | 1.336 |
-| ff_hot | 3.247 | 8.25 | 0.21 | 2.28 | 1.333 |
-| ff_cold | 3.265 | 11.37 | 0.282 | 3.63 | 1.325 |
+| tt | 3.336 | 9.55 | 0.28 | 2.11 | 0.875 |
+| ss_cold | 3.347 | 11.30 | 0.918 | 2.80 | 0.873 |
+| ss_hot | 3.330 | 8.20 | 1.15 | 4.37 | 0.884 |
+| ff_hot | 3.321 | 8.25 | 0.281 | 2.33 | 0.874 |
+| ff_cold | 3.339 | 11.37 | 0.317 | 3.61 | 0.861 |
 
-Transistor samples at tt: sigma of OUT1 against IN 0.186 %, of the OUT1 to OUT2 difference 0.221 % (30 samples).
+Transistor samples at tt: sigma of OUT1 against IN 0.193 %, of the OUT1 to OUT2 difference 0.226 % (30 samples).
 
 ## Rows of the last sign-off run
 
 | Row | Least | Typical (tt) | Greatest | Unit | Corners |
 |---|---|---|---|---|---|
-| function_typical | 0.0008297 | 0.0008297 | 0.0008297 | % | tt |
-| function | 0.0008297 | 0.0008297 | 0.004476 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| systematic | 0.0001899 | 0.0001899 | 0.004022 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| mismatch | 0.2209 | 0.2209 | 0.2209 | % | tt, sigma of 30 samples |
-| mismatch_stretch | 0.2209 | 0.2209 | 0.2209 | % | tt, sigma of 30 samples |
+| function_typical | 0.0007508 | 0.0007508 | 0.0007508 | % | tt |
+| function | 0.0007508 | 0.0007508 | 0.005473 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| systematic | 0.000111 | 0.000111 | 0.005019 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| mismatch | 0.2264 | 0.2264 | 0.2264 | % | tt, sigma of 30 samples |
+| mismatch_stretch | 0.2264 | 0.2264 | 0.2264 | % | tt, sigma of 30 samples |
 | rout | 1639 | 5105 | 6312 | MOhm | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup | 1.336 | 1.336 | 1.809 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| pm_booster | 80.76 | 83.55 | 85.75 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| pm_rail | 69.56 | 72.72 | 74.51 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| pm_input | 84.06 | 85.63 | 87.31 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| overhead_current | 35.02 | 35.02 | 35.02 | uA | tt |
-| powerdown_current | 0.3958 |  | 0.3958 | nA | ff_hot |
-| model_agreement | 9.55e-06 | 9.862e-06 | 4.509e-05 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| model_accuracy | 0.0008535 | 0.0008535 | 0.004462 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup | 1.212 | 1.3 | 1.679 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| pm_booster | 80.67 | 83.46 | 85.67 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| pm_rail | 69.56 | 72.71 | 74.51 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| pm_input | 84.08 | 85.64 | 87.31 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| overhead_current | 36.79 | 36.79 | 36.79 | uA | tt |
+| powerdown_current | 2.209 |  | 2.209 | nA | ff_hot |
+| model_agreement | 1.308e-05 | 1.404e-05 | 4.504e-05 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_accuracy | 0.0007788 | 0.0007788 | 0.005501 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
 | headroom_mirror | 102.4 | 120.7 | 139.1 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
 | headroom_floor | 125.1 | 214.1 | 292.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
 | headroom_reference | 238.6 | 344.5 | 446.2 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
@@ -51,23 +51,33 @@ Transistor samples at tt: sigma of OUT1 against IN 0.186 %, of the OUT1 to OUT2 
 | headroom_replica | 194.7 | 418.5 | 624.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
 | headroom_shunt | 375.8 | 633.6 | 898.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
 | headroom_bias | 115.7 | 139.7 | 151.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| accuracy_out1 | -0.6314 | -0.5018 | 0.7699 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
-| accuracy_out2 | -0.6662 | -0.546 | 0.6795 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
-| accuracy_out3 | -0.82 | -0.6574 | 0.7551 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
-| accuracy_out4 | -0.6522 | -0.5231 | 0.6134 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
-| wakeup_peak | 14.05 | 15.7 | 17.74 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup_aid_margin | 88.84 | 107.5 | 124.6 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup_rail_low | 773.8 | 934.3 | 1071 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup_rail_high | 26.53 | 45.69 | 63.18 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| enable_level_function | 0.0008297 | 0.0008297 | 0.004476 | % | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
-| enable_level_wakeup | 1.337 | 1.337 | 1.811 | us | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
-| enable_level_pm_input | 84.06 | 85.63 | 87.31 | deg | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
-| glitch_rail_low | 567.2 | 753.6 | 932.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| glitch_rail_high | -493.9 | 8.857 | 8.857 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| glitch_recovery | 0.001175 | 0.001795 | 0.002774 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| accuracy_out1 | -0.6635 | -0.5233 | 0.8024 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| accuracy_out2 | -0.6406 | -0.5229 | 0.6864 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| accuracy_out3 | -0.7745 | -0.6303 | 0.7698 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| accuracy_out4 | -0.6451 | -0.5167 | 0.6414 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| wakeup_peak | 15.36 | 17.03 | 19.11 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup_aid_margin | 55.49 | 80.52 | 118.5 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup_rail_low | 788.7 | 943 | 1071 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup_rail_high | 8.331 | 9.797 | 10.84 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| enable_level_function | 0.0007508 | 0.0007508 | 0.005473 | % | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
+| enable_level_wakeup | 1.214 | 1.302 | 1.684 | us | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
+| enable_level_pm_input | 84.08 | 85.64 | 87.31 | deg | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
+| glitch_rail_low | 576.1 | 946.4 | 1071 | mV | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
+| glitch_rail_high | -1171 | -853.6 | 23.75 | mV | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
+| glitch_recovery | 0.0002711 | 0.0002992 | 0.004459 | % | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
+| glitch_peak | 9.974 | 10.07 | 19.14 | uA | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
+| glitch_recovery_time | 0 | 0 | 1.675 | us | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
 | stress_shift | 2.22e-09 | 1.485e-08 | 7.078e-08 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| stuck_outputs | 0.0008305 | 0.0008305 | 0.004476 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| supply_ramp | 0.0001907 | 0.0002992 | 0.003468 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| model_error_gap | 0.2104 | 0.2383 | 1.154 | ppm | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| model_rout | 2.111 | 2.111 | 4.377 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| model_sigma | 1.325 | 1.339 | 1.353 |  | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| stuck_outputs | 0.0007361 | 0.0007361 | 0.006783 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| supply_ramp | 0.0001995 | 0.0001995 | 0.004459 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| ramp_peak | 10 | 15.66 | 19.16 | uA | tt ramp=1u, tt ramp=10u, tt ramp=100u, ss_cold ramp=1u, ss_cold ramp=10u, ss_cold ramp=100u, ss_hot ramp=1u, ss_hot ramp=10u, ss_hot ramp=100u, ff_hot ramp=1u, ff_hot ramp=10u, ff_hot ramp=100u, ff_cold ramp=1u, ff_cold ramp=10u, ff_cold ramp=100u |
+| ramp_drain | -208.4 | -200.3 | -49.62 | mV | tt ramp=1u, tt ramp=10u, tt ramp=100u, ss_cold ramp=1u, ss_cold ramp=10u, ss_cold ramp=100u, ss_hot ramp=1u, ss_hot ramp=10u, ss_hot ramp=100u, ff_hot ramp=1u, ff_hot ramp=10u, ff_hot ramp=100u, ff_cold ramp=1u, ff_cold ramp=10u, ff_cold ramp=100u |
+| lateref_drain | -1064 | -1030 | -869.4 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| lateref_peak | 15.36 | 17.04 | 19.12 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| lateref_time | 1.315 | 1.399 | 1.768 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| refloss_drain | -821.2 | -683.9 | -416.5 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| refloss_peak | 15.39 | 17.03 | 19.1 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| refloss_time | 1.313 | 1.401 | 1.774 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_error_gap | 0.2801 | 0.2801 | 1.152 | ppm | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_rout | 2.112 | 2.112 | 4.365 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_sigma | 0.8612 | 0.8748 | 0.8838 |  | tt, ss_cold, ss_hot, ff_hot, ff_cold |
