@@ -223,11 +223,12 @@ def run_macro_samples(folder, includes, vdd):
     folder = pathlib.Path(folder)
     vectors = [name for names in sample_vectors(MACRO_SAMPLES) for name in names]
     common = dict(vdd=vdd, level=MACRO_LEVEL, vectors=" ".join(vectors[:OUTPUTS + 1]))
-    nominal = dict(common, mismatch=0, nodesets="", table="macro_nominal.data", nodes="macro_nominal.raw")
+    nominal = dict(common, mismatch=0, nodesets="", table="macro_nominal.data",
+                   write_nodes="set filetype=ascii\nwrite macro_nominal.raw")
     run_deck(write_deck("macro_samples", folder, includes, nominal, units=1, label="macro_nominal"))
     start = nodesets(read_node_voltages(folder / "macro_nominal.raw"), MACRO_SAMPLES)
     fields = dict(common, mismatch=1, nodesets=start, vectors=" ".join(vectors), table="macro_samples.data",
-                  nodes="macro_samples.raw")
+                  write_nodes="")
     run_deck(write_deck("macro_samples", folder, includes, fields, units=MACRO_SAMPLES))
     return sample_errors(read_table(folder / "macro_samples.data"), MACRO_SAMPLES)
 

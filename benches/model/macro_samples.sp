@@ -33,7 +33,7 @@ op
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {vectors}
-set filetype=ascii
-write {nodes}
+* the nominal run also keeps every node, to start the samples there
+{write_nodes}
 .endc
 .end
