@@ -121,7 +121,7 @@ The project adds its own rows to the same run, all met at the five corners on th
 
 The model rows can fail: a copy of the model without its gain-error term misses the 5 ppm row by 33 ppm at ss_hot, and one without its Rout term by 9 to 16 ppm at every corner (tests/test_model.py). The sigma row's band holds 95 % of the worst of four outputs' ratios when the model is right. For a single output the band would be 0.7964 to 1.3443. The ratio is the model's sigma over the sigma of one set of 30 samples, so it moves whenever the netlist gains or loses a device, because every device draws its own mismatch in turn: it was 1.33 to 1.35 at the five corners two repairs ago and is 0.86 to 0.88 now. The model takes its threshold matching constant from 64 mirror units in the model bench (3.26 mV um at tt).
 
-`build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.19 % at ff_hot). Items that are not built or not met would stand in `signoff/pending`, which CI prints, and it is empty: both configurations end in `SIGNOFF PASS`.
+`build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.19 % at ff_hot). Items that are not built or not met stand in `signoff/pending`, which CI prints. Every row is met, so it lists only what is not built yet: the booster, bias and power-down layouts, the top cell and the ratio macro, under keys of the project's own that the verdict does not read. Both configurations end in `SIGNOFF PASS`.
 
 Three planted faults are patches that signoff applies to a copy of the project. Each must be caught, and each is:
 
