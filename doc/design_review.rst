@@ -235,7 +235,7 @@ The resized macro of the accuracy change was reviewed from its netlists and simu
    * - S5
      - The capacitors (CA alone is 64 by 64 um) and the array would put the macro above 20,000 um2 if drawn side by side.
      - medium
-     - Open. The capacitors are to lie over the devices of their own cell when the remaining cells are drawn. The edge repair adds CZ (24 by 24 um), CB, CD, CF and CX to the power-down cell.
+     - Open. The capacitors are to lie over the devices of their own cell when the remaining cells are drawn. The edge repair adds CZ (16 by 16 um), CW (16 by 32 um), CB (10 by 10 um), CX (8 by 8 um) and CF (6 by 6 um) to the power-down cell.
      - the top cell's area, once drawn
    * - S6
      - The review table listed EN low for 20 ns to 1 us among the cases checked and held, which S1 contradicted, and fanout_pd's note on pulses under 50 ns was wrong.
