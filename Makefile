@@ -3,6 +3,7 @@
 CELLS := fanout_array fanout_boost fanout_bias fanout_pd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/layout/fanout_array.gds build/layout/fanout_array_fingers.spice
+CELL_LAYOUTS := build/layout/fanout_boost.gds build/layout/fanout_bias.gds build/layout/fanout_pd.gds
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -12,7 +13,7 @@ PYTHON := python3
 
 .PHONY: all setup sim test signoff check doc datasheet crossings mismatch edges cascode sizes clean
 
-all: $(NETLISTS) $(LAYOUTS)
+all: $(NETLISTS) $(LAYOUTS) $(CELL_LAYOUTS)
 
 # netlist one cell at a time, each as a subcircuit
 build/xschem/%.spice: xschem/%.sch
@@ -22,17 +23,24 @@ build/xschem/%.spice: xschem/%.sch
 
 # draw the array and write its mirror fingers for the stress bench
 # Magic exits 0 even when the script fails, so the old files are removed first and the new ones checked.
-$(LAYOUTS) &: layout/fanout_array.tcl
+$(LAYOUTS) &: layout/fanout_array.tcl layout/paint.tcl
 	@mkdir -p build/layout
 	@rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@for file in $(LAYOUTS); do test -s $$file || { echo "magic wrote no $$file"; exit 1; }; done
 
-# picture of the array for the documents
-doc/fanout_array.png: build/layout/fanout_array.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py
+# draw each other leaf cell
+$(CELL_LAYOUTS): build/layout/%.gds: layout/%.tcl layout/paint.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-doc: doc/fanout_array.png
+# pictures of the leaf cells for the documents
+doc/%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $*
+
+doc: $(CELLS:%=doc/%.png)
 
 # datasheet curves and model records at the five corners, from the extracted array
 # The table of rows is read from the last whole run of signoff/fanout.toml (make signoff).

@@ -44,6 +44,59 @@ Xrep_mr r_xr r_vgn 0 0 sky130_fd_pr__nfet_01v8 L=20 W=40 nf=4 ad='int((nf+1)/2) 
 Xrep_cr r_dr r_gr r_xr 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
+* copy the booster and bias nodes for their replicas
+* The drawn boosters and bias generator rename their devices too. Devices of one size on the same
+* nodes (MS1 and MS2, MIR1 and MIR2, MSR1 to MSR4, MFR1 and MFR2, MLR1 and MLR2) share a replica.
+Ecopy_vdd r_vdd 0 vdd 0 1
+Ecopy_vs r_vs 0 xdut.vs 0 1
+Ecopy_vbp r_vbp 0 xdut.xcore.vbp 0 1
+Ecopy_vbn r_vbn 0 xdut.xcore.vbn 0 1
+Ecopy_vbc r_vbc 0 xdut.xcore.vbc 0 1
+Ecopy_vxt r_vxt 0 xdut.xcore.vxt 0 1
+Ecopy_xd r_xd 0 xdut.xcore.xbias.xd 0 1
+Ecopy_fr r_fr 0 xdut.xcore.xbias.fr 0 1
+Ecopy_ra r_ra 0 xdut.rg 0 1
+Ecopy_f1 r_f1 0 xdut.xcore.xboost1.f 0 1
+Ecopy_fbr r_fbr 0 xdut.xcore.xboostr.f 0 1
+
+* replicas of booster 1 and the reference booster, sized as in fanout_boost
+Xrep_mi_b1 r_f1 r_x1 r_vs r_vs replica_pfet_lvt L=2 W=4
+Xrep_ms_b1 r_f1 r_vbn 0 0 replica_nfet L=4 W=2
+Xrep_mf_b1 r_g1 r_vbc r_f1 0 replica_nfet L=1 W=2
+Xrep_ml_b1 r_g1 r_vbp r_vdd r_vdd replica_pfet L=2 W=4
+Xrep_mi_br r_fbr r_xr r_vs r_vs replica_pfet_lvt L=2 W=4
+Xrep_ms_br r_fbr r_vbn 0 0 replica_nfet L=4 W=2
+Xrep_mf_br r_gr r_vbc r_fbr 0 replica_nfet L=1 W=2
+Xrep_ml_br r_gr r_vbp r_vdd r_vdd replica_pfet L=2 W=4
+
+* replicas of the bias generator, sized as in fanout_bias
+Xrep_mb r_vbp r_vgn 0 0 replica_nfet L=10 W=4
+Xrep_mpd r_vbp r_vbp r_vdd r_vdd replica_pfet L=2 W=4
+Xrep_mpn r_vbn r_vbp r_vdd r_vdd replica_pfet L=2 W=4
+Xrep_mnd r_vbn r_vbn 0 0 replica_nfet L=4 W=2
+Xrep_mpc r_vbc r_vbp r_vdd r_vdd replica_pfet L=2 W=4
+Xrep_mcd r_vbc r_vbc 0 0 replica_nfet L=6 W=0.42
+Xrep_mpx r_xd r_vbp r_vdd r_vdd replica_pfet L=2 W=4
+Xrep_mxd r_xd r_xd 0 0 replica_nfet L=20 W=1.2
+Xrep_mxf r_vdd r_xd r_vxt 0 replica_nfet L=20 W=8
+Xrep_mxs r_vxt r_vbn 0 0 replica_nfet L=4 W=2
+Xrep_mir r_fr r_vxt r_vs r_vs replica_pfet_lvt L=2 W=4
+Xrep_msr r_fr r_vbn 0 0 replica_nfet L=4 W=2
+Xrep_mfr r_ra r_vbc r_fr 0 replica_nfet L=1 W=2
+Xrep_mlr r_ra r_vbp r_vdd r_vdd replica_pfet L=2 W=4
+Xrep_msh r_vs r_ra r_vdd r_vdd replica_pfet_lvt L=1 W=8
+
+* one kit device of each kind, junctions as in the schematics
+.subckt replica_nfet d g s b L=1 W=1
+Xdevice d g s b sky130_fd_pr__nfet_01v8 L={L} W={W} nf=1 ad={0.29*W} as={0.29*W} pd={2*(W + 0.29)} ps={2*(W + 0.29)} nrd={0.29/W} nrs={0.29/W} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+.subckt replica_pfet d g s b L=1 W=1
+Xdevice d g s b sky130_fd_pr__pfet_01v8 L={L} W={W} nf=1 ad={0.29*W} as={0.29*W} pd={2*(W + 0.29)} ps={2*(W + 0.29)} nrd={0.29/W} nrs={0.29/W} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+.subckt replica_pfet_lvt d g s b L=1 W=1
+Xdevice d g s b sky130_fd_pr__pfet_01v8_lvt L={L} W={W} nf=1 ad={0.29*W} as={0.29*W} pd={2*(W + 0.29)} ps={2*(W + 0.29)} nrd={0.29/W} nrs={0.29/W} sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
 .control
 op
 
@@ -58,20 +111,20 @@ let floor_margin_mv = 1e3*(v(r_out1) - v(r_x1) - @m.xrep_c1.msky130_fd_pr__nfet_
 let reference_mirror_margin_mv = 1e3*(v(r_xr) - @m.xrep_mr.msky130_fd_pr__nfet_01v8[vdsat])
 let reference_margin_mv = 1e3*(v(r_dr) - v(r_xr) - @m.xrep_cr.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 
-* booster load under its output, rail follower replica and shunt
-let booster_margin_mv = 1e3*(v(vdd) - v(xdut.g1) - @m.xdut.xcore.xboost1.xml.msky130_fd_pr__pfet_01v8[vdsat])
-let replica_margin_mv = 1e3*(v(xdut.vs) - v(xdut.xcore.xbias.fr) - @m.xdut.xcore.xbias.xmir1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let shunt_margin_mv = 1e3*(v(vdd) - v(xdut.vs) - @m.xdut.xcore.xbias.xmsh.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+* booster load under its output, rail follower replica and shunt, from the replicas
+let booster_margin_mv = 1e3*(v(vdd) - v(xdut.g1) - @m.xrep_ml_b1.xdevice.msky130_fd_pr__pfet_01v8[vdsat])
+let replica_margin_mv = 1e3*(v(xdut.vs) - v(xdut.xcore.xbias.fr) - @m.xrep_mir.xdevice.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let shunt_margin_mv = 1e3*(v(vdd) - v(xdut.vs) - @m.xrep_msh.xdevice.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 
 * every device of booster 1 and of the reference booster
 foreach name 1 r
   let f = v(xdut.xcore.xboost{$name}.f)
   let g = v(xdut.g{$name})
-  let mi_b{$name}_margin_mv = 1e3*(v(xdut.vs) - f - @m.xdut.xcore.xboost{$name}.xmi.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let ms1_b{$name}_margin_mv = 1e3*(f - @m.xdut.xcore.xboost{$name}.xms1.msky130_fd_pr__nfet_01v8[vdsat])
-  let ms2_b{$name}_margin_mv = 1e3*(f - @m.xdut.xcore.xboost{$name}.xms2.msky130_fd_pr__nfet_01v8[vdsat])
-  let mf_b{$name}_margin_mv = 1e3*(g - f - @m.xdut.xcore.xboost{$name}.xmf.msky130_fd_pr__nfet_01v8[vdsat])
-  let ml_b{$name}_margin_mv = 1e3*(v(vdd) - g - @m.xdut.xcore.xboost{$name}.xml.msky130_fd_pr__pfet_01v8[vdsat])
+  let mi_b{$name}_margin_mv = 1e3*(v(xdut.vs) - f - @m.xrep_mi_b{$name}.xdevice.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let ms1_b{$name}_margin_mv = 1e3*(f - @m.xrep_ms_b{$name}.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
+  let ms2_b{$name}_margin_mv = 1e3*(f - @m.xrep_ms_b{$name}.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
+  let mf_b{$name}_margin_mv = 1e3*(g - f - @m.xrep_mf_b{$name}.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
+  let ml_b{$name}_margin_mv = 1e3*(v(vdd) - g - @m.xrep_ml_b{$name}.xdevice.msky130_fd_pr__pfet_01v8[vdsat])
 end
 
 * bias split and its diodes
@@ -79,33 +132,33 @@ let vbp = v(xdut.xcore.vbp)
 let vbn = v(xdut.xcore.vbn)
 let vbc = v(xdut.xcore.vbc)
 let xd = v(xdut.xcore.xbias.xd)
-let mb_margin_mv = 1e3*(vbp - @m.xdut.xcore.xbias.xmb.msky130_fd_pr__nfet_01v8[vdsat])
-let mpd_margin_mv = 1e3*(v(vdd) - vbp - @m.xdut.xcore.xbias.xmpd.msky130_fd_pr__pfet_01v8[vdsat])
-let mpn_margin_mv = 1e3*(v(vdd) - vbn - @m.xdut.xcore.xbias.xmpn.msky130_fd_pr__pfet_01v8[vdsat])
-let mnd_margin_mv = 1e3*(vbn - @m.xdut.xcore.xbias.xmnd.msky130_fd_pr__nfet_01v8[vdsat])
-let mpc_margin_mv = 1e3*(v(vdd) - vbc - @m.xdut.xcore.xbias.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
-let mcd_margin_mv = 1e3*(vbc - @m.xdut.xcore.xbias.xmcd.msky130_fd_pr__nfet_01v8[vdsat])
+let mb_margin_mv = 1e3*(vbp - @m.xrep_mb.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
+let mpd_margin_mv = 1e3*(v(vdd) - vbp - @m.xrep_mpd.xdevice.msky130_fd_pr__pfet_01v8[vdsat])
+let mpn_margin_mv = 1e3*(v(vdd) - vbn - @m.xrep_mpn.xdevice.msky130_fd_pr__pfet_01v8[vdsat])
+let mnd_margin_mv = 1e3*(vbn - @m.xrep_mnd.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
+let mpc_margin_mv = 1e3*(v(vdd) - vbc - @m.xrep_mpc.xdevice.msky130_fd_pr__pfet_01v8[vdsat])
+let mcd_margin_mv = 1e3*(vbc - @m.xrep_mcd.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
 
 * X target
 let vxt = v(xdut.xcore.vxt)
-let mpx_margin_mv = 1e3*(v(vdd) - xd - @m.xdut.xcore.xbias.xmpx.msky130_fd_pr__pfet_01v8[vdsat])
-let mxd_margin_mv = 1e3*(xd - @m.xdut.xcore.xbias.xmxd.msky130_fd_pr__nfet_01v8[vdsat])
-let mxf_margin_mv = 1e3*(v(vdd) - vxt - @m.xdut.xcore.xbias.xmxf.msky130_fd_pr__nfet_01v8[vdsat])
-let mxs_margin_mv = 1e3*(vxt - @m.xdut.xcore.xbias.xmxs.msky130_fd_pr__nfet_01v8[vdsat])
+let mpx_margin_mv = 1e3*(v(vdd) - xd - @m.xrep_mpx.xdevice.msky130_fd_pr__pfet_01v8[vdsat])
+let mxd_margin_mv = 1e3*(xd - @m.xrep_mxd.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
+let mxf_margin_mv = 1e3*(v(vdd) - vxt - @m.xrep_mxf.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
+let mxs_margin_mv = 1e3*(vxt - @m.xrep_mxs.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
 
 * source-rail follower, RA and RG joined in the macro
 let vs = v(xdut.vs)
 let fr = v(xdut.xcore.xbias.fr)
 let ra = v(xdut.rg)
 foreach unit 1 2
-  let mir{$unit}_margin_mv = 1e3*(vs - fr - @m.xdut.xcore.xbias.xmir{$unit}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mfr{$unit}_margin_mv = 1e3*(ra - fr - @m.xdut.xcore.xbias.xmfr{$unit}.msky130_fd_pr__nfet_01v8[vdsat])
-  let mlr{$unit}_margin_mv = 1e3*(v(vdd) - ra - @m.xdut.xcore.xbias.xmlr{$unit}.msky130_fd_pr__pfet_01v8[vdsat])
+  let mir{$unit}_margin_mv = 1e3*(vs - fr - @m.xrep_mir.xdevice.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let mfr{$unit}_margin_mv = 1e3*(ra - fr - @m.xrep_mfr.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
+  let mlr{$unit}_margin_mv = 1e3*(v(vdd) - ra - @m.xrep_mlr.xdevice.msky130_fd_pr__pfet_01v8[vdsat])
 end
 foreach unit 1 2 3 4
-  let msr{$unit}_margin_mv = 1e3*(fr - @m.xdut.xcore.xbias.xmsr{$unit}.msky130_fd_pr__nfet_01v8[vdsat])
+  let msr{$unit}_margin_mv = 1e3*(fr - @m.xrep_msr.xdevice.msky130_fd_pr__nfet_01v8[vdsat])
 end
-let msh_margin_mv = 1e3*(v(vdd) - vs - @m.xdut.xcore.xbias.xmsh.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let msh_margin_mv = 1e3*(v(vdd) - vs - @m.xrep_msh.xdevice.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 
 * least margin over the booster and bias devices
 let bias_margin_mv = msh_margin_mv

@@ -49,6 +49,13 @@ Vm2 load2 out2 0
 Vm3 load3 out3 0
 Vm4 load4 out4 0
 
+* replica of booster 1's input device, for 1/gm against the rail impedance
+* The drawn booster renames its devices, so gm comes from a copy on the same nodes, which loads none of them.
+Ecopy_f1 r_f1 0 xdut.xboost1.f 0 1
+Ecopy_x1 r_x1 0 xdut.x1 0 1
+Ecopy_vs r_vs 0 rail 0 1
+Xrep_mi r_f1 r_x1 r_vs r_vs sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 op
 
@@ -115,7 +122,7 @@ alter @itest[acmag] = 1
 ac dec 20 100 1g
 meas ac rail_ohm_1khz find vm(rail) at=1e3
 meas ac rail_ohm_1mhz find vm(rail) at=1e6
-let input_ohm = 1/@m.xdut.xboost1.xmi.msky130_fd_pr__pfet_01v8_lvt[gm]
+let input_ohm = 1/@m.xrep_mi.msky130_fd_pr__pfet_01v8_lvt[gm]
 print rail_ohm_1khz rail_ohm_1mhz input_ohm
 .endc
 .end

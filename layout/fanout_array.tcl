@@ -4,57 +4,7 @@ puts "fanout_array: drawing"
 file mkdir build/layout
 load fanout_array -silent
 
-# Paint one rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# Contact one source or drain strip across a column, with its first-metal bar over part or all of it
-proc strip {contact x1 x2 y {metal_x1 ""} {metal_x2 ""}} {
-    if {$metal_x1 eq ""} {
-        lassign [list $x1 $x2] metal_x1 metal_x2
-    }
-    rect locali [expr {$x1 - 0.02}] [expr {$y + 0.06}] [expr {$x2 + 0.02}] [expr {$y + 0.23}]
-    rect metal1 $metal_x1 [expr {$y - 0.055}] $metal_x2 [expr {$y + 0.345}]
-    rect $contact [expr {$x1 + 0.06}] [expr {$y + 0.06}] [expr {$x2 - 0.06}] [expr {$y + 0.23}]
-    rect viali [expr {$metal_x1 + 0.06}] [expr {$y + 0.06}] [expr {$metal_x2 - 0.06}] [expr {$y + 0.23}]
-}
-
-# Contact a gate, poly to first metal, with a pad of the given half sizes
-proc gate_contact {x y half_height pad_x pad_y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - $half_height - 0.08}] [expr {$x + 0.085}] [expr {$y + $half_height + 0.08}]
-    rect metal1 [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]
-    rect polycont [expr {$x - 0.085}] [expr {$y - $half_height}] [expr {$x + 0.085}] [expr {$y + $half_height}]
-    rect viali [expr {$x - 0.085}] [expr {$y - $half_height}] [expr {$x + 0.085}] [expr {$y + $half_height}]
-}
-
-# Drop a via from second to first metal, or from third to second
-proc via {type x y} {
-    set half [expr {$type eq "via1" ? 0.13 : 0.14}]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Stack vias from first to third metal on a landing pad of second metal
-proc via_stack {x y} {
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via via1 $x $y
-    via via2 $x $y
-}
-
-# Run a vertical track of second metal
-proc track {x y1 y2} {
-    rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-}
-
-# Make a labelled port on metal, in the schematic's pin order
-proc pin {name layer x1 y1 x2 y2 index class use} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make $index
-    port class $class
-    port use $use
-}
+source layout/paint.tcl
 
 # Set the sizes
 # Every coordinate below follows from these, so a new size is drawn by changing them alone.
@@ -136,17 +86,7 @@ proc gate_span {column row} {
 
 # Draw the p-tap ring on VSS
 puts "fanout_array: substrate ring"
-foreach {x1 y1 x2 y2} [list \
-        $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring_width}] \
-        $ring_x1 [expr {$ring_y2 - $ring_width}] $ring_x2 $ring_y2 \
-        $ring_x1 $ring_y1 [expr {$ring_x1 + $ring_width}] $ring_y2 \
-        [expr {$ring_x2 - $ring_width}] $ring_y1 $ring_x2 $ring_y2] {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    rect psubdiffcont [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
-    rect viali [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
-}
+ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
 
 # Draw the VSS strap along the bottom edge, stacked down to the ring away from the VGN pin
 set ring_middle [expr {$ring_y1 + $ring_width / 2.0}]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench of the bias fan-out"""
 
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -260,6 +261,12 @@ def main():
     booster_area = gate_area(subckt_devices(cells, "fanout_boost"), "X", "VS")
     say(f"mirror gate areas {', '.join(f'{area:.0f}' for area in mirror_area)} um2, booster input {booster_area:.0f} um2")
 
+    # start the mismatch macros beside the block benches
+    # They need nothing that the fits give, and they take about two thirds of the bench's time alone.
+    say(f"mismatch of {MACRO_SAMPLES} macros at {MACRO_LEVEL} V, started beside the block benches")
+    background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    pending_samples = background.submit(run_macro_samples, folder, macro_includes, vdd)
+
     # array at a first drain level, then the booster, then the array at the booster's trip point
     # The booster and the mirror gate are found twice, because the booster's target follows VGN,
     # which moves by a few mV from the first drain level to the trip point, and ro_m changes by
@@ -306,8 +313,9 @@ def main():
     rout_error = rout_deviation(model_rout, macro["rout"])
 
     # mismatch against macros that draw their own
-    say(f"mismatch of {MACRO_SAMPLES} macros at {MACRO_LEVEL} V")
-    samples = run_macro_samples(folder, macro_includes, vdd)
+    say(f"waiting for the {MACRO_SAMPLES} mismatch macros")
+    samples = pending_samples.result()
+    background.shutdown()
     model_sigma = model.output_sigma(input_current)
     sample_sigma = np.std(samples, axis=0, ddof=1)
     worst_output, ratio = sigma_ratio(model_sigma, samples)

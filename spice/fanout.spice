@@ -17,7 +17,7 @@ Xbias VDD VSS VGN VBP VBN VBC VXT VS RA RG fanout_bias
 Xpd VDD VSS EN TIE VGN GR G1 G2 G3 G4 VBN VBC VBP RG XK VGC fanout_pd
 
 * estimated wire loads between cells, at 0.1 fF/um of metal
-* The wiring inside fanout_array comes from its extraction, so only the runs outside it stand here.
+* The wiring inside every leaf cell comes from its extraction, so only the runs between cells stand here.
 * gate line from the array to the tie and the bias mirror, 140 um
 CwVGN VGN VSS 14f
 * reference drain to the pin, 100 um

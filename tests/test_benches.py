@@ -900,6 +900,46 @@ def test_garbled_macro(tmp_path, deck, names):
     run.check_missing(*names)
 
 
+# Leaf-cell benches
+
+def run_cell_bench(tmp_path, deck, cells, values=None, label=""):
+    print(f"{deck}: {label}", flush=True)
+    benches = tmp_path / "benches"
+    benches.mkdir()
+
+    # place the stand-ins after the title line, where signoff places the cell netlists
+    (benches / "cells.spice").write_text(parameter_header(values) + (CASES / cells).read_text())
+    title, body = (BENCHES / f"{deck}.sp").read_text().split("\n", 1)
+    (benches / f"{deck}.sp").write_text(f"{title}\n.include cells.spice\n{body}")
+    (benches / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=benches, capture_output=True, text=True,
+                            timeout=120)
+    log = result.stdout + result.stderr
+    (tmp_path / f"{deck}.log").write_text(log)
+    return BenchRun(log)
+
+
+@pytest.mark.parametrize("gain", [100.0, 300.0, 1000.0])
+def test_boost_known_answer(tmp_path, gain):
+    values = {"boost_gain": gain, "boost_level": 1.2, "boost_vsg": 0.65}
+    run = run_cell_bench(tmp_path, "boost", "cells.spice", values, f"gain {gain:g}")
+    run.check("gain_db", 20 * math.log10(gain), tolerance=0.01)
+
+
+def test_pd_known_answer(tmp_path):
+    values = {"pd_leak": 2e9, "pd_clamp": 1e9}
+    run = run_cell_bench(tmp_path, "pd", "cells.spice", values, "known answer")
+
+    # the supply reaches VSS and the clamped G lines, which the bench holds at 0 V
+    run.check("leakage_na", 1e9 * VDD * (1 / 2e9 + 1 / 1e9))
+
+
+@pytest.mark.parametrize("deck, name", [("boost", "gain_db"), ("bias", "target_margin_mv"), ("pd", "leakage_na")])
+def test_cell_bench_garbled(tmp_path, deck, name):
+    run = run_cell_bench(tmp_path, deck, "cells_garbled.spice", label="truncated element line")
+    run.check_missing(name)
+
+
 # Stand-in pins
 
 def subckt_pins(path):
@@ -922,6 +962,18 @@ def test_stand_in_pins(case):
         if name in project:
             assert pins == project[name], f"{case}: pins of {name} differ from the project's"
 
+
+
+@pytest.mark.parametrize("cell", ["fanout_boost", "fanout_bias", "fanout_pd"])
+def test_cell_stand_in_pins(cell):
+    print(f"pins: {cell} stand-ins", flush=True)
+    netlist = TESTS.parent / "build" / "xschem" / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} is not built; run make first"
+    pins = subckt_pins(netlist)[cell]
+    for case in ("cells.spice", "cells_garbled.spice"):
+        stand_ins = subckt_pins(CASES / case)
+        if cell in stand_ins:
+            assert stand_ins[cell] == pins, f"{case}: pins of {cell} differ from its schematic's"
 
 # Figure parser
 

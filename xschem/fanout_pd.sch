@@ -343,13 +343,13 @@ T {high threshold: ENSE rises before ENS; L=1 PMOS for leakage at ff 105 C} 2460
 T {On entry the cascode gates are clamped first (ENB), then VGN (ENV), then the mirror drains (XK), so no output draws the mirror gate charge.} 220 420 0 0 0.2 0.2 {}
 T {On release the tie closes first, the clamps let go after IN has drained, and the drains stay clamped while the aid shares, so VGN pumps no drain above VDD.} 220 450 0 0 0.2 0.2 {}
 T {diode tie and clamps} 0 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 560 0 0 {name=MTP L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 560 0 0 {name=MTP L=0.5 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 530 0 1 {name=l215 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 240 560 0 0 {name=l216 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 280 560 0 1 {name=l217 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 590 0 1 {name=l218 sig_type=std_logic lab=TIE}
-T {W=16: the tie RC stays far above the input loop} 220 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 690 0 0 {name=MTN L=0.5 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=16: the tie RC stays far above the input loop. Two fingers of 8, as drawn} 220 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 690 0 0 {name=MTN L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 660 0 1 {name=l219 sig_type=std_logic lab=TIE}
 C {lab_pin.sym} 240 690 0 0 {name=l220 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 280 690 0 1 {name=l221 sig_type=std_logic lab=VSS}

@@ -21,3 +21,8 @@ CL OUT 0 2p
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 By Y VGND V = V(VPWR, VGND)*0.5*(1 - tanh((V(A, VGND) - 0.5*V(VPWR, VGND))/10m))
 .ends
+
+* kit input device, a fixed resistance in place of the loop bench's replica of booster 1's input
+.subckt sky130_fd_pr__pfet_01v8_lvt D G S B L=1 W=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+Rds D S 1meg
+.ends

@@ -13,6 +13,14 @@ Egain N3 VSS P2 VSS {gain}
 Rout N3 D {rout}
 .ends
 
+* booster 1's input and fold nodes at fixed levels, for the bench's replica of its input device
+.subckt input_nodes VDD VSS X
+Rx VDD X 1meg
+Rxs X VSS 200k
+Rf VDD F 1meg
+Rfs F VSS 300k
+.ends
+
 .subckt fanout_core VDD VSS DR TIE EN OUT1 OUT2 OUT3 OUT4 BR B1 B2 B3 B4 GR G1 G2 G3 G4 RA RG VS
 
 * booster loops
@@ -33,4 +41,5 @@ Rout3 OUT3 VSS 100k
 Rout4 OUT4 VSS 100k
 Ren EN VSS 1meg
 Rvs VS VSS 10k
+Xboost1 VDD VSS X1 input_nodes
 .ends
