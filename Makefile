@@ -68,11 +68,23 @@ sim: all
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole
-signoff: all
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+# every configuration, whole, all at once
+# The leaf cells' runs take about a minute each and fill the cores that the macro's planted faults
+# leave idle, so they run beside it. Each run's log is printed whole when it ends.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-check: all test signoff
+signoff: all
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+signoff-%:
+	@mkdir -p build
+	@echo "signoff run signoff/$*.toml started"
+	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; \
+	    echo "signoff run signoff/$*.toml"; cat build/signoff-$*.log; exit $$status
+
+# the tests beside the sign-off runs
+check: all
+	@$(MAKE) --no-print-directory -j 2 test signoff
 
 # records outside CI: crossing corners, mismatch samples, edges of operation, cascode and mirror candidates
 crossings: all

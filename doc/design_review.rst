@@ -235,8 +235,8 @@ The resized macro of the accuracy change was reviewed from its netlists and simu
    * - S5
      - The capacitors (CA alone is 64 by 64 um) and the array would put the macro above 20,000 um2 if drawn side by side.
      - medium
-     - Open. The capacitors are to lie over the devices of their own cell when the remaining cells are drawn. The edge repair adds CZ (16 by 16 um), CW (16 by 32 um), CB (10 by 10 um), CX (8 by 8 um) and CF (6 by 6 um) to the power-down cell.
-     - the top cell's area, once drawn
+     - Open until the top cell is drawn. Every capacitor now lies over the devices of its own cell: CC over each booster, CE and CV over the bias generator, and CA, CW, CZ, CB, CX and CF over the power-down cell's devices. The four leaf cells take 16,931 um2 from their LVS areas (array 7,956, five boosters 1,460, bias generator 1,534, power-down cell 5,982), above the 15,000 um2 aim and within the 20,000 um2 budget before the wiring between the cells.
+     - each leaf cell's LVS area (``signoff run`` on its own configuration); the top cell's area, once drawn
    * - S6
      - The review table listed EN low for 20 ns to 1 us among the cases checked and held, which S1 contradicted, and fanout_pd's note on pulses under 50 ns was wrong.
      - low
@@ -299,3 +299,28 @@ A second reviewer, who had no part in the gate clamps and the longer blank, ran 
      - medium
      - Open. A blank that is short at ss_hot and still 0.33 us or more at ff_cold needs a less corner-dependent timing element than two channels in series, or a sense that reads the loss during the blank.
      - none yet
+
+Crossing corners with the leaf cells drawn
+------------------------------------------
+
+``make crossings`` was run again once every leaf cell was drawn, with every testbench on the four extracted cells and the edge testbenches (glitch, ramp, lateref and refloss) included for the first time (``runs/crossings.md``). The same misses appear with the three new cells simulated from their schematics, in one-off runs at ff_cold_rc_high and fs_1v98_hot, so they come from the circuit, not from the drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff_cold with the capacitors high (ff_cold_rc_high), the charge aid lands VGN only 14.2 mV below its final value, under the 20 mV of row wakeup_aid_margin, and the outputs peak at 20.87 uA to 20.97 uA in the wake-up, after a 100 ns EN pulse, after a late reference and after a lost one. The aid is a MIM capacitor and the mirror gate it shares with is MOS, so their ratio moves with the capacitor corner.
+     - medium
+     - Open. One attempt, in one-off runs of the extracted cells: CA at 62 by 62 um gives 19.81 uA and 25.6 mV at ff_cold_rc_high, but lateref_time at ss_cold rises from 1.946 us to 1.987 us (2.029 us at 60 by 60 um), so CA stays at 64 by 64 um. A share that tracks the gate capacitance, or a wake-up that is faster at the slow corners, is needed.
+     - ``make crossings``
+   * - C2
+     - At the fs crossings a 100 us supply ramp with EN tied high lifts a mirror drain above VDD: 111 mV at fs, 1.62 V, -40 C, 54 mV and 59 mV at fs, 105 C (row ramp_drain). The 1 us and 10 us ramps stay below VDD.
+     - medium
+     - Open. Not analysed yet.
+     - ``make crossings``

@@ -135,3 +135,31 @@ Time figures that depend on the step at ff_hot
 ----------------------------------------------
 
 The step check of ``make edges`` found the wake-up time with EN at 0.7 VDD at ff_hot 1.21 us at a 2 ns step and 1.38 us at 1 ns, and lateref's time 1.31 us against 1.48 us. The waveforms agree to 0.01 % of the output: after the charge aid shares, the outputs ring once, and the trough at about 2.4 us reaches 0.98 % of the final current, so a step that shaves the trough moves the last crossing of the 1 % band by 0.17 us. At 0.5 ns the two figures are 1.395 us and 1.495 us, within 1 % of those at 1 ns, so the wakeup and lateref benches now run at 1 ns.
+
+Booster load split into two fingers
+-----------------------------------
+
+The booster's load ML was first drawn as two fingers of W=2 with dummies. A W=2 pfet_01v8 falls in another model bin than the schematic's single W=4 device, and the booster's gain at its operating point fell from 42.7 dB to 36.9 dB at ss_cold, under the 40 dB of row booster_gain (``signoff run signoff/fanout_boost.toml``). ML is now one W=4 finger between two dummies on diffusions of their own, which gives 41.8 dB. The input device MI is split into two W=2 fingers, as the replica in the bias generator is, and costs only about 0.2 dB.
+
+Rules met while drawing the leaf cells
+--------------------------------------
+
+Magic's full rules caught these on the way, each fixed in the cell's script before its first clean run:
+
+- A port box that held two labels: the booster's internal label F lay inside the VSS strap's pin box, and ``port make`` refused the box. The label is now made after the ports.
+- Vias at the end of a 0.3 um track lacked their metal overlap (via2.4a, met2.5) in the booster and the bias generator. Each track now runs 0.2 um past its via.
+- Tap contacts inset 0.115 um on 0.4 um taps in the bias generator (licon.7, li.5). The taps are now 0.5 um with the contacts inset 0.165 um.
+- The bias generator's VBN sinks lay more than 15 um from a tap once the stripe under them was removed (LU.2). The stripe is back, and MB now runs its gate in y so that the row fits under the capacitors.
+- In fanout_pd, metal4 lines beside the wide capacitor plates kept 0.3 um where 0.4 um is needed (met4.5b), and the contact pad of an L=0.15 gate came 0.20 um from the next gate across a supply contact (poly.2). The gap and the supply contact spacing now follow from those rules.
+
+DC sweeps lost the running state with the switches in 4 um fingers
+------------------------------------------------------------------
+
+The power-down cell was first drawn with its wide switches as 4 um fingers: the VGN clamp KV as ten, the tie switches MTP and MTN as four each and the aid switches MAP1 and MAP2 as two each, while the schematic has KV as four fingers of 10 um and the others as single devices. LVS merges parallel fingers, so it passed, but with the extracted cell the transfer bench gave 99.99 % at ff_hot and the stuck bench 100 % at ff_cold. The DC equations of the macro also balance with the run logic's gates near their trip points, the VGN clamp half on and every output off. At some sweep points ngspice's Newton iteration and gmin stepping failed, and source stepping found that balance. The same sweep on the netlist with the 4 um fingers merged again converged at every point. The switches are now drawn at the schematic's finger widths (KV four fingers of 10 um, MTP and MTN two fingers of 8 um, with the schematic changed to two fingers as well, MAP1 and MAP2 one finger of 8 um), so the extraction uses the same model bins as the schematic, and the sweeps converge as before. Nodesets did not help, because ngspice's DC sweep starts its first point from the junction voltages and ignores them, and an operating point by transient (``optran``) left its end state up to 4 % away from the solution.
+
+The operating point of the match bench still landed there once: mismatch sample 15 at ff_cold, through true gmin stepping, in ``make mismatch``, so that the three-sigma rows at ff_cold would have failed. Nodesets on the run logic and the main nodes of the macro cured that sample but sent four others of the first 30 there. The match bench now draws 10 uA from the sense node RQ for its first DC point, which leaves only the running state, and releases it to zero in a second point, from which the Newton iteration continues to the macro's own operating point. Sample 15 then gives -0.033 % at OUT1, the same as the nodeset start, and on four samples a release in ten steps gives the same figures to 1e-6 %.
+
+Device probes inside the drawn cells
+------------------------------------
+
+The headroom bench read VDSAT from devices inside the boosters and the bias generator, and the loop bench read the gm of booster 1's input device. The extracted cells name their devices X0, X1 and so on, so those probes would no longer resolve. Each probed device now has a replica in the bench with the schematic's size, its terminals driven by copies of the real nodes, as the array's devices already had. The replicas gave the same margins to 0.7 mV at tt and ss_hot on the schematic cells. The internal nets that the benches read (F in the booster, XD and FR in the bias generator) carry labels in the layouts, so they keep their names in the extraction.

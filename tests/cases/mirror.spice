@@ -6,6 +6,9 @@ Xcore VDD VSS IN EN OUT1 OUT2 OUT3 OUT4 mirror_core
 
 .subckt mirror_core VDD VSS IN EN OUT1 OUT2 OUT3 OUT4
 
+* the power-down cell's sense node, which the match bench holds for its first operating point
+Xpd VSS sense_node
+
 * sense the reference current
 Vsense IN DR 0
 Rdiode DR VSS {diode_ohm}
@@ -23,4 +26,8 @@ Rout1 X1 VSS {rout1}
 Rout2 X2 VSS {rout2}
 Rout3 X3 VSS {rout3}
 Rout4 X4 VSS {rout4}
+.ends
+
+.subckt sense_node VSS
+Rrq RQ VSS 100k
 .ends

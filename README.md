@@ -13,7 +13,7 @@ lugbiasfanout is a hard macro that copies one 10 uA reference current into four 
         then VGN, then X1…X4 to VSS and GR, VBP to VDD, precharge the charge aid CA to VDD, share it into VGN at wake-up
 ```
 
-The mirror devices (W=40, L=20, 800 um2 each, sized so that every output stays within 1 % of IN at three sigma), their cascodes and the reference column (`fanout_array`) are drawn in Magic and extracted. The boosters, the bias generator and the power-down switches are still schematics with estimated wire loads.
+All four leaf cells are drawn in Magic and extracted, and every testbench simulates their extracted netlists: the mirror array with its cascodes and reference column (`fanout_array`, mirror devices of W=40 and L=20, 800 um2 each, sized so that every output stays within 1 % of IN at three sigma), the booster (`fanout_boost`, five instances), the bias generator (`fanout_bias`) and the power-down cell (`fanout_pd`). The wiring between the cells is still an estimate in `spice/fanout.spice`, until the macro's top cell is drawn.
 
 The macro has no logic. EN drives the power-down switches through transistor-level inverters inside `fanout_pd`, so there is no logic testbench, no Liberty view and no OpenROAD flow. A behavioural model in Python (`model/`) stands beside the transistors, fitted again at every corner from block testbenches of the same netlists.
 
@@ -54,8 +54,10 @@ These cases of the design review (`doc/design_review.rst`) are open.
 
 | Id | Issue | Severity |
 |---|---|---|
-| S5 | The capacitors (CA alone is 64 by 64 um, CZ 16 by 16 um, CW 16 by 32 um) and the array would put the macro above 20,000 um2 if drawn side by side. They are to lie over the devices of their own cells when the remaining cells are drawn. | medium |
+| S5 | The four leaf cells take 16,931 um2 with every capacitor over its own cell's devices, above the 15,000 um2 aim and within the 20,000 um2 budget before the wiring between them. The macro's area stays open until its top cell is drawn. | medium |
 | E5 | At ss_hot a reference lost for 1.5 us from 0.3 us after a wake-up settles 2.013 us after its return, against 2 us, because the timer's blank after release lasts 1.57 us there and the loss goes unseen (a reviewer's own testbench). | medium |
+| C1 | At ff_cold with the capacitors high (a crossing corner), the charge aid lands VGN only 14 mV below its final value, and the outputs peak at 20.9 uA, against 20 uA, in the wake-up, after a 100 ns EN pulse and when a late or lost reference starts again. A smaller CA fixes it but brings lateref_time at ss_cold to 1.99 us. | medium |
+| C2 | At the fs crossing corners a 100 us supply ramp with EN tied high lifts a mirror drain up to 111 mV above VDD (fs, 1.62 V, -40 C). | medium |
 | T5 | Every transient testbench integrates with gear and takes its step as a parameter, and `make edges` records in `runs/edges.md` that each figure moves by less than 2 % when the step is halved, with three exceptions: wakeup's peak_in_v at ss_cold with EN at 0.7 VDD, whose window opens while IN still falls, so it samples a slope (no row uses it), and the ramp's x_over_vdd_mv on a 1 us ramp at ss_cold and ff_hot (2.3 % to 2.6 %, about 5 mV at 200 mV from the limit). | low |
 
 ## Results
@@ -135,6 +137,18 @@ Outside CI, `make crossings` runs the shortest bench of each block, and the stre
 
 ## Layout
 
+Each leaf cell is drawn by a short Magic Tcl script in `layout/`, from a few size variables, with the painting procedures that the scripts share in `layout/paint.tcl`. `make` builds every cell into `build/layout/`, and each has a configuration of its own in `signoff/` that checks DRC (Magic's full rules and the kit's KLayout deck), LVS against its schematic and one row on the cell alone. The areas are the LVS figures of those runs.
+
+| Cell | Size | Area | Row of its own configuration |
+|---|---|---|---|
+| `fanout_array` | 77.00 um by 103.32 um | 7,956 um2 | worst output-to-reference ratio error of the array, at most 1 % |
+| `fanout_boost` | 12.50 um by 23.35 um | 292 um2, 1,460 um2 for five | gain from X to B at 10 Hz at the cascode gate level, at least 40 dB |
+| `fanout_bias` | 50.80 um by 30.20 um | 1,534 um2 | X target above the mirror device's VDSAT, at least 60 mV |
+| `fanout_pd` | 71.20 um by 84.01 um | 5,982 um2 | supply current with EN low, at most 20 nA |
+| all four leaf cells | | 16,931 um2 | |
+
+Every MIM capacitor lies over the devices of its own cell, so the capacitors cost no area of their own. The macro's top cell will need the 16,931 um2 of its leaf cells plus the wiring between them. With the five boosters in a row above the array's five columns (the booster is exactly one column pitch wide, with X and B under the array's X and G pins) and the bias generator and the power-down cell stacked beside them, the plan is about 153 um by 127 um, or 19,400 um2: within the 20,000 um2 budget, above the 15,000 um2 aim. Reaching the aim takes the charge aid CA (64 by 64 um) off the power-down cell and over the array's mirror columns, where it must cover every column alike.
+
 ![Layout of fanout_array](doc/fanout_array.png)
 
 The array is 77.0 um by 103.3 um. Each of the five mirror columns is one diffusion with four fingers along the channel and five contact strips, with the sources on the two outer strips and the middle one. MR fills the centre column. Every other column holds one output's bottom pair of fingers and its mirror twin's top pair (M1 with M4, M2 with M3), so every device has one finger at each position along the diffusion, two drain strips and its centroid at the centre of the array. Narrow dummy columns close both ends, a p-tap stripe lies in every gap between mirror columns, and the thick-oxide cascodes sit in their own row above the X bus lines, which have a VSS line on each outer side. VGN leaves at the bottom edge and the other signal pins at the top edge, all on second metal, and VSS is a third-metal strap along the bottom edge.
@@ -152,6 +166,18 @@ The five mirror drain nets carry the same junctions, wire lengths and via counts
 | X4 | 27.09 fF | 5.8 um2 | 41.16 um |
 
 XR is about 0.7 fF lower because both of its drain tracks run in the reference column, while every other X net shares its column with another X net.
+
+![Layout of fanout_boost](doc/fanout_boost.png)
+
+The booster is one column pitch of the array wide, so the five instances abut side by side and join their horizontal lines (VS, VBN, VBC, VBP, XK, VGC and the VDD and VSS straps) at the cell edges. X and B leave at the bottom edge on second metal. The input device MI is two fingers of W=2 and L=2 with a dummy at each end, the fold sink MS1 and MS2 share one diffusion with dummies at its ends, and the load ML is one W=4 finger between two dummies, so every matched device sees the same neighbours as in the five boosters' mismatch samples. The compensation capacitor CC (9 by 9 um) lies over the fold sink and the load.
+
+![Layout of fanout_bias](doc/fanout_bias.png)
+
+The bias generator's PMOS copies on VBP share one diffusion row with a dummy at each end, with the diode MPD near the centre and the two load units of the replica at the ends, and its NMOS sinks on VBN form a second row in the same pattern. The rail follower's replica MIR1 and MIR2 is drawn in exactly the shape of the booster's input device, over its sinks, and the mirror replica MXD stands beside the follower MXF under one gate poly. CE (24 by 24 um) and CV (22 by 22 um) cover all of the cell but three copy units and a dummy at the top edge. VS, VBN, VBC and VBP leave at the top edge, which faces the booster row.
+
+![Layout of fanout_pd](doc/fanout_pd.png)
+
+The power-down cell is six rows of devices, each with its NMOS on the left and its PMOS in an n-well on the right, under its capacitors: CA (64 by 64 um) covers the five lower rows, and CX, CF, CW, CZ and CB the top row. The wide switches keep the schematic's finger widths (the VGN clamp four fingers of 10 um, the tie switches two of 8 um), so the extraction uses the schematic's model bins. G1 to G4, GR, VGN and TIE leave at the left edge and the lines to the bias generator and the boosters at the right edge.
 
 ## Power-down and wake-up
 
@@ -204,12 +230,12 @@ More targets make the records outside CI: `make edges` (supply ramps, EN pulses,
 | Folder | Contents |
 |---|---|
 | `xschem/` | the four leaf cells (`fanout_array`, `fanout_boost`, `fanout_bias`, `fanout_pd`) with their symbols |
-| `layout/` | the Magic Tcl script that draws `fanout_array` into `build/layout/` |
+| `layout/` | the Magic Tcl scripts that draw the four leaf cells into `build/layout/`, and their shared painting procedures |
 | `spice/fanout.spice` | the two levels above them, `fanout_core` with every loop open at a port pair and `fanout` with the loops closed, and the estimated wire loads |
 | `benches/` | the testbenches, plain ngspice decks, and their fixtures, with the model's block testbenches in `benches/model/` |
 | `model/` | the behavioural model, its fits and the model bench that signoff runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | known-answer tests of the benches' measurements and of the model's fits, with their stand-in netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its plots, the design review table, the notes on design failures and the layout picture |
+| `doc/` | the datasheet and its plots, the design review table, the notes on design failures and the layout pictures |
 | `runs/` | records made outside CI (accuracy choice, crossing corners, mismatch, cascode choice, datasheet figures) and the configuration they run through |
-| `scripts/` | the scripts that write those records, the datasheet's plots and the layout picture |
+| `scripts/` | the scripts that write those records, the datasheet's plots and the layout pictures |

@@ -3,8 +3,8 @@
 
 Each output is an NMOS mirror device under a regulated cascode, copied from the reference branch, so
 the mismatch of its mirror device, of MR and of the two boosters sets how far it sits from IN. The
-figures below come from the match bench with the outputs held at 0.9 V, with fanout_array simulated
-from its extracted netlist and the other cells from their schematics. Sample k draws its mismatch
+figures below come from the match bench with the outputs held at 0.9 V, with every leaf cell
+simulated from its extracted netlist. Sample k draws its mismatch
 from seed k, so every run gives the same record. These runs are outside CI and gate nothing; the
 rows accuracy_out1 to accuracy_out4 judge the first 30 samples of the same seeds at every corner. The
 record was made from the project's root with
@@ -32,31 +32,31 @@ parts whose four outputs all lie within 1 % of IN, with its Wilson 95 % interval
 
 | Corner | Samples | OUT1 | OUT2 | OUT3 | OUT4 |
 |---|---|---|---|---|---|
-| tt | 200 | 0.575 % (0.505 to 0.661) | 0.563 % (0.493 to 0.647) | 0.540 % (0.489 to 0.624) | 0.530 % (0.475 to 0.611) |
-| ss_cold | 100 | 0.731 % (0.604 to 0.886) | 0.663 % (0.551 to 0.806) | 0.707 % (0.606 to 0.864) | 0.629 % (0.545 to 0.770) |
-| ss_hot | 100 | 0.508 % (0.419 to 0.615) | 0.467 % (0.391 to 0.568) | 0.491 % (0.425 to 0.602) | 0.437 % (0.382 to 0.537) |
-| ff_hot | 100 | 0.522 % (0.430 to 0.633) | 0.473 % (0.397 to 0.576) | 0.505 % (0.437 to 0.618) | 0.449 % (0.393 to 0.551) |
-| ff_cold | 100 | 0.761 % (0.628 to 0.921) | 0.680 % (0.564 to 0.826) | 0.737 % (0.629 to 0.900) | 0.654 % (0.566 to 0.801) |
+| tt | 200 | 0.564 % (0.500 to 0.649) | 0.575 % (0.505 to 0.661) | 0.551 % (0.497 to 0.636) | 0.515 % (0.467 to 0.595) |
+| ss_cold | 100 | 0.681 % (0.562 to 0.825) | 0.697 % (0.587 to 0.850) | 0.701 % (0.605 to 0.858) | 0.637 % (0.556 to 0.781) |
+| ss_hot | 100 | 0.478 % (0.394 to 0.580) | 0.486 % (0.412 to 0.593) | 0.486 % (0.423 to 0.596) | 0.445 % (0.389 to 0.546) |
+| ff_hot | 100 | 0.485 % (0.400 to 0.589) | 0.496 % (0.422 to 0.606) | 0.499 % (0.435 to 0.612) | 0.458 % (0.400 to 0.562) |
+| ff_cold | 100 | 0.701 % (0.579 to 0.849) | 0.722 % (0.607 to 0.880) | 0.730 % (0.627 to 0.893) | 0.661 % (0.575 to 0.810) |
 
 ## Sigma of each output against IN
 
 | Corner | OUT1 | OUT2 | OUT3 | OUT4 |
 |---|---|---|---|---|
-| tt | 0.185 % (0.168 to 0.205) | 0.180 % (0.164 to 0.200) | 0.179 % (0.163 to 0.198) | 0.174 % (0.158 to 0.193) |
-| ss_cold | 0.226 % (0.199 to 0.263) | 0.209 % (0.184 to 0.243) | 0.230 % (0.202 to 0.267) | 0.207 % (0.182 to 0.240) |
-| ss_hot | 0.158 % (0.139 to 0.183) | 0.148 % (0.130 to 0.172) | 0.161 % (0.142 to 0.187) | 0.145 % (0.127 to 0.169) |
-| ff_hot | 0.162 % (0.143 to 0.189) | 0.151 % (0.132 to 0.175) | 0.166 % (0.146 to 0.193) | 0.149 % (0.131 to 0.173) |
-| ff_cold | 0.235 % (0.206 to 0.273) | 0.214 % (0.188 to 0.249) | 0.239 % (0.210 to 0.277) | 0.215 % (0.189 to 0.250) |
+| tt | 0.183 % (0.167 to 0.203) | 0.185 % (0.168 to 0.205) | 0.182 % (0.166 to 0.202) | 0.171 % (0.156 to 0.189) |
+| ss_cold | 0.211 % (0.185 to 0.245) | 0.223 % (0.196 to 0.259) | 0.230 % (0.202 to 0.267) | 0.211 % (0.185 to 0.245) |
+| ss_hot | 0.149 % (0.131 to 0.173) | 0.156 % (0.137 to 0.182) | 0.161 % (0.141 to 0.187) | 0.148 % (0.130 to 0.172) |
+| ff_hot | 0.152 % (0.133 to 0.176) | 0.160 % (0.141 to 0.186) | 0.165 % (0.145 to 0.192) | 0.152 % (0.133 to 0.176) |
+| ff_cold | 0.216 % (0.190 to 0.251) | 0.231 % (0.202 to 0.268) | 0.238 % (0.209 to 0.277) | 0.218 % (0.192 to 0.254) |
 
 ## Pair sigma and parts within 1 %
 
 | Corner | Pair sigma | All four outputs within 1 % |
 |---|---|---|
-| tt | 0.174 % (0.158 to 0.193) | 100.0 % (98.1 to 100.0) |
-| ss_cold | 0.227 % (0.200 to 0.264) | 100.0 % (96.3 to 100.0) |
-| ss_hot | 0.160 % (0.140 to 0.186) | 100.0 % (96.3 to 100.0) |
-| ff_hot | 0.164 % (0.144 to 0.191) | 100.0 % (96.3 to 100.0) |
-| ff_cold | 0.236 % (0.207 to 0.274) | 100.0 % (96.3 to 100.0) |
+| tt | 0.181 % (0.165 to 0.200) | 100.0 % (98.1 to 100.0) |
+| ss_cold | 0.232 % (0.203 to 0.269) | 100.0 % (96.3 to 100.0) |
+| ss_hot | 0.162 % (0.142 to 0.188) | 100.0 % (96.3 to 100.0) |
+| ff_hot | 0.166 % (0.146 to 0.193) | 100.0 % (96.3 to 100.0) |
+| ff_cold | 0.240 % (0.210 to 0.278) | 100.0 % (96.3 to 100.0) |
 
 | Corner | Samples | Samples without figures |
 |---|---|---|
