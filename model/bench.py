@@ -2,11 +2,13 @@
 """Model bench of the bias fan-out"""
 
 import concurrent.futures
+import fcntl
 import json
 import os
 import pathlib
 import re
 import sys
+import time
 
 import numpy as np
 
@@ -29,6 +31,13 @@ BOOSTER_CLEARANCE = 0.2
 SAMPLE_UNITS = 64
 MACRO_SAMPLES = 30
 NODESETS_A_LINE = 8
+# Memory slots of about 2 GB for the mismatch decks on one machine, each held for the deck's run
+# ngspice gives every device with mismatch its own model, so the 64-unit deck holds about 2 GB and the
+# 30-macro deck about 4.4 GB. Five model benches at once, each with both, ran a 23 GB machine out of
+# memory. Five slots leave about 12 GB for the other testbenches.
+MEMORY_SLOTS = 5
+UNITS_SLOTS = 1
+MACROS_SLOTS = 2
 BOOSTER_FREQUENCY = 1e-3
 MACRO_FREQUENCY = 1e-3
 MACRO_LEVEL = 0.9
@@ -156,7 +165,9 @@ def run_samples(folder, includes, mirror, booster, cascode_gate, vdd):
         vectors += [f"i(vr_{unit})"] + [f"i(v{k}_{unit})" for k in range(1, OUTPUTS + 1)]
         vectors += [f"v(x_{unit})", f"v(b_{unit})"]
     fields = dict(gate=mirror.gate, vdd=vdd, vx=booster.trip, cascode_gate=cascode_gate, vectors=" ".join(vectors))
-    run_deck(write_deck("samples", folder, includes, fields, units=SAMPLE_UNITS))
+    deck = write_deck("samples", folder, includes, fields, units=SAMPLE_UNITS)
+    with MemorySlots(UNITS_SLOTS):
+        run_deck(deck)
     table = read_table(pathlib.Path(folder) / "samples.data", vectors)
     currents = np.array([[-table[f"i(vr_{unit})"][0]] + [-table[f"i(v{k}_{unit})"][0] for k in range(1, OUTPUTS + 1)]
                          for unit in range(1, SAMPLE_UNITS + 1)])
@@ -220,6 +231,36 @@ def nodesets(voltages, count):
                      for index in range(0, len(settings), NODESETS_A_LINE))
 
 
+class MemorySlots:
+    """Hold a number of the machine's memory slots, waiting until that many are free at once."""
+
+    def __init__(self, count):
+        self.count = count
+        self.handles = []
+
+    def __enter__(self):
+        folder = ROOT / "build" / "memory_slots"
+        folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(MEMORY_SLOTS):
+                handle = open(folder / f"slot{index}.lock", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    self.handles.append(handle)
+                except BlockingIOError:
+                    handle.close()
+                if len(self.handles) == self.count:
+                    return self
+            # release a partial set, so two decks never hold half of what each needs
+            self.__exit__()
+            time.sleep(1)
+
+    def __exit__(self, *error):
+        for handle in self.handles:
+            handle.close()
+        self.handles = []
+
+
 def run_macro_samples(folder, includes, vdd):
     folder = pathlib.Path(folder)
     vectors = [name for names in sample_vectors(MACRO_SAMPLES) for name in names]
@@ -230,7 +271,9 @@ def run_macro_samples(folder, includes, vdd):
     start = nodesets(read_node_voltages(folder / "macro_nominal.raw"), MACRO_SAMPLES)
     fields = dict(common, mismatch=1, nodesets=start, vectors=" ".join(vectors), table="macro_samples.data",
                   write_nodes="")
-    run_deck(write_deck("macro_samples", folder, includes, fields, units=MACRO_SAMPLES))
+    deck = write_deck("macro_samples", folder, includes, fields, units=MACRO_SAMPLES)
+    with MemorySlots(MACROS_SLOTS):
+        run_deck(deck)
     return sample_errors(read_table(folder / "macro_samples.data"), MACRO_SAMPLES)
 
 

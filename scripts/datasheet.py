@@ -112,7 +112,7 @@ def read_samples():
 
 def source(bench, note=""):
     corners = ", ".join(CORNERS)
-    return f"extracted array, signoff sim {CONFIG} {bench}, corners {corners}{note}"
+    return f"extracted cells, signoff sim {CONFIG} {bench}, corners {corners}{note}"
 
 
 def corner_legend(figure):
@@ -257,7 +257,7 @@ def plot_rout():
         bench_levels, bench_rout = read_rout_levels(corner)
         axes.semilogy(bench_levels, bench_rout / 1e9, "o", color=colour, markersize=4, fillstyle="none")
     axes.plot([], [], "-", color="0.3", label="model, least of four outputs")
-    axes.plot([], [], "o", color="0.3", fillstyle="none", label="extracted array, rout bench at 10 Hz")
+    axes.plot([], [], "o", color="0.3", fillstyle="none", label="extracted cells, rout bench at 10 Hz")
     axes.axhline(0.3, color="0.3", linewidth=0.6, linestyle="--")
     axes.text(FLOOR, 0.33, "specification, 300 MOhm", fontsize=7, color="0.3")
 
@@ -291,7 +291,7 @@ def plot_mismatch():
     axes.hist(errors.ravel(), bins=bins, density=True, color="tab:green", alpha=0.45,
               label=f"model, {MODEL_SAMPLES} samples, four outputs")
     axes.hist(transistor.ravel(), bins=bins[::4], density=True, histtype="step", color="black", linewidth=1.2,
-              label=f"extracted array, {len(transistor)} samples, four outputs")
+              label=f"extracted cells, {len(transistor)} samples, four outputs")
     for sign in (-1, 1):
         axes.axvline(sign * 3 * sigma, color="tab:red", linewidth=0.8, linestyle="--")
     axes.text(3 * sigma, axes.get_ylim()[1] * 0.9, f" 3 sigma of one output\n {3 * sigma:.2f} %",
@@ -327,7 +327,7 @@ def write_record():
              "# Datasheet figures", "",
              f"Model rows come from `signoff sim {CONFIG} model` at each corner, Rout points from "
              f"`signoff sim {CONFIG} rout`, transistor mismatch from `signoff sim {CONFIG} match --corner tt "
-             f"--samples 30`, all with the extracted array, and the table of rows from the last "
+             f"--samples 30`, all with every leaf cell extracted, and the table of rows from the last "
              f"`signoff run {CONFIG}` (build/signoff/fanout/spec/values.csv).", "",
              "## Model at each corner", "",
              "| Corner | Gain error at 0.9 V (%) | Agreement (%) | Worst error (%) | Rout model 0.6 V (MOhm) | "
