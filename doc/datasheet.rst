@@ -8,13 +8,13 @@ The macro has no logic. EN drives the power-down switches through transistor-lev
 Sources of the figures
 ----------------------
 
-Every figure in this datasheet names the run that made it and its source. The output array (``fanout_array``) is drawn and extracted with its capacitance, and the boosters, the bias generator and the power-down cell are simulated from their schematics with estimated wire loads. A figure marked *extracted array* comes from such a simulation. A figure marked *model* comes from the behavioural model, which is fitted at each corner from block testbenches of the same netlists.
+Every figure in this datasheet names the run that made it and its source. All four leaf cells (the output array ``fanout_array``, the booster ``fanout_boost``, the bias generator ``fanout_bias`` and the power-down cell ``fanout_pd``) are drawn and extracted with their capacitance, and the wiring between them is an estimate until the macro's top cell is drawn. A figure marked *extracted cells* comes from such a simulation. A figure marked *model* comes from the behavioural model, which is fitted at each corner from block testbenches of the same netlists.
 
 The runs are:
 
 - ``signoff run signoff/fanout.toml``: every row of the specification at the five corners below (``make signoff``).
 - ``make datasheet``: the curves and the model records, which the script ``scripts/datasheet.py`` draws and lists in ``runs/datasheet.md``. It runs ``signoff sim signoff/fanout.toml BENCH`` for the transfer, wakeup, loop, rout and model benches at the five corners and for the match bench with 30 samples at tt.
-- ``make mismatch``: 200 mismatch samples at tt and 100 at each other corner on the extracted array, recorded in ``runs/mismatch.md``.
+- ``make mismatch``: 200 mismatch samples at tt and 100 at each other corner on the extracted cells, recorded in ``runs/mismatch.md``.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -113,7 +113,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Least, typical and greatest values over the five corners, from ``signoff run signoff/fanout.toml`` on the extracted array unless the source says *model*. The output error is taken against the current that actually enters IN, over 0.6 V to VDD - 0.3 V at every output.
+Least, typical and greatest values over the five corners, from ``signoff run signoff/fanout.toml`` on the extracted cells unless the source says *model*. The output error is taken against the current that actually enters IN, over 0.6 V to VDD - 0.3 V at every output.
 
 .. list-table::
    :header-rows: 1
@@ -125,83 +125,83 @@ Least, typical and greatest values over the five corners, from ``signoff run sig
      - Limit
      - Source
    * - Worst output error, no mismatch
-     - 0.0008 %
-     - 0.0008 %
-     - 0.0055 % (ff_hot)
+     - 0.0007 %
+     - 0.0007 %
+     - 0.0060 % (ff_hot)
      - at most 1 %
-     - extracted array, transfer bench
+     - extracted cells, transfer bench
    * - Output error at 0.9 V, no mismatch
      - 0.0001 %
      - 0.0001 %
-     - 0.0050 % (ff_hot)
+     - 0.0056 % (ff_hot)
      - at most 1 %
-     - extracted array, transfer bench
+     - extracted cells, transfer bench
    * - Output-to-output mismatch sigma, OUT1 against OUT2 at 0.9 V
      -
-     - 0.23 %
+     - 0.22 %
      -
      - at most 1 %
-     - extracted array, match bench, 30 samples at tt
+     - extracted cells, match bench, 30 samples at tt
    * - Error of one output against IN, mean less and plus three sigma
-     - -0.77 % (OUT3, ff_cold)
-     - -0.63 % to 0.63 %
-     - 0.80 % (OUT1, ff_cold)
+     - -0.81 % (OUT3, ff_cold)
+     - -0.65 % to 0.59 %
+     - 0.73 % (OUT3, ff_cold)
      - within 1 %
-     - extracted array, match bench, 30 samples at each corner
+     - extracted cells, match bench, 30 samples at each corner
    * - Three-sigma error of one output against IN, worst output
-     - 0.51 % (OUT1, ss_hot)
+     - 0.49 % (OUT2, ss_hot)
      - 0.58 %
-     - 0.76 % (OUT1, ff_cold)
+     - 0.73 % (OUT3, ff_cold)
      -
-     - extracted array, make mismatch, 200 samples at tt and 100 at each other corner
+     - extracted cells, make mismatch, 200 samples at tt and 100 at each other corner
    * - Output resistance, least over the output range
-     - 1639 MOhm (ss_hot)
-     - 5105 MOhm
-     - 6312 MOhm (ff_cold)
+     - 1623 MOhm (ss_hot)
+     - 5047 MOhm
+     - 6230 MOhm (ff_cold)
      - at least 300 MOhm
-     - extracted array, rout bench at 10 Hz
+     - extracted cells, rout bench at 10 Hz
    * - Wake-up to 1 % of the final current
-     - 1.21 us (ff_hot)
-     - 1.30 us
-     - 1.68 us (ss_cold)
+     - 1.34 us (ff_hot)
+     - 1.46 us
+     - 1.86 us (ss_cold)
      - at most 2 us
-     - extracted array, wakeup bench
+     - extracted cells, wakeup bench
    * - Peak output current during wake-up
-     - 15.4 uA
-     - 17.0 uA
-     - 19.1 uA (ff_cold)
+     - 15.8 uA
+     - 17.4 uA
+     - 19.4 uA (ff_cold)
      - at most 20 uA
-     - extracted array, wakeup bench
+     - extracted cells, wakeup bench
    * - Phase margin, booster loops
-     - 80.7 deg (ff_cold)
-     - 83.5 deg
-     - 85.7 deg
+     - 81.9 deg (ff_cold)
+     - 84.1 deg
+     - 86.0 deg
      - at least 55 deg
-     - extracted array, loop bench
+     - extracted cells, loop bench
    * - Phase margin, rail follower
-     - 69.6 deg (ff_cold)
-     - 72.7 deg
-     - 74.5 deg
+     - 67.7 deg (ff_cold)
+     - 70.6 deg
+     - 72.5 deg
      - at least 55 deg
-     - extracted array, loop bench
+     - extracted cells, loop bench
    * - Phase margin, input loop
-     - 84.1 deg (ff_cold)
+     - 84.0 deg (ff_cold)
      - 85.6 deg
      - 87.3 deg
      - at least 55 deg
-     - extracted array, loop bench
+     - extracted cells, loop bench
    * - Overhead supply current at VDD
      -
      - 36.8 uA
      -
      - at most 60 uA at tt
-     - extracted array, supply bench
+     - extracted cells, supply bench
    * - Powered-down current, VDD and IN, outputs at 0.9 V
      -
-     -
-     - 2.2 nA (ff_hot)
+     - 0.7 nA
+     - 2.3 nA (ff_hot)
      - at most 200 nA at ff_hot
-     - extracted array, supply bench
+     - extracted cells, supply bench
    * - Model against transistors at 0.9 V
      - 0.00001 %
      - 0.00001 %
@@ -211,7 +211,7 @@ Least, typical and greatest values over the five corners, from ``signoff run sig
    * - Model's worst output error
      - 0.0008 %
      - 0.0008 %
-     - 0.0055 % (ff_hot)
+     - 0.0061 % (ff_hot)
      - at most 1 %
      - model bench
 
@@ -222,13 +222,13 @@ Output current and output resistance
 
 .. figure:: datasheet_transfer.png
 
-   Output current and output error against output voltage at the five corners (extracted array, ``signoff sim signoff/fanout.toml transfer``).
+   Output current and output error against output voltage at the five corners (extracted cells, ``signoff sim signoff/fanout.toml transfer``).
 
 The outputs follow IN to within 0.006 % at every corner when there is no mismatch. The error grows slowly with output voltage, because the output resistance is finite, and is largest at ff_hot, where the power-down switches and the reference cascode's drain junction leak about 0.5 nA from IN that the mirror never sees.
 
 .. figure:: datasheet_rout.png
 
-   Output resistance against output voltage (lines: model, markers: extracted array, rout bench at 10 Hz). The model gives the least of the four outputs.
+   Output resistance against output voltage (lines: model, markers: extracted cells, rout bench at 10 Hz). The model gives the least of the four outputs.
 
 The output resistance is lowest at 0.6 V, where the cascode has the least drain-source voltage and the booster must drive its gate highest, so its gain is lowest. It is least at ss_hot, where the booster's gain at its operating level falls to about 96. The model lies within 5 % of the macro's own Rout at 0.6 V and at VDD - 0.3 V at every corner (row model_rout, ``runs/datasheet.md``).
 
@@ -239,9 +239,9 @@ Mismatch, not the circuit's systematic error, sets the accuracy of the outputs. 
 
 .. figure:: datasheet_mismatch.png
 
-   Each output's error against IN at 0.9 V, tt (filled: model, 20000 samples; outline: extracted array, match bench, 30 samples).
+   Each output's error against IN at 0.9 V, tt (filled: model, 20000 samples; outline: extracted cells, match bench, 30 samples).
 
-The rows accuracy_out1 to accuracy_out4 of the sign-off run judge each output's mean less and plus three sigma over 30 samples at every corner. The worst is 0.80 % (OUT1 at ff_cold). ``make mismatch`` runs more samples on the extracted array, 200 at tt and 100 at each other corner (``runs/mismatch.md``, recorded before the boosters' gate clamps and the longer blank of the power-down cell were added; neither carries current in operation, and the clamps move an output by under 0.001 %):
+The rows accuracy_out1 to accuracy_out4 of the sign-off run judge each output's mean less and plus three sigma over 30 samples at every corner. The worst is -0.81 % (OUT3 at ff_cold). ``make mismatch`` runs more samples on the extracted cells, 200 at tt and 100 at each other corner (``runs/mismatch.md``):
 
 .. list-table::
    :header-rows: 1
@@ -252,23 +252,23 @@ The rows accuracy_out1 to accuracy_out4 of the sign-off run judge each output's 
      - Parts with all four outputs within 1 % (95 % interval)
    * - tt
      - 0.58 % (0.51 % to 0.66 %)
-     - 0.17 % (0.16 % to 0.19 %)
+     - 0.18 % (0.17 % to 0.20 %)
      - 100 % (98.1 % to 100 %)
    * - ss_cold
-     - 0.73 % (0.60 % to 0.89 %)
-     - 0.23 % (0.20 % to 0.26 %)
+     - 0.70 % (0.61 % to 0.86 %)
+     - 0.23 % (0.20 % to 0.27 %)
      - 100 % (96.3 % to 100 %)
    * - ss_hot
-     - 0.51 % (0.42 % to 0.62 %)
+     - 0.49 % (0.42 % to 0.60 %)
      - 0.16 % (0.14 % to 0.19 %)
      - 100 % (96.3 % to 100 %)
    * - ff_hot
-     - 0.52 % (0.43 % to 0.63 %)
-     - 0.16 % (0.14 % to 0.19 %)
+     - 0.50 % (0.44 % to 0.61 %)
+     - 0.17 % (0.15 % to 0.19 %)
      - 100 % (96.3 % to 100 %)
    * - ff_cold
-     - 0.76 % (0.63 % to 0.92 %)
-     - 0.24 % (0.21 % to 0.27 %)
+     - 0.73 % (0.63 % to 0.89 %)
+     - 0.24 % (0.21 % to 0.28 %)
      - 100 % (96.3 % to 100 %)
 
 The cold corners are the worst because the mirror runs at a higher gm/ID there, which turns the same threshold mismatch into more current mismatch. The length-of-diffusion stress of the drawn array adds nothing measurable (row stress_shift, below 1e-7 %), because every mirror device has one finger at each position along its diffusion.
@@ -278,36 +278,36 @@ Wake-up and power-down
 
 .. figure:: datasheet_wakeup.png
 
-   EN, VS and the output currents through power-down and wake-up, 2 pF and a PMOS diode on each output (extracted array, ``signoff sim signoff/fanout.toml wakeup``).
+   EN, VS and the output currents through power-down and wake-up, 2 pF and a PMOS diode on each output (extracted cells, ``signoff sim signoff/fanout.toml wakeup``).
 
 The macro runs only while EN is high and a reference flows into IN. When either ends, the power-down cell enters the power-down state, and it releases the clamps 80 ns to 160 ns after both hold again, so every wake-up starts from a fully precharged charge aid.
 
 With EN low the tie between IN and VGN opens, so IN is released and your reference source settles at its compliance and draws no current. The cascode gates are clamped first, VGN about 20 ns later and the mirror drains after that, so no output draws the mirror gate's charge at the power-down edge. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on and VS is held at VDD. The charge aid's capacitor is held at VDD. Outputs held anywhere in their range see only leakage.
 
-When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go and the charge aid shares its 8.2 pF with the 24 pF of mirror gate, which puts VGN 55 mV to 117 mV below its final value at the five corners (row wakeup_aid_margin, at least 20 mV). The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest, and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.68 us (ss_cold) and peaks at no more than 19.1 uA on the way (ff_cold). For 0.44 us (ff_cold) to 1.6 us (ss_hot) after release the reference-absent timer is held reset, while VGN rises from the share to its final value.
+When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. About 50 ns later the clamps let go and the charge aid shares its 8.2 pF with the 24 pF of mirror gate, which puts VGN 55 mV to 138 mV below its final value at the five corners (row wakeup_aid_margin, at least 20 mV). The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest, and the input settles as a cascoded diode. The bias generator, the rail follower and the boosters follow. Each output reaches 1 % of its final current within 1.86 us (ss_cold) and peaks at no more than 19.4 uA on the way (ff_cold). For 0.44 us (ff_cold) to 1.6 us (ss_hot) after release the reference-absent timer is held reset (figures of the schematic cell), while VGN rises from the share to its final value.
 
 Each booster has a gate clamp, an lvt NMOS from its mirror drain to VGC, which is the mirror gate passed through a switch while the macro runs and floats in power-down. No mirror drain can then rise more than an lvt threshold above the mirror gate, which matters when the macro wakes on a rising supply before the bias generator works. In operation the clamps are off: their leakage moves an output by under 0.001 % at ff_hot.
 
 .. figure:: datasheet_loop.png
 
-   Loop gain and phase of output 1's booster loop and of the input loop at the five corners (extracted array, ``signoff sim signoff/fanout.toml loop``).
+   Loop gain and phase of output 1's booster loop and of the input loop at the five corners (extracted cells, ``signoff sim signoff/fanout.toml loop``).
 
 Integration
 -----------
 
-Every figure in this section comes from a testbench of the sign-off run (schematic cells with the extracted array), as named, or from the sweeps of ``make edges`` (``runs/edges.md``) on the same netlists.
+Every figure in this section comes from a testbench of the sign-off run (extracted cells), as named, or from the sweeps of ``make edges`` (``runs/edges.md``), which were made on the schematic cells with the extracted array before the other cells were drawn.
 
 Reference source
-   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. You can start the reference before or after EN. While no reference flows, the macro stays in its power-down state and a pull-down of 0.1 uA to 0.8 uA holds IN low. A reference that starts after EN wakes the macro within 1.77 us (row lateref_time), and one that stops for 10 us while running within 1.77 us of its return (row refloss_time), with no output above 19.1 uA and no mirror drain above VDD. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns. Over references 0 to 1 ms late and losses of 0.5 us to 100 us every output is within 1 % 1.78 us or less after the reference starts or returns (``runs/edges.md``).
+   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. You can start the reference before or after EN. While no reference flows, the macro stays in its power-down state and a pull-down of 0.1 uA to 0.8 uA holds IN low. A reference that starts after EN wakes the macro within 1.95 us (row lateref_time), and one that stops for 10 us while running within 1.95 us of its return (row refloss_time), with no output above 19.4 uA and no mirror drain above VDD. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns. Over references 0 to 1 ms late and losses of 0.5 us to 100 us every output was within 1 % 1.78 us or less after the reference started or returned, on the schematic cells (``runs/edges.md``).
 
 Outputs
    Keep every output between 0.6 V and VDD - 0.3 V. An output that is left open or shorted to VSS does not disturb the others (row stuck_outputs). The booster loops were checked with 2 pF and a PMOS diode on each output. Other loads were not simulated.
 
 Enable
-   EN is a static CMOS input, high at 0.7 VDD or more. It passes a filter that is slow on both edges. A low pulse of 5 ns or less is ignored at every corner: after a 5 ns low pulse no output moves by more than 0.3 uA (row glitch_peak). The filter's length depends on the corner: pulses of up to 5 ns at ff_cold, 7 ns at ff_hot, 10 ns at tt, 15 ns at ss_cold and 20 ns at ss_hot are ignored, and a 7 ns pulse already powers the macro down at ff_cold (``runs/edges.md``). A longer low pulse powers the macro down, and the clamps let go 80 ns to 160 ns after EN returns: after a 100 ns pulse every output is within 1 % 1.67 us after the pulse, and no output exceeds 19.1 uA (rows glitch_recovery_time and glitch_peak). Over pulses of 1 ns to 100 ns, and 100 ns pulses during a wake-up, no output exceeds 19.2 uA and every output is within 1 % 1.68 us or less after the pulse (``runs/edges.md``).
+   EN is a static CMOS input, high at 0.7 VDD or more. It passes a filter that is slow on both edges. A low pulse of 5 ns or less is ignored at every corner: after a 5 ns low pulse no output moves by more than 0.3 uA (row glitch_peak). The filter's length depends on the corner: pulses of up to 5 ns at ff_cold, 7 ns at ff_hot, 10 ns at tt, 15 ns at ss_cold and 20 ns at ss_hot are ignored, and a 7 ns pulse already powers the macro down at ff_cold (``runs/edges.md``). A longer low pulse powers the macro down, and the clamps let go 80 ns to 160 ns after EN returns: after a 100 ns pulse every output is within 1 % 1.85 us after the pulse, and no output exceeds 19.5 uA (rows glitch_recovery_time and glitch_peak). Over pulses of 1 ns to 100 ns, and 100 ns pulses during a wake-up, no output exceeded 19.2 uA and every output was within 1 % 1.68 us or less after the pulse on the schematic cells (``runs/edges.md``).
 
 Power-up
-   You can tie EN high. While the supply is too low for your reference source to lift IN against the macro's pull-down, near 1.1 V to 1.3 V at ss_cold, the reference-absent hold keeps the macro powered down, and it then runs its ordinary wake-up. A supply ramp of 1 us, 10 us or 100 us with EN tied high puts no more than 19.2 uA into any output (row ramp_peak) and keeps every mirror drain at least 50 mV below VDD (row ramp_drain, least at ss_cold on a 100 us ramp), and after a 10 us ramp the outputs settle within 0.005 % (row supply_ramp). Ramps of 1 us to 1 ms keep the same bounds (``runs/edges.md``).
+   You can tie EN high. While the supply is too low for your reference source to lift IN against the macro's pull-down, near 1.1 V to 1.3 V at ss_cold, the reference-absent hold keeps the macro powered down, and it then runs its ordinary wake-up. A supply ramp of 1 us, 10 us or 100 us with EN tied high puts no more than 19.6 uA into any output (row ramp_peak) and keeps every mirror drain at least 47 mV below VDD at the five corners (row ramp_drain, least at ss_hot on a 100 us ramp), and after a 10 us ramp the outputs settle within 0.006 % (row supply_ramp). Ramps of 1 us to 1 ms kept the same bounds on the schematic cells (``runs/edges.md``). At the fs crossing corners a 100 us ramp lifts a mirror drain up to 111 mV above VDD (``runs/crossings.md``), which is open.
 
 Behavioural model
 -----------------
@@ -349,7 +349,7 @@ The model bench (``signoff sim signoff/fanout.toml model --corner CORNER``) fits
 
 The 5 ppm limit lies well above the model's own gap and below that of a model which leaves out either of its two systematic terms. Without its gain error (the mirror gain and the current that IN loses before MR), a copy of the model misses by 33 ppm at ss_hot and 51 ppm at ff_hot, and without its Rout term by 9 to 16 ppm at every corner. The model_sigma band holds 95 % of the worst of the four outputs' ratios when 30 samples are drawn from the model's own sigma (chi-square with 29 degrees of freedom, taken at 98.73 % for each output). A single output's 95 % band is 0.7964 to 1.3443.
 
-The figures below come from the model bench in ``make datasheet`` (``signoff sim signoff/fanout.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold``), with the array extracted (``runs/datasheet.md``).
+The figures below come from the model bench in ``make datasheet`` (``signoff sim signoff/fanout.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold``), with every leaf cell extracted (``runs/datasheet.md``).
 
 .. list-table::
    :header-rows: 1
@@ -361,36 +361,36 @@ The figures below come from the model bench in ``make datasheet`` (``signoff sim
      - Rout deviation (%)
      - Sigma ratio
    * - tt
-     - 3.262
+     - 3.204
      - 9.55
-     - 0.24
+     - 0.25
      - 2.1
-     - 1.339
+     - 0.846
    * - ss_cold
-     - 3.273
+     - 3.214
      - 11.30
-     - 0.92
+     - 0.94
      - 2.8
-     - 1.353
+     - 0.849
    * - ss_hot
-     - 3.256
+     - 3.197
      - 8.20
-     - 1.15
-     - 4.4
-     - 1.336
+     - 1.17
+     - 4.3
+     - 1.235
    * - ff_hot
-     - 3.247
+     - 3.188
      - 8.25
-     - 0.21
+     - 0.26
      - 2.3
-     - 1.333
+     - 0.844
    * - ff_cold
-     - 3.265
+     - 3.206
      - 11.37
-     - 0.28
+     - 0.32
      - 3.6
-     - 1.325
+     - 0.839
 
-The fitted A_VT stays within 1 % over the corners while gm/ID changes by 39 %, as the PDK's form expects, and lies within 2 % of the PDK's own figure for this device. The sigma ratio is above 1 because output 4 of the 30 copies spreads narrowly with its fixed seeds. The 200 samples of ``make mismatch`` at tt give 0.174 % to 0.185 % for the four outputs, where the model gives 0.167 %.
+The fitted A_VT stays within 1 % over the corners while gm/ID changes by 39 %, as the PDK's form expects. The sigma ratio is the model's sigma over that of one set of 30 fixed-seed macros, so it moves whenever the netlist gains or loses a device: it lies between 0.84 and 1.24 with the cells extracted, inside its 95 % band. The 200 samples of ``make mismatch`` at tt give 0.171 % to 0.185 % for the four outputs against IN, where the model gives 0.166 %.
 
 The fitted parameters are written to ``model.json`` in the run's folder, with the macro's currents, output resistance and samples beside them, and ``fanout_model.from_record`` rebuilds the model from that file for your own system simulations.

@@ -21,7 +21,7 @@ The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions
 
 ## Key parameters
 
-Least, typical (tt) and greatest values over the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold, from `signoff run signoff/fanout.toml` with the array extracted and the other cells as schematics. The accuracy figure is the mean less and plus three sigma of 30 fixed-seed samples of each output against IN.
+Least, typical (tt) and greatest values over the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold, from `signoff run signoff/fanout.toml` with every leaf cell extracted. The accuracy figure is the mean less and plus three sigma of 30 fixed-seed samples of each output against IN.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -30,13 +30,13 @@ Least, typical (tt) and greatest values over the five corners tt, ss_cold, ss_ho
 | Reference current into IN | | 10 | | uA |
 | Output current, each of OUT1 to OUT4 | | IN | | |
 | Output voltage range | 0.6 | | VDD - 0.3 | V |
-| Worst output error without mismatch, 0.6 V to VDD - 0.3 V | | 0.0008 | 0.0055 | % |
-| Each output against IN, three sigma | -0.77 | | 0.80 | % |
-| Output impedance, least over the output range | 1639 | 5105 | | MOhm |
-| Wake-up from EN to 1 % of the final current, 2 pF per output | 1.21 | 1.30 | 1.68 | us |
-| Peak output current during wake-up | 15.4 | 17.0 | 19.1 | uA |
+| Worst output error without mismatch, 0.6 V to VDD - 0.3 V | | 0.0007 | 0.0060 | % |
+| Each output against IN, three sigma | -0.81 | | 0.73 | % |
+| Output impedance, least over the output range | 1623 | 5047 | | MOhm |
+| Wake-up from EN to 1 % of the final current, 2 pF per output | 1.34 | 1.46 | 1.86 | us |
+| Peak output current during wake-up | 15.8 | 17.4 | 19.4 | uA |
 | Overhead supply current | | 36.8 | | uA |
-| Powered-down current, outputs at 0.9 V | | 0.6 | 2.2 | nA |
+| Powered-down current, outputs at 0.9 V | | 0.7 | 2.3 | nA |
 
 ## Pins
 
@@ -62,78 +62,78 @@ These cases of the design review (`doc/design_review.rst`) are open.
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/fanout.toml` (`make signoff`), at the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold. The array is simulated from its extracted netlist (capacitance only) and the other cells from their schematics with estimated wire loads, so the source column reads "extracted array". signoff's own table calls these rows "met on the schematic", because three of the four cells are still schematics. The model rows come from the model bench in the same run, whose model is fitted from block testbenches of the same netlists. The worst value over the corners is given, with the corner where it occurs. The mismatch rows are the sigma of 30 fixed-seed samples at tt.
+Every figure below comes from one whole run, `signoff run signoff/fanout.toml` (`make signoff`, here the run inside a clean-clone `.ci/run`), at the five corners tt, ss_cold, ss_hot, ff_hot and ff_cold. Every leaf cell is simulated from its extracted netlist (capacitance only), and the wiring between the cells from the estimates in `spice/fanout.spice`, so the source column reads "extracted cells". The kit inverter that drives EN in the testbenches is simulated from the kit's own layout. The model rows come from the model bench in the same run, whose model is fitted from block testbenches of the same netlists. The worst value over the corners is given, with the corner where it occurs. The mismatch rows are the sigma of 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Worst output error, 0.6 V to VDD - 0.3 V, typical | at most 1 % | 0.00075 % | tt | extracted array |
-| Worst output error, 0.6 V to VDD - 0.3 V | at most 1 % | 0.0055 % | ff_hot | extracted array |
-| Systematic output error at 0.9 V | at most 1 % | 0.0050 % | ff_hot | extracted array |
-| Output-to-output mismatch sigma | at most 1.0 % | 0.22 % | tt | extracted array |
-| Output-to-output mismatch sigma, stretch | at most 0.5 % | 0.22 % | tt | extracted array |
-| Output impedance, 0.6 V to VDD - 0.3 V | at least 300 MOhm | 1639 MOhm | ss_hot | extracted array |
-| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.68 us | ss_cold | extracted array |
-| Phase margin of every booster loop, 2 pF per output | at least 55 deg | 80.7 deg | ff_cold | extracted array |
-| Phase margin of the rail follower | at least 55 deg | 69.6 deg | ff_cold | extracted array |
-| Phase margin of the input loop | at least 55 deg | 84.1 deg | ff_cold | extracted array |
-| Overhead supply current | at most 60 uA | 36.8 uA | tt | extracted array |
-| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 2.2 nA | ff_hot | extracted array |
-| Model against transistors at 0.9 V | at most 0.5 % | 0.000045 % | ss_hot | model against extracted array |
-| Model's worst output error | at most 1 % | 0.0055 % | ff_hot | model, fitted from extracted array |
+| Worst output error, 0.6 V to VDD - 0.3 V, typical | at most 1 % | 0.00075 % | tt | extracted cells |
+| Worst output error, 0.6 V to VDD - 0.3 V | at most 1 % | 0.0060 % | ff_hot | extracted cells |
+| Systematic output error at 0.9 V | at most 1 % | 0.0056 % | ff_hot | extracted cells |
+| Output-to-output mismatch sigma | at most 1.0 % | 0.22 % | tt | extracted cells |
+| Output-to-output mismatch sigma, stretch | at most 0.5 % | 0.22 % | tt | extracted cells |
+| Output impedance, 0.6 V to VDD - 0.3 V | at least 300 MOhm | 1623 MOhm | ss_hot | extracted cells |
+| Wake-up to 1 % of final current, 2 pF per output | at most 2 us | 1.86 us | ss_cold | extracted cells |
+| Phase margin of every booster loop, 2 pF per output | at least 55 deg | 81.9 deg | ff_cold | extracted cells |
+| Phase margin of the rail follower | at least 55 deg | 67.7 deg | ff_cold | extracted cells |
+| Phase margin of the input loop | at least 55 deg | 84.0 deg | ff_cold | extracted cells |
+| Overhead supply current | at most 60 uA | 36.8 uA | tt | extracted cells |
+| Powered-down supply current, outputs at 0.9 V | at most 200 nA | 2.3 nA | ff_hot | extracted cells |
+| Model against transistors at 0.9 V | at most 0.5 % | 0.000047 % | ss_hot | model against extracted cells |
+| Model's worst output error | at most 1 % | 0.0061 % | ff_hot | model, fitted from extracted cells |
 
-The systematic error is tiny, so mismatch sets the accuracy. Each output's error against IN, taken as the mean less and plus three sigma of 30 fixed-seed samples, is judged at every locked corner by the project rows accuracy_out1 to accuracy_out4 below. Outside CI, `make mismatch` runs 200 samples at tt and 100 at each other locked corner on the extracted array (`runs/mismatch.md`, recorded before the boosters' gate clamps and the longer blank of the power-down cell were added; neither carries current in operation). The worst three-sigma error of one output against IN is 0.58 % at tt (95 % interval 0.51 % to 0.66 %) and 0.76 % at ff_cold (0.63 % to 0.92 %), and every sample at every corner has all four outputs within 1 % of IN (at ff_cold that share is 100 %, with a 95 % interval of 96.3 % to 100 %). The choice of the mirror's size and the runs behind it are in `runs/accuracy.md`.
+The systematic error is tiny, so mismatch sets the accuracy. Each output's error against IN, taken as the mean less and plus three sigma of 30 fixed-seed samples, is judged at every locked corner by the project rows accuracy_out1 to accuracy_out4 below. Outside CI, `make mismatch` runs 200 samples at tt and 100 at each other locked corner on the extracted cells (`runs/mismatch.md`). The worst three-sigma error of one output against IN is 0.58 % at tt (OUT2, 95 % interval 0.51 % to 0.66 %) and 0.73 % at ff_cold (OUT3, 0.63 % to 0.89 %), and every sample at every corner has all four outputs within 1 % of IN (at ff_cold that share is 100 %, with a 95 % interval of 96.3 % to 100 %). The choice of the mirror's size and the runs behind it are in `runs/accuracy.md`.
 
-The project adds its own rows to the same run, all met at the five corners on the same extracted array:
+The project adds its own rows to the same run, all met at the five corners on the same extracted cells:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Output 1 against IN, mean less and plus three sigma of 30 samples | within 1 % | 0.80 % | ff_cold |
-| Output 2 against IN, mean less and plus three sigma of 30 samples | within 1 % | 0.69 % | ff_cold |
-| Output 3 against IN, mean less and plus three sigma of 30 samples | within 1 % | -0.77 % | ff_cold |
-| Output 4 against IN, mean less and plus three sigma of 30 samples | within 1 % | -0.65 % | ff_cold |
+| Output 1 against IN, mean less and plus three sigma of 30 samples | within 1 % | 0.64 % | ff_cold |
+| Output 2 against IN, mean less and plus three sigma of 30 samples | within 1 % | 0.71 % | ff_cold |
+| Output 3 against IN, mean less and plus three sigma of 30 samples | within 1 % | -0.81 % | ff_cold |
+| Output 4 against IN, mean less and plus three sigma of 30 samples | within 1 % | -0.59 % | ff_cold |
 | Worst output's shift of its ratio to MR from the drawn SA and SB | at most 0.05 % | 7.1e-8 % | ss_cold |
 | Mirror device drain above its VDSAT, outputs at 0.6 V | at least 60 mV | 102 mV | ff_cold |
 | Cascode drain above its VDSAT, outputs at 0.6 V | at least 50 mV | 125 mV | ss_hot |
 | Every booster and bias generator device above its VDSAT | at least 50 mV | 116 mV | ff_cold |
-| Peak output current during wake-up | at most 20 uA | 19.1 uA | ff_cold |
+| Peak output current during wake-up | at most 20 uA | 19.4 uA | ff_cold |
 | Mirror gate below its final value while the charge aid shares | at least 20 mV | 55 mV | ff_cold |
-| Lowest VS from power-down through wake-up | at least -100 mV | 789 mV | ff_hot |
-| Highest VS above VDD from power-down through wake-up | at most 100 mV | 10.8 mV | ss_hot |
-| Outputs 3 and 4 with output 1 open and output 2 shorted | at most 1 % | 0.0068 % | ff_hot |
-| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0045 % | ff_hot |
-| Highest output current during a 1 us, 10 us or 100 us supply ramp with EN tied high | at most 20 uA | 19.2 uA | ff_cold, 1 us |
-| Highest mirror drain less VDD during a 1 us, 10 us or 100 us supply ramp with EN tied high, once VDD passes 0.2 V | at most 0 mV | -49.6 mV | ss_cold, 100 us |
-| Worst output error with EN high at 0.7 VDD | at most 1 % | 0.0055 % | ff_hot |
-| Wake-up with EN high at 0.7 VDD | at most 2 us | 1.68 us | ss_cold |
-| Input loop phase margin with EN high at 0.7 VDD | at least 55 deg | 84.1 deg | ff_cold |
-| Lowest VS around a 5 ns or 100 ns low pulse on EN | at least -100 mV | 576 mV | ff_hot, 100 ns |
-| Highest VS above VDD around a 5 ns or 100 ns low pulse on EN | at most 100 mV | 23.8 mV | ss_cold, 100 ns |
-| Output error 10 us after a 5 ns or 100 ns low pulse on EN | at most 1 % | 0.0045 % | ff_hot, 5 ns |
-| Highest output current from the fall of EN through the wake-up after the pulse | at most 20 uA | 19.1 uA | ff_cold, 100 ns |
-| End of the pulse to every output within 1 % | at most 2 us | 1.67 us | ss_cold, 100 ns |
-| Highest mirror drain less VDD, EN high before the reference starts | at most 0 mV | -869 mV | ss_cold |
-| Highest output current once a late reference starts | at most 20 uA | 19.1 uA | ff_cold |
-| Start of a late reference to every output within 1 % | at most 2 us | 1.77 us | ss_cold |
-| Highest mirror drain less VDD, reference stopped for 10 us while running | at most 0 mV | -416 mV | ff_hot |
-| Highest output current after the reference stops and returns | at most 20 uA | 19.1 uA | ff_cold |
-| Return of the reference to every output within 1 % | at most 2 us | 1.77 us | ss_cold |
-| Model's error against the macro's at 0.6 V, 0.9 V and VDD - 0.3 V | at most 5 ppm of IN | 1.15 ppm | ss_hot |
-| Model's Rout against the macro's at 0.6 V and VDD - 0.3 V | within 15 % | 4.4 % | ss_hot |
-| Model's sigma over the sigma of 30 macro samples, worst output | 0.7512 to 1.4657 | 0.861 | ff_cold |
+| Lowest VS from power-down through wake-up | at least -100 mV | 769 mV | ff_hot |
+| Highest VS above VDD from power-down through wake-up | at most 100 mV | 10.6 mV | ss_hot |
+| Outputs 3 and 4 with output 1 open and output 2 shorted | at most 1 % | 0.0073 % | ff_hot |
+| Output error after a 10 us supply ramp with EN tied high | at most 1 % | 0.0052 % | ff_hot |
+| Highest output current during a 1 us, 10 us or 100 us supply ramp with EN tied high | at most 20 uA | 19.6 uA | ff_cold, 1 us |
+| Highest mirror drain less VDD during a 1 us, 10 us or 100 us supply ramp with EN tied high, once VDD passes 0.2 V | at most 0 mV | -46.7 mV | ss_hot, 100 us |
+| Worst output error with EN high at 0.7 VDD | at most 1 % | 0.0060 % | ff_hot |
+| Wake-up with EN high at 0.7 VDD | at most 2 us | 1.87 us | ss_cold |
+| Input loop phase margin with EN high at 0.7 VDD | at least 55 deg | 84.0 deg | ff_cold |
+| Lowest VS around a 5 ns or 100 ns low pulse on EN | at least -100 mV | 603 mV | ff_hot, 100 ns |
+| Highest VS above VDD around a 5 ns or 100 ns low pulse on EN | at most 100 mV | 26.0 mV | ss_cold, 100 ns |
+| Output error 10 us after a 5 ns or 100 ns low pulse on EN | at most 1 % | 0.0051 % | ff_hot, 5 ns |
+| Highest output current from the fall of EN through the wake-up after the pulse | at most 20 uA | 19.5 uA | ff_cold, 100 ns |
+| End of the pulse to every output within 1 % | at most 2 us | 1.85 us | ss_cold, 100 ns |
+| Highest mirror drain less VDD, EN high before the reference starts | at most 0 mV | -847 mV | ss_hot |
+| Highest output current once a late reference starts | at most 20 uA | 19.4 uA | ff_cold |
+| Start of a late reference to every output within 1 % | at most 2 us | 1.95 us | ss_cold |
+| Highest mirror drain less VDD, reference stopped for 10 us while running | at most 0 mV | -418 mV | ff_hot |
+| Highest output current after the reference stops and returns | at most 20 uA | 19.4 uA | ff_cold |
+| Return of the reference to every output within 1 % | at most 2 us | 1.95 us | ss_cold |
+| Model's error against the macro's at 0.6 V, 0.9 V and VDD - 0.3 V | at most 5 ppm of IN | 1.17 ppm | ss_hot |
+| Model's Rout against the macro's at 0.6 V and VDD - 0.3 V | within 15 % | 4.3 % | ss_hot |
+| Model's sigma over the sigma of 30 macro samples, worst output | 0.7512 to 1.4657 | 0.839 | ff_cold |
 
-The model rows can fail: a copy of the model without its gain-error term misses the 5 ppm row by 33 ppm at ss_hot, and one without its Rout term by 9 to 16 ppm at every corner (tests/test_model.py). The sigma row's band holds 95 % of the worst of four outputs' ratios when the model is right. For a single output the band would be 0.7964 to 1.3443. The ratio is the model's sigma over the sigma of one set of 30 samples, so it moves whenever the netlist gains or loses a device, because every device draws its own mismatch in turn: it was 1.33 to 1.35 at the five corners two repairs ago and is 0.86 to 0.88 now. The model takes its threshold matching constant from 64 mirror units in the model bench (3.26 mV um at tt).
+The model rows can fail: a copy of the model without its gain-error term misses the 5 ppm row by 33 ppm at ss_hot, and one without its Rout term by 9 to 16 ppm at every corner (tests/test_model.py). The sigma row's band holds 95 % of the worst of four outputs' ratios when the model is right. For a single output the band would be 0.7964 to 1.3443. The ratio is the model's sigma over the sigma of one set of 30 samples, so it moves whenever the netlist gains or loses a device, because every device draws its own mismatch in turn: it was 1.33 to 1.35 at the five corners three repairs ago, 0.86 to 0.88 on the schematic cells, and is 0.84 to 1.24 with the cells extracted. The model takes its threshold matching constant from 64 mirror units in the model bench (3.20 mV um at tt).
 
-`build/signoff/fanout/spec/table.md` lists every row after each run. The array has a configuration of its own, `signoff/fanout_array.toml`, which checks DRC, LVS and the worst output-to-reference ratio of the array alone with its cascode gates set by the testbench (0.19 % at ff_hot). Items that are not built or not met stand in `signoff/pending`, which CI prints. Every row is met, so it lists only what is not built yet: the booster, bias and power-down layouts, the top cell and the ratio macro, under keys of the project's own that the verdict does not read. Both configurations end in `SIGNOFF PASS`.
+`build/signoff/fanout/spec/table.md` lists every row after each run. Each leaf cell has a configuration of its own, which checks DRC, LVS and one row on the cell alone: `signoff/fanout_array.toml` the worst output-to-reference ratio of the array with its cascode gates set by the testbench (0.19 % at ff_hot), `signoff/fanout_boost.toml` the booster's gain (41.8 dB at ss_cold, at least 40 dB), `signoff/fanout_bias.toml` the X target above the mirror device's VDSAT (101 mV at ff_cold, at least 60 mV) and `signoff/fanout_pd.toml` the power-down cell's supply current with EN low (0.42 nA at ff_hot, at most 20 nA). Items that are not built or not met stand in `signoff/pending`, which CI prints. Every row is met, so it lists only what is not built yet: the top cell and the ratio macro, under keys of the project's own that the verdict does not read. All five configurations end in `SIGNOFF PASS`.
 
 Three planted faults are patches that signoff applies to a copy of the project. Each must be caught, and each is:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| compensation_dropped | the booster's compensation capacitor deleted | pm_booster, 11.4 to 20.0 deg |
+| compensation_dropped | the booster's compensation capacitor deleted from its schematic and its layout script | pm_booster, 26.4 to 33.8 deg, with the booster extracted |
 | reference_length | MR drawn and netlisted at L=18 in place of 20 | model_accuracy, 9.85 % to 9.90 % |
 | cascode_strap_open | one cascode's gate strap left out of the layout | LVS |
 
-Outside CI, `make crossings` runs the shortest bench of each block, and the stress bench, at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices), and every row was met there (`runs/crossings.md`). That record was made on the power-down cell before its edge repair and was not run again for the repaired cell, whose new edge testbenches (glitch, ramp, lateref, refloss) `scripts/crossings.py` now includes.
+Outside CI, `make crossings` runs every testbench but the model and match benches at eleven crossing corners (fast devices at 1.62 V, slow devices at 1.98 V, both skewed processes, resistors and capacitors against the devices) on the extracted cells (`runs/crossings.md`). Eight rows miss there, in two groups that are open cases of the review table (C1 and C2 under Known issues): at ff_cold with the capacitors high the outputs peak at 20.87 uA to 20.97 uA in the wake-up, after a 100 ns EN pulse and when a late or lost reference starts, and the charge aid lands VGN only 14.2 mV below its final value; at the fs corners a 100 us supply ramp with EN tied high lifts a mirror drain 54 mV to 111 mV above VDD. The same misses appear with the new cells simulated from their schematics, in one-off runs at two of those corners. Every other row is met at every crossing corner.
 
 ## Layout
 
@@ -185,24 +185,24 @@ EN enters two inverters and a filter that is slow on both edges, so the macro se
 
 With EN low the tie opens, so IN is released and your reference source settles at its compliance near VDD and draws no current. G1 to G4, VBN, VBC and RG are clamped to VSS at once, VGN about 20 ns later, and the mirror drains X1 to X4 after that, so no output draws the mirror gate's charge on the way down. GR and VBP are held at VDD. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on, and the shunt holds VS at VDD. Outputs held anywhere in their range see only leakage.
 
-When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. When the clamps let go, the charge aid shares an 8.2 pF capacitor, precharged to VDD in power-down, with the 24 pF of mirror gate on VGN, which puts VGN 55 mV to 117 mV below its final value within nanoseconds. The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest of VGN, the bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.67 us at the worst corner (ss_cold) with 2 pF and a PMOS diode on it, and peaks at no more than 19.1 uA on the way.
+When the macro wakes, the tie closes while the VGN clamp still holds, so the charge stored on IN drains to VSS. When the clamps let go, the charge aid shares an 8.2 pF capacitor, precharged to VDD in power-down, with the 24 pF of mirror gate on VGN, which puts VGN 55 mV to 138 mV below its final value within nanoseconds. The mirror drains stay clamped for about 100 ns more, so the channel charge that the share draws lifts no drain. The reference current charges the rest of VGN, the bias generator, the rail follower and the boosters follow, and the boosters bring the output cascodes up. Each output reaches 1 % of its final current within 1.86 us at the worst corner (ss_cold) with 2 pF and a PMOS diode on it, and peaks at no more than 19.4 uA on the way.
 
-The reference-absent detector senses IN and enters the power-down state 0.55 us to 2.0 us after the reference stops. For 0.44 us (ff_cold) to 1.6 us (ss_hot) after every release its timer is held reset, while VGN still rises from the share towards its final value. While the macro is held with EN high, a pull-down of 0.1 uA to 0.8 uA keeps IN low, and a returning reference lifts it within tens of nanoseconds.
+The reference-absent detector senses IN and enters the power-down state 0.55 us to 2.0 us after the reference stops. For 0.44 us (ff_cold) to 1.6 us (ss_hot) after every release its timer is held reset (figures of the schematic cell, whose blank capacitor the drawn cell's wiring raises by about 8 %), while VGN still rises from the share towards its final value. While the macro is held with EN high, a pull-down of 0.1 uA to 0.8 uA keeps IN low, and a returning reference lifts it within tens of nanoseconds.
 
 Each booster has a gate clamp from its mirror drain to VGC, the mirror gate passed through a switch while the macro runs, so no drain rises more than an lvt threshold above the mirror gate. That matters while the supply ramps with EN tied high: the macro wakes as soon as the reference lifts IN, near 1.1 V to 1.3 V at ss_cold, before the bias generator works, and without the clamps the rising mirror gates lifted the floating drains up to 0.73 V above VDD. In operation the clamps are off, and in power-down VGC floats, so they carry no reference.
 
-Every event that a chip lives through runs the same sequence. The figures below are the worst over the five corners, from the testbenches of the sign-off run (schematic cells with the extracted array).
+Every event that a chip lives through runs the same sequence. The figures below are the worst over the five corners, from the testbenches of the sign-off run (extracted cells).
 
 | Event | What the macro does | Worst peak at any output | Worst time to 1 % |
 |---|---|---|---|
-| EN rises, reference present | wakes up | 19.1 uA (row wakeup_peak) | 1.68 us from the edge (row wakeup) |
-| Supply ramp of 1 us to 100 us with EN tied high | held until the reference can lift IN, then wakes up | 19.2 uA (row ramp_peak) | |
-| EN low for 5 ns while running | nothing | 10.2 uA (row glitch_peak) | 0 us after the pulse (row glitch_recovery_time) |
-| EN low for 100 ns while running | powers down, then wakes up | 19.1 uA (row glitch_peak) | 1.67 us after the pulse (row glitch_recovery_time) |
-| EN high before the reference starts | held until the reference flows, then wakes up | 19.1 uA (row lateref_peak) | 1.77 us from the reference (row lateref_time) |
-| Reference stopped for 10 us while running | powers down 0.55 us to 2.0 us after the stop, wakes up on its return | 19.1 uA (row refloss_peak) | 1.77 us from the return (row refloss_time) |
+| EN rises, reference present | wakes up | 19.4 uA (row wakeup_peak) | 1.86 us from the edge (row wakeup) |
+| Supply ramp of 1 us to 100 us with EN tied high | held until the reference can lift IN, then wakes up | 19.6 uA (row ramp_peak) | |
+| EN low for 5 ns while running | nothing | 10.3 uA (row glitch_peak) | 0 us after the pulse (row glitch_recovery_time) |
+| EN low for 100 ns while running | powers down, then wakes up | 19.5 uA (row glitch_peak) | 1.85 us after the pulse (row glitch_recovery_time) |
+| EN high before the reference starts | held until the reference flows, then wakes up | 19.4 uA (row lateref_peak) | 1.95 us from the reference (row lateref_time) |
+| Reference stopped for 10 us while running | powers down 0.55 us to 2.0 us after the stop, wakes up on its return | 19.4 uA (row refloss_peak) | 1.95 us from the return (row refloss_time) |
 
-No mirror drain rises above VDD in any of these events (rows ramp_drain, lateref_drain and refloss_drain; the least margin is 50 mV, on a 100 us ramp at ss_cold). `make edges` sweeps supply ramps from 1 us to 1 ms, EN pulses from 1 ns to 100 ns, pulses during a wake-up, references from 0 to 1 ms late and losses from 0.5 us to 100 us at the five corners, and writes `runs/edges.md`. Over those sweeps no output exceeds 19.2 uA, every output is within 1 % of its final value 1.78 us or less after the event, and every mirror drain stays below VDD.
+No mirror drain rises above VDD in any of these events at the five corners (rows ramp_drain, lateref_drain and refloss_drain; the least margin is 47 mV, on a 100 us ramp at ss_hot), but at the fs crossing corners a 100 us ramp does lift one (C2). `make edges` sweeps supply ramps from 1 us to 1 ms, EN pulses from 1 ns to 100 ns, pulses during a wake-up, references from 0 to 1 ms late and losses from 0.5 us to 100 us at the five corners, and writes `runs/edges.md`. That record was made on the schematic cells with the extracted array, before the other cells were drawn, and was not run again: over those sweeps no output exceeded 19.2 uA, every output was within 1 % of its final value 1.78 us or less after the event, and every mirror drain stayed below VDD. The drawn cells' wiring makes every wake-up about 0.1 us to 0.2 us slower at the slow corners, as the rows above show.
 
 Keep these in mind when you integrate the macro:
 
@@ -219,9 +219,9 @@ make sim      # netlist the cells and run the macro at the typical corner
 make check    # netlist, run the tests and run signoff on every configuration
 ```
 
-`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`). In the last local run on eight cores, `signoff run signoff/fanout.toml` took 404 s for its rows and 369 s for its planted faults, most of both in the model bench's 30-macro deck. It draws the array, runs the tests, and runs `signoff run` on `signoff/fanout.toml` and `signoff/fanout_array.toml`, which also plant the faults that each must catch.
+`make sim` prints the transfer, wake-up and supply figures at tt. `make check` is what CI runs (`.ci/run`). It draws the four leaf cells, then runs the tests and `signoff run` on all five configurations in `signoff/` side by side, which also plant the faults that each must catch. On a clean clone with eight cores and an empty HOME, `.ci/run` took 20 min 22 s, over the 15 minutes that the project aims at: `signoff run signoff/fanout.toml` took 829 s for its rows and 384 s for its planted faults. The extracted cells made every testbench about twice as slow as on the schematic cells, and the model bench holds memory slots for its mismatch decks, so no more than two 30-macro decks run at once (each holds about 4.4 GB).
 
-More targets make the records outside CI: `make edges` (supply ramps, EN pulses, late and lost references at the five corners, and the time-step check of every transient testbench, `runs/edges.md`), `make crossings`, `make mismatch` (200 samples at tt and 100 at each other locked corner), `make sizes` (the mirror device candidates), `make cascode` (the cascode candidates at the top of the output range) and `make datasheet` (the datasheet's plots and `runs/datasheet.md`, after `make signoff`). `make doc` redraws the layout picture from the built GDS.
+More targets make the records outside CI: `make edges` (supply ramps, EN pulses, late and lost references at the five corners, and the time-step check of every transient testbench, `runs/edges.md`), `make crossings`, `make mismatch` (200 samples at tt and 100 at each other locked corner), `make sizes` (the mirror device candidates), `make cascode` (the cascode candidates at the top of the output range) and `make datasheet` (the datasheet's plots and `runs/datasheet.md`, after `make signoff`). `make doc` redraws the four layout pictures from the built GDS.
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. While you design, `signoff sim signoff/fanout.toml BENCH --corner CORNER` runs one bench at one corner.
 

@@ -2,82 +2,82 @@
 
 # Datasheet figures
 
-Model rows come from `signoff sim signoff/fanout.toml model` at each corner, Rout points from `signoff sim signoff/fanout.toml rout`, transistor mismatch from `signoff sim signoff/fanout.toml match --corner tt --samples 30`, all with the extracted array, and the table of rows from the last `signoff run signoff/fanout.toml` (build/signoff/fanout/spec/values.csv).
+Model rows come from `signoff sim signoff/fanout.toml model` at each corner, Rout points from `signoff sim signoff/fanout.toml rout`, transistor mismatch from `signoff sim signoff/fanout.toml match --corner tt --samples 30`, all with every leaf cell extracted, and the table of rows from the last `signoff run signoff/fanout.toml` (build/signoff/fanout/spec/values.csv).
 
 ## Model at each corner
 
 | Corner | Gain error at 0.9 V (%) | Agreement (%) | Worst error (%) | Rout model 0.6 V (MOhm) | Rout bench 0.6 V (MOhm) | Rout model top (MOhm) | Rout bench top (MOhm) | Booster gain | Pair sigma (%) | 3 sigma of one output (%) | All four within 1% |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.0001 | 1.4e-05 | 0.0008 | 5213 | 5105 | 11177 | 10986 | 294 | 0.168 | 0.50 | 100.0 % |
-| ss_cold | 0.0002 | 2.9e-05 | 0.0011 | 3014 | 2996 | 5858 | 6027 | 167 | 0.200 | 0.60 | 100.0 % |
-| ss_hot | 0.0026 | 4.5e-05 | 0.0038 | 1606 | 1639 | 4824 | 5045 | 96 | 0.142 | 0.42 | 100.0 % |
-| ff_hot | 0.0050 | 2.7e-05 | 0.0055 | 4921 | 4810 | 12563 | 12411 | 330 | 0.146 | 0.43 | 100.0 % |
-| ff_cold | 0.0001 | 1.3e-05 | 0.0009 | 6523 | 6312 | 13407 | 12939 | 440 | 0.207 | 0.62 | 100.0 % |
+| tt | 0.0001 | 1.1e-05 | 0.0008 | 5153 | 5047 | 11050 | 10859 | 291 | 0.166 | 0.50 | 100.0 % |
+| ss_cold | 0.0002 | 2.9e-05 | 0.0011 | 2956 | 2939 | 5745 | 5909 | 164 | 0.198 | 0.59 | 100.0 % |
+| ss_hot | 0.0031 | 4.7e-05 | 0.0043 | 1592 | 1623 | 4776 | 4992 | 95 | 0.138 | 0.41 | 100.0 % |
+| ff_hot | 0.0056 | 2.4e-05 | 0.0061 | 4838 | 4728 | 12342 | 12193 | 325 | 0.144 | 0.43 | 100.0 % |
+| ff_cold | 0.0001 | 1.3e-05 | 0.0009 | 6439 | 6230 | 13233 | 12771 | 434 | 0.208 | 0.62 | 100.0 % |
 
 ## Model against the macro at each corner
 
 | Corner | A_VT (mV um) | gm/ID of MR (1/V) | Error gap (ppm) | Rout deviation (%) | Sigma ratio |
 |---|---|---|---|---|---|
-| tt | 3.336 | 9.55 | 0.28 | 2.11 | 0.875 |
-| ss_cold | 3.347 | 11.30 | 0.918 | 2.80 | 0.873 |
-| ss_hot | 3.330 | 8.20 | 1.15 | 4.37 | 0.884 |
-| ff_hot | 3.321 | 8.25 | 0.281 | 2.33 | 0.874 |
-| ff_cold | 3.339 | 11.37 | 0.317 | 3.61 | 0.861 |
+| tt | 3.204 | 9.55 | 0.247 | 2.12 | 0.846 |
+| ss_cold | 3.214 | 11.30 | 0.935 | 2.79 | 0.849 |
+| ss_hot | 3.197 | 8.20 | 1.17 | 4.34 | 1.235 |
+| ff_hot | 3.188 | 8.25 | 0.26 | 2.32 | 0.844 |
+| ff_cold | 3.206 | 11.37 | 0.321 | 3.61 | 0.839 |
 
-Transistor samples at tt: sigma of OUT1 against IN 0.193 %, of the OUT1 to OUT2 difference 0.226 % (30 samples).
+Transistor samples at tt: sigma of OUT1 against IN 0.157 %, of the OUT1 to OUT2 difference 0.218 % (30 samples).
 
 ## Rows of the last sign-off run
 
 | Row | Least | Typical (tt) | Greatest | Unit | Corners |
 |---|---|---|---|---|---|
-| function_typical | 0.0007508 | 0.0007508 | 0.0007508 | % | tt |
-| function | 0.0007508 | 0.0007508 | 0.005473 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| systematic | 0.000111 | 0.000111 | 0.005019 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| mismatch | 0.2264 | 0.2264 | 0.2264 | % | tt, sigma of 30 samples |
-| mismatch_stretch | 0.2264 | 0.2264 | 0.2264 | % | tt, sigma of 30 samples |
-| rout | 1639 | 5105 | 6312 | MOhm | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup | 1.212 | 1.3 | 1.679 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| pm_booster | 80.67 | 83.46 | 85.67 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| pm_rail | 69.56 | 72.71 | 74.51 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| pm_input | 84.08 | 85.64 | 87.31 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| overhead_current | 36.79 | 36.79 | 36.79 | uA | tt |
-| powerdown_current | 2.209 |  | 2.209 | nA | ff_hot |
-| model_agreement | 1.308e-05 | 1.404e-05 | 4.504e-05 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| model_accuracy | 0.0007788 | 0.0007788 | 0.005501 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_mirror | 102.4 | 120.7 | 139.1 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_floor | 125.1 | 214.1 | 292.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_reference | 238.6 | 344.5 | 446.2 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_booster | 151.7 | 409.2 | 666.4 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_replica | 194.7 | 418.5 | 624.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_shunt | 375.8 | 633.6 | 898.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| headroom_bias | 115.7 | 139.7 | 151.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| accuracy_out1 | -0.6635 | -0.5233 | 0.8024 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
-| accuracy_out2 | -0.6406 | -0.5229 | 0.6864 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
-| accuracy_out3 | -0.7745 | -0.6303 | 0.7698 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
-| accuracy_out4 | -0.6451 | -0.5167 | 0.6414 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
-| wakeup_peak | 15.36 | 17.03 | 19.11 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup_aid_margin | 55.49 | 80.52 | 118.5 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup_rail_low | 788.7 | 943 | 1071 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| wakeup_rail_high | 8.331 | 9.797 | 10.84 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| enable_level_function | 0.0007508 | 0.0007508 | 0.005473 | % | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
-| enable_level_wakeup | 1.214 | 1.302 | 1.684 | us | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
-| enable_level_pm_input | 84.08 | 85.64 | 87.31 | deg | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
-| glitch_rail_low | 576.1 | 946.4 | 1071 | mV | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
-| glitch_rail_high | -1171 | -853.6 | 23.75 | mV | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
-| glitch_recovery | 0.0002711 | 0.0002992 | 0.004459 | % | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
-| glitch_peak | 9.974 | 10.07 | 19.14 | uA | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
-| glitch_recovery_time | 0 | 0 | 1.675 | us | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
+| function_typical | 0.000746 | 0.000746 | 0.000746 | % | tt |
+| function | 0.000746 | 0.000746 | 0.006027 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| systematic | 9.872e-05 | 9.872e-05 | 0.005565 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| mismatch | 0.2178 | 0.2178 | 0.2178 | % | tt, sigma of 30 samples |
+| mismatch_stretch | 0.2178 | 0.2178 | 0.2178 | % | tt, sigma of 30 samples |
+| rout | 1623 | 5047 | 6230 | MOhm | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup | 1.34 | 1.463 | 1.86 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| pm_booster | 81.88 | 84.08 | 85.98 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| pm_rail | 67.7 | 70.65 | 72.47 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| pm_input | 83.97 | 85.58 | 87.31 | deg | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| overhead_current | 36.81 | 36.81 | 36.81 | uA | tt |
+| powerdown_current | 2.276 |  | 2.276 | nA | ff_hot |
+| model_agreement | 1.054e-05 | 1.054e-05 | 4.658e-05 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_accuracy | 0.0007706 | 0.0007706 | 0.006053 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_mirror | 102.3 | 120.6 | 139 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_floor | 125.2 | 214.2 | 292.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_reference | 238.6 | 344.5 | 446.3 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_booster | 151.9 | 409.3 | 666.4 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_replica | 190.3 | 415 | 622.2 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_shunt | 383.7 | 645.8 | 914.7 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| headroom_bias | 115.7 | 139.7 | 151.9 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| accuracy_out1 | -0.498 | -0.4161 | 0.636 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| accuracy_out2 | -0.6858 | -0.5596 | 0.7095 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| accuracy_out3 | -0.8064 | -0.6511 | 0.7326 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| accuracy_out4 | -0.5852 | -0.4803 | 0.5448 | % | tt, 3sigma of 30 samples, tt, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_cold, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ss_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_hot, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples, ff_cold, 3sigma of 30 samples |
+| wakeup_peak | 15.75 | 17.35 | 19.42 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup_aid_margin | 54.55 | 83.51 | 138.2 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup_rail_low | 769.5 | 927.5 | 1064 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| wakeup_rail_high | 7.911 | 9.75 | 10.65 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| enable_level_function | 0.000746 | 0.000746 | 0.006027 | % | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
+| enable_level_wakeup | 1.344 | 1.468 | 1.873 | us | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
+| enable_level_pm_input | 83.97 | 85.58 | 87.31 | deg | tt en_level=0.7, ss_cold en_level=0.7, ss_hot en_level=0.7, ff_hot en_level=0.7, ff_cold en_level=0.7 |
+| glitch_rail_low | 602.6 | 934.5 | 1064 | mV | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
+| glitch_rail_high | -1187 | -865.3 | 26.03 | mV | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
+| glitch_recovery | 0.0001995 | 0.0001995 | 0.005053 | % | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
+| glitch_peak | 9.989 | 10.14 | 19.49 | uA | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
+| glitch_recovery_time | 0 | 0.003066 | 1.852 | us | tt pulse=5n, tt pulse=100n, ss_cold pulse=5n, ss_cold pulse=100n, ss_hot pulse=5n, ss_hot pulse=100n, ff_hot pulse=5n, ff_hot pulse=100n, ff_cold pulse=5n, ff_cold pulse=100n |
 | stress_shift | 2.22e-09 | 1.485e-08 | 7.078e-08 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| stuck_outputs | 0.0007361 | 0.0007361 | 0.006783 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| supply_ramp | 0.0001995 | 0.0001995 | 0.004459 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| ramp_peak | 10 | 15.66 | 19.16 | uA | tt ramp=1u, tt ramp=10u, tt ramp=100u, ss_cold ramp=1u, ss_cold ramp=10u, ss_cold ramp=100u, ss_hot ramp=1u, ss_hot ramp=10u, ss_hot ramp=100u, ff_hot ramp=1u, ff_hot ramp=10u, ff_hot ramp=100u, ff_cold ramp=1u, ff_cold ramp=10u, ff_cold ramp=100u |
-| ramp_drain | -208.4 | -200.3 | -49.62 | mV | tt ramp=1u, tt ramp=10u, tt ramp=100u, ss_cold ramp=1u, ss_cold ramp=10u, ss_cold ramp=100u, ss_hot ramp=1u, ss_hot ramp=10u, ss_hot ramp=100u, ff_hot ramp=1u, ff_hot ramp=10u, ff_hot ramp=100u, ff_cold ramp=1u, ff_cold ramp=10u, ff_cold ramp=100u |
-| lateref_drain | -1064 | -1030 | -869.4 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| lateref_peak | 15.36 | 17.04 | 19.12 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| lateref_time | 1.315 | 1.399 | 1.768 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| refloss_drain | -821.2 | -683.9 | -416.5 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| refloss_peak | 15.39 | 17.03 | 19.1 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| refloss_time | 1.313 | 1.401 | 1.774 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| model_error_gap | 0.2801 | 0.2801 | 1.152 | ppm | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| model_rout | 2.112 | 2.112 | 4.365 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
-| model_sigma | 0.8612 | 0.8748 | 0.8838 |  | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| stuck_outputs | 0.0007314 | 0.0007314 | 0.007336 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| supply_ramp | 0.0001995 | 0.0001995 | 0.005152 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| ramp_peak | 10 | 16.31 | 19.61 | uA | tt ramp=1u, tt ramp=10u, tt ramp=100u, ss_cold ramp=1u, ss_cold ramp=10u, ss_cold ramp=100u, ss_hot ramp=1u, ss_hot ramp=10u, ss_hot ramp=100u, ff_hot ramp=1u, ff_hot ramp=10u, ff_hot ramp=100u, ff_cold ramp=1u, ff_cold ramp=10u, ff_cold ramp=100u |
+| ramp_drain | -205.9 | -200.1 | -46.65 | mV | tt ramp=1u, tt ramp=10u, tt ramp=100u, ss_cold ramp=1u, ss_cold ramp=10u, ss_cold ramp=100u, ss_hot ramp=1u, ss_hot ramp=10u, ss_hot ramp=100u, ff_hot ramp=1u, ff_hot ramp=10u, ff_hot ramp=100u, ff_cold ramp=1u, ff_cold ramp=10u, ff_cold ramp=100u |
+| lateref_drain | -1065 | -1003 | -846.5 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| lateref_peak | 15.8 | 17.38 | 19.44 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| lateref_time | 1.443 | 1.565 | 1.946 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| refloss_drain | -833.8 | -701.1 | -417.8 | mV | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| refloss_peak | 15.83 | 17.4 | 19.45 | uA | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| refloss_time | 1.442 | 1.566 | 1.951 | us | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_error_gap | 0.2468 | 0.2468 | 1.172 | ppm | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_rout | 2.115 | 2.115 | 4.336 | % | tt, ss_cold, ss_hot, ff_hot, ff_cold |
+| model_sigma | 0.8393 | 0.8459 | 1.235 |  | tt, ss_cold, ss_hot, ff_hot, ff_cold |
