@@ -324,3 +324,8 @@ Crossing corners with the leaf cells drawn
      - medium
      - Open. Not analysed yet.
      - ``make crossings``
+   * - C3
+     - The macro's DC equations also balance with the run logic's gates near their trip points, the VGN clamp half on and every output off. ngspice's source and gmin stepping landed there in the transfer and stuck sweeps at the fast corners with the switches drawn in 4 um fingers, and for one mismatch sample of the match bench at ff_cold. In a transient that balance gives way to the running state, so it concerns the testbenches, not the silicon.
+     - low
+     - Partly fixed. The switches keep the schematic's finger widths, and the match bench holds the sense node RQ for its first DC point. The transfer and stuck sweeps still pass a few points at ff_cold through source stepping, which lands on the running state there today.
+     - rows function and stuck_outputs at every corner; the three-sigma rows

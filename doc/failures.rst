@@ -155,7 +155,7 @@ Magic's full rules caught these on the way, each fixed in the cell's script befo
 DC sweeps lost the running state with the switches in 4 um fingers
 ------------------------------------------------------------------
 
-The power-down cell was first drawn with its wide switches as 4 um fingers: the VGN clamp KV as ten, the tie switches MTP and MTN as four each and the aid switches MAP1 and MAP2 as two each, while the schematic has KV as four fingers of 10 um and the others as single devices. LVS merges parallel fingers, so it passed, but with the extracted cell the transfer bench gave 99.99 % at ff_hot and the stuck bench 100 % at ff_cold. The DC equations of the macro also balance with the run logic's gates near their trip points, the VGN clamp half on and every output off. At some sweep points ngspice's Newton iteration and gmin stepping failed, and source stepping found that balance. The same sweep on the netlist with the 4 um fingers merged again converged at every point. The switches are now drawn at the schematic's finger widths (KV four fingers of 10 um, MTP and MTN two fingers of 8 um, with the schematic changed to two fingers as well, MAP1 and MAP2 one finger of 8 um), so the extraction uses the same model bins as the schematic, and the sweeps converge as before. Nodesets did not help, because ngspice's DC sweep starts its first point from the junction voltages and ignores them, and an operating point by transient (``optran``) left its end state up to 4 % away from the solution.
+The power-down cell was first drawn with its wide switches as 4 um fingers: the VGN clamp KV as ten, the tie switches MTP and MTN as four each and the aid switches MAP1 and MAP2 as two each, while the schematic has KV as four fingers of 10 um and the others as single devices. LVS merges parallel fingers, so it passed, but with the extracted cell the transfer bench gave 99.99 % at ff_hot and the stuck bench 100 % at ff_cold. The DC equations of the macro also balance with the run logic's gates near their trip points, the VGN clamp half on and every output off. At some sweep points ngspice's Newton iteration and gmin stepping failed, and source stepping found that balance. The switches are now drawn at the schematic's finger widths (KV four fingers of 10 um, MTP and MTN two fingers of 8 um, with the schematic changed to two fingers as well, MAP1 and MAP2 one finger of 8 um), so the extraction uses the same model bins as the schematic, and the transfer and stuck sweeps reach the running state at every corner again (``signoff sim`` of both benches at the five corners). Source stepping is still needed at a few points at ff_cold, where it happens to land on the running state, so these sweeps stay fragile. Nodesets did not help, because ngspice's DC sweep starts its first point from the junction voltages and ignores them, and an operating point by transient (``optran``) left its end state up to 4 % away from the solution.
 
 The operating point of the match bench still landed there once: mismatch sample 15 at ff_cold, through true gmin stepping, in ``make mismatch``, so that the three-sigma rows at ff_cold would have failed. Nodesets on the run logic and the main nodes of the macro cured that sample but sent four others of the first 30 there. The match bench now draws 10 uA from the sense node RQ for its first DC point, which leaves only the running state, and releases it to zero in a second point, from which the Newton iteration continues to the macro's own operating point. Sample 15 then gives -0.033 % at OUT1, the same as the nodeset start, and on four samples a release in ten steps gives the same figures to 1e-6 %.
 

@@ -58,6 +58,7 @@ These cases of the design review (`doc/design_review.rst`) are open.
 | E5 | At ss_hot a reference lost for 1.5 us from 0.3 us after a wake-up settles 2.013 us after its return, against 2 us, because the timer's blank after release lasts 1.57 us there and the loss goes unseen (a reviewer's own testbench). | medium |
 | C1 | At ff_cold with the capacitors high (a crossing corner), the charge aid lands VGN only 14 mV below its final value, and the outputs peak at 20.9 uA, against 20 uA, in the wake-up, after a 100 ns EN pulse and when a late or lost reference starts again. A smaller CA fixes it but brings lateref_time at ss_cold to 1.99 us. | medium |
 | C2 | At the fs crossing corners a 100 us supply ramp with EN tied high lifts a mirror drain up to 111 mV above VDD (fs, 1.62 V, -40 C). | medium |
+| C3 | The macro's DC equations also balance with every output off and the run logic near its trip points, where a DC solver can land. The match bench holds the sense node RQ for its first point; the transfer and stuck sweeps still pass a few points at ff_cold through source stepping. A transient leaves that balance, so it concerns the testbenches. | low |
 | T5 | Every transient testbench integrates with gear and takes its step as a parameter, and `make edges` records in `runs/edges.md` that each figure moves by less than 2 % when the step is halved, with three exceptions: wakeup's peak_in_v at ss_cold with EN at 0.7 VDD, whose window opens while IN still falls, so it samples a slope (no row uses it), and the ramp's x_over_vdd_mv on a 1 us ramp at ss_cold and ff_hot (2.3 % to 2.6 %, about 5 mV at 200 mV from the limit). | low |
 
 ## Results
