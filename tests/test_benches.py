@@ -80,9 +80,14 @@ def parameter_header(values):
     return "".join(f".param {name}={value:.12g}\n" for name, value in (values or {}).items())
 
 
-def run_deck(tmp_path, deck, settings=None):
+def run_deck(tmp_path, deck, settings=None, include=None):
     benches = tmp_path / "benches"
     text = (BENCHES / f"{deck}.sp").read_text()
+
+    # place an include after the title line, where signoff places the cell netlists
+    if include:
+        title, body = text.split("\n", 1)
+        text = f"{title}\n.include {include}\n{body}"
 
     # set the deck's own parameters in its copy
     for name, value in (settings or {}).items():
@@ -907,16 +912,9 @@ def run_cell_bench(tmp_path, deck, cells, values=None, label=""):
     benches = tmp_path / "benches"
     benches.mkdir()
 
-    # place the stand-ins after the title line, where signoff places the cell netlists
+    # write the stand-ins beside the deck
     (benches / "cells.spice").write_text(parameter_header(values) + (CASES / cells).read_text())
-    title, body = (BENCHES / f"{deck}.sp").read_text().split("\n", 1)
-    (benches / f"{deck}.sp").write_text(f"{title}\n.include cells.spice\n{body}")
-    (benches / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=benches, capture_output=True, text=True,
-                            timeout=120)
-    log = result.stdout + result.stderr
-    (tmp_path / f"{deck}.log").write_text(log)
-    return BenchRun(log)
+    return run_deck(tmp_path, deck, include="cells.spice")
 
 
 @pytest.mark.parametrize("gain", [100.0, 300.0, 1000.0])
