@@ -66,7 +66,7 @@ Pins
      - 10 uA reference into the pin. The pin sits at the gate voltage of the mirror.
    * - EN
      - static input
-     - high: on. Low: powered down, with IN released.
+     - high (0.7 VDD or more): on. Low (VSS): powered down, with IN released. The powered-down current is taken with EN at VSS, and a low level above VSS adds the EN input's through current.
    * - OUT1 to OUT4
      - current sinks
      - 10 uA each, from 0.6 V to VDD - 0.3 V
@@ -105,6 +105,14 @@ Operating conditions
      - 0.7 VDD
      - VDD
      - rows enable_level_* of the sign-off run
+   * - EN low
+     - VSS
+     - VSS
+     - The powered-down current is taken with EN at VSS.
+   * - Capacitance at IN
+     - none
+     - 1 pF
+     - Every figure is taken with 1 pF on IN. More slows the wake-up and can keep the macro from waking (Integration, Reference source).
    * - Load on each output
      - none
      - 2 pF tested
@@ -298,13 +306,13 @@ Integration
 Every figure in this section comes from a testbench of the sign-off run (extracted cells), as named, or from the sweeps of ``make edges`` (``runs/edges.md``), which were made on the schematic cells with the extracted array before the other cells were drawn.
 
 Reference source
-   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. You can start the reference before or after EN. While no reference flows, the macro stays in its power-down state and a pull-down of 0.1 uA to 0.8 uA holds IN low. A reference that starts after EN wakes the macro within 1.95 us (row lateref_time), and one that stops for 10 us while running within 1.95 us of its return (row refloss_time), with no output above 19.4 uA and no mirror drain above VDD. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns. Over references 0 to 1 ms late and losses of 0.5 us to 100 us every output was within 1 % 1.78 us or less after the reference started or returned, on the schematic cells (``runs/edges.md``).
+   Feed IN from a current source on VDD, such as a PMOS mirror, that stays in saturation with its output at 0.77 V, the highest voltage at IN. The testbenches use a pfet_01v8_lvt mirror (W=8, L=4) with 1 pF on IN. More capacitance at IN slows the wake-up beyond the specification's 2 us, and a few picofarads more can keep the macro from waking, because it powers down again before IN has settled. You can start the reference before or after EN. While no reference flows, the macro stays in its power-down state and a pull-down of 0.1 uA to 0.8 uA holds IN low. A reference that starts after EN wakes the macro within 1.95 us (row lateref_time), and one that stops for 10 us while running within 1.95 us of its return (row refloss_time), with no output above 19.4 uA and no mirror drain above VDD. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns. Over references 0 to 1 ms late and losses of 0.5 us to 100 us every output was within 1 % 1.78 us or less after the reference started or returned, on the schematic cells (``runs/edges.md``).
 
 Outputs
-   Keep every output between 0.6 V and VDD - 0.3 V. An output that is left open or shorted to VSS does not disturb the others (row stuck_outputs). The booster loops were checked with 2 pF and a PMOS diode on each output. Other loads were not simulated.
+   Keep every output between 0.6 V and VDD - 0.3 V. An output that is left open or shorted to VSS does not disturb the others once it has settled (row stuck_outputs). While an output is pulled out of its range or released, the mirror gate moves and the other outputs leave the 1 % band until the input loop has settled. The booster loops were checked with 2 pF and a PMOS diode on each output. Other loads were not simulated.
 
 Enable
-   EN is a static CMOS input, high at 0.7 VDD or more. It passes a filter that is slow on both edges. A low pulse of 5 ns or less is ignored at every corner: after a 5 ns low pulse no output moves by more than 0.3 uA (row glitch_peak). The filter's length depends on the corner: pulses of up to 5 ns at ff_cold, 7 ns at ff_hot, 10 ns at tt, 15 ns at ss_cold and 20 ns at ss_hot are ignored, and a 7 ns pulse already powers the macro down at ff_cold (``runs/edges.md``). A longer low pulse powers the macro down, and the clamps let go 80 ns to 160 ns after EN returns: after a 100 ns pulse every output is within 1 % 1.85 us after the pulse, and no output exceeds 19.5 uA (rows glitch_recovery_time and glitch_peak). Over pulses of 1 ns to 100 ns, and 100 ns pulses during a wake-up, no output exceeded 19.2 uA and every output was within 1 % 1.68 us or less after the pulse on the schematic cells (``runs/edges.md``).
+   EN is a static input, high at 0.7 VDD or more and low at VSS. It passes a filter that is slow on both edges. A low pulse of 5 ns or less is ignored at every corner: after a 5 ns low pulse no output moves by more than 0.3 uA (row glitch_peak). A low pulse of 100 ns or more powers the macro down, and the clamps let go 80 ns to 160 ns after EN returns: after a 100 ns pulse every output is within 1 % 1.85 us after the pulse, and no output exceeds 19.5 uA (rows glitch_recovery_time and glitch_peak). Between 5 ns and 100 ns the outcome depends on the corner. Over pulses of 1 ns to 100 ns, and 100 ns pulses during a wake-up, no output exceeded 19.2 uA and every output was within 1 % 1.68 us or less after the pulse on the schematic cells (``runs/edges.md``).
 
 Power-up
    You can tie EN high. While the supply is too low for your reference source to lift IN against the macro's pull-down, near 1.1 V to 1.3 V at ss_cold, the reference-absent hold keeps the macro powered down, and it then runs its ordinary wake-up. A supply ramp of 1 us, 10 us or 100 us with EN tied high puts no more than 19.6 uA into any output (row ramp_peak) and keeps every mirror drain at least 47 mV below VDD at the five corners (row ramp_drain, least at ss_hot on a 100 us ramp), and after a 10 us ramp the outputs settle within 0.006 % (row supply_ramp). Ramps of 1 us to 1 ms kept the same bounds on the schematic cells (``runs/edges.md``). At the fs crossing corners a 100 us ramp lifts a mirror drain up to 111 mV above VDD (``runs/crossings.md``), which is open.

@@ -44,8 +44,8 @@ Least, typical (tt) and greatest values over the five corners tt, ss_cold, ss_ho
 |---|---|---|---|
 | VDD | supply | 1.62 V to 1.98 V | |
 | VSS | ground | 0 V | |
-| IN | current input | 10 uA into the pin, which sits at VGS of the mirror (0.69 V to 0.77 V) | reference from a PMOS current source on VDD |
-| EN | static input | CMOS levels of VDD, high at 0.7 VDD or more | high: on. Low: powered down, with IN released |
+| IN | current input | 10 uA into the pin, which sits at VGS of the mirror (0.69 V to 0.77 V), with at most 1 pF on the pin | reference from a PMOS current source on VDD. More capacitance at IN slows the wake-up beyond the specification's 2 us, and a few picofarads more can keep the macro from waking, because it powers down again before IN has settled. |
+| EN | static input | high at 0.7 VDD or more, low at VSS | high: on. Low: powered down, with IN released. The powered-down current is taken with EN at VSS, and a low level above VSS adds the EN input's through current. |
 | OUT1 to OUT4 | current sinks | 0.6 V to VDD - 0.3 V | 10 uA each |
 
 ## Known issues
@@ -182,7 +182,7 @@ The power-down cell is six rows of devices, each with its NMOS on the left and i
 
 ## Power-down and wake-up
 
-EN enters two inverters and a filter that is slow on both edges, so the macro sees a full-rail, filtered enable for any CMOS level at EN. A low pulse of 5 ns or less changes nothing at any corner. The filter's length depends on the corner: low pulses of up to 5 ns at ff_cold, 7 ns at ff_hot, 10 ns at tt, 15 ns at ss_cold and 20 ns at ss_hot change nothing, and a pulse of 7 ns already powers the macro down at ff_cold (`runs/edges.md`). The macro runs only while EN is high and a reference flows into IN. When either ends, the power-down cell enters the power-down state, and it releases the clamps 80 ns to 160 ns after both hold again, so the charge aid is always fully precharged and every wake-up starts from the same state.
+EN enters two inverters and a filter that is slow on both edges, so the macro sees a full-rail, filtered enable. A low pulse of 5 ns or less changes nothing at any corner, and one of 100 ns or more powers the macro down (rows glitch_recovery_time and glitch_peak). Between 5 ns and 100 ns the outcome depends on the corner. The macro runs only while EN is high and a reference flows into IN. When either ends, the power-down cell enters the power-down state, and it releases the clamps 80 ns to 160 ns after both hold again, so the charge aid is always fully precharged and every wake-up starts from the same state.
 
 With EN low the tie opens, so IN is released and your reference source settles at its compliance near VDD and draws no current. G1 to G4, VBN, VBC and RG are clamped to VSS at once, VGN about 20 ns later, and the mirror drains X1 to X4 after that, so no output draws the mirror gate's charge on the way down. GR and VBP are held at VDD. Every mirror device, output cascode, booster and bias branch is then off, the reference cascode stays on, and the shunt holds VS at VDD. Outputs held anywhere in their range see only leakage.
 
@@ -209,7 +209,7 @@ Keep these in mind when you integrate the macro:
 
 - You can tie EN high. The outputs stay off while the supply is too low for your reference to reach IN, near 1.1 V to 1.3 V at ss_cold.
 - You can start the reference before or after EN. A reference that stops for more than about 0.5 us to 2 us powers the macro down until it returns.
-- A glitch on EN longer than the filter costs a full wake-up, about 2 us without output current.
+- A low glitch on EN that passes the filter costs a full wake-up, about 2 us without output current.
 
 ## Getting started
 
